@@ -1,0 +1,52 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sizing function check test signoff pending cputime opposite-state dead-reference creep half-slope clean
+
+all: sizing function
+
+sizing:
+	$(PYTHON) -m analysis.rectenna
+
+function:
+	signoff sim signoff/lesrec.toml function --corner tt
+
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+cputime:
+	$(PYTHON) -m analysis.cputime build/signoff/lesrec/spec
+
+# review runs, recorded in doc/review_runs.rst
+opposite-state:
+	signoff sim signoff/lesrec.toml function --corner ff_hot --at pg_init=1
+	signoff sim signoff/lesrec.toml quiescent --corner tt --at pg_init=1
+
+# The copy holds a reference without its start-up, so both benches must print no figure.
+dead-reference:
+	rm -rf build/dead-reference && mkdir -p build/dead-reference
+	git ls-files | tar -cf - -T - | tar -xf - -C build/dead-reference
+	cd build/dead-reference && patch -p1 < tests/faults/dead_reference.patch
+	cd build/dead-reference && signoff sim signoff/lesrec.toml quiescent --corner tt > quiescent.log 2>&1; \
+	  cat quiescent.log; ! grep -q 'iq_na=' quiescent.log
+	cd build/dead-reference && signoff sim signoff/lesrec.toml loop --corner tt > loop.log 2>&1; \
+	  cat loop.log; ! grep -q 'peak_gain_db=' loop.log
+
+creep:
+	signoff sim signoff/lesrec.toml creep --corner ff_hot
+
+half-slope:
+	signoff sim signoff/lesrec.toml threshold --corner tt --at slope_scale=1
+	signoff sim signoff/lesrec.toml threshold --corner tt --at slope_scale=0.5
+
+clean:
+	rm -rf build

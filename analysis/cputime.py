@@ -1,0 +1,55 @@
+import argparse
+import pathlib
+import sys
+
+
+def run_seconds(run_folder):
+    deck = run_folder / "run.sp"
+    log = run_folder / "run.log"
+    for path in (deck, log):
+        if not path.is_file():
+            raise ValueError(f"{path} is missing")
+    seconds = log.stat().st_mtime - deck.stat().st_mtime
+    if seconds < 0:
+        raise ValueError(f"{log} is older than its deck")
+    return seconds
+
+
+def bench_times(spec_folder):
+    spec_folder = pathlib.Path(spec_folder)
+    if not spec_folder.is_dir():
+        raise ValueError(f"{spec_folder} is not a folder of signoff runs")
+    times = {}
+    for deck in sorted(spec_folder.glob("*/**/run.sp")):
+        bench = deck.relative_to(spec_folder).parts[0]
+        times.setdefault(bench, []).append((run_seconds(deck.parent), deck.parent.name))
+    if not times:
+        raise ValueError(f"{spec_folder} holds no runs")
+    return times
+
+
+def summary(times):
+    rows = []
+    for bench, runs in sorted(times.items()):
+        longest = max(runs)
+        rows.append((bench, len(runs), sum(seconds for seconds, _ in runs), longest[0], longest[1]))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run time of each bench from a signoff run folder")
+    parser.add_argument("spec_folder")
+    arguments = parser.parse_args(argv)
+    try:
+        rows = summary(bench_times(arguments.spec_folder))
+    except ValueError as error:
+        print(f"cputime: {error}", file=sys.stderr)
+        return 1
+    print(f"{'bench':<12} {'runs':>5} {'total_s':>9} {'longest_s':>10}  longest run")
+    for bench, count, total, longest, where in rows:
+        print(f"{bench:<12} {count:>5} {total:>9.1f} {longest:>10.1f}  {where}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+held output current of the multiplier at 1.2 V
+
+.include ../circuits/multiplier.spice
+.include ../circuits/inductor.spice
+
+.param prf_dbm=-25
+.param ra=50
+.param frf=2.45g
+.param level={prf_dbm}
+.param pa={1e-3*pwr(10, level/10)}
+.param va={sqrt(8*ra*pa)}
+
+* antenna
+VRF source gnd sin(0 {va} {frf})
+RA source antenna {ra}
+XL antenna rf inductor
+
+* rf pad, TopMetal2 only
+XPAD rf gnd cparasitic c=10f
+
+XMULT rf vstore gnd multiplier
+
+* storage held
+VHOLD vstore gnd 1.2
+
+* Nodes start near their settled levels at tt, k 1.2 V / 10 with the coupled nodes 25 mV lower
+* because their diodes keep the n-well on the source. The chain then settles in a few hundred cycles.
+.ic v(xmult.node1)=0.095 v(xmult.node2)=0.243 v(xmult.node3)=0.335 v(xmult.node4)=0.483 v(xmult.node5)=0.575
+.ic v(xmult.node6)=0.723 v(xmult.node7)=0.815 v(xmult.node8)=0.963 v(xmult.node9)=1.055
+
+.control
+save v(rf) i(vrf) i(vhold)
+let period = 1/2.45e9
+let tstop = 3000*period
+
+* Steps are capped at 2 ps, about 200 a cycle. At 10 ps ck_ff read 1 % high, which moves the
+* resonance by more than the tuning the held current allows.
+tran 2p $&tstop 0 2p
+
+* two windows of 1000 whole cycles
+let t1 = 1000*period
+let t2 = 2000*period
+let t3 = 3000*period
+
+* rf fundamental from whole-cycle averages
+let iin = -i(vrf)
+let dvdt = deriv(v(rf))
+let power = v(rf)*iin
+let square = v(rf)*v(rf)
+let charge = iin*dvdt
+let slope = dvdt*dvdt
+
+* A failed meas leaves these marks in place, and nothing is printed for them.
+let iout_early = -1e30
+let iout_late = -1e30
+let power_mean = -1e30
+let square_mean = -1e30
+let charge_mean = -1e30
+let slope_mean = -1e30
+
+* A run that stopped early is not measured, because meas reads a window past the end as zero.
+* The stop time passes through text with six digits, so it is compared to a tenth of a cycle.
+let tend = time[length(time) - 1]
+if tend > t3 - 0.1*period
+  meas tran iout_early avg i(vhold) from=$&t1 to=$&t2
+  meas tran iout_late avg i(vhold) from=$&t2 to=$&t3
+  meas tran power_mean avg power from=$&t2 to=$&t3
+  meas tran square_mean avg square from=$&t2 to=$&t3
+  meas tran charge_mean avg charge from=$&t2 to=$&t3
+  meas tran slope_mean avg slope from=$&t2 to=$&t3
+end
+
+* output current once settled
+if iout_early > -1e29 and iout_late > -1e29
+  let drift = (iout_late - iout_early)*1e9
+  echo "drift_na = $&drift"
+  let iout = iout_late*1e9
+  let tolerance = 0.5 + 0.02*abs(iout)
+  if abs(drift) < tolerance
+    echo "iout_na = $&iout"
+  end
+end
+
+* input resistance and capacitance at rf
+if power_mean > 0 and square_mean > 0 and slope_mean > 0
+  let rin = square_mean/power_mean/1e3
+  let ck = charge_mean/slope_mean*1e15
+  echo "rin_kohm = $&rin"
+  echo "ck_ff = $&ck"
+end
+.endc
+
+.end

@@ -1,0 +1,89 @@
+net current into the storage node after the detector's draw
+.include ../circuits/multiplier.spice
+.include ../circuits/reference.spice
+.include ../circuits/threshold.spice
+.include ../circuits/comparator.spice
+.include ../circuits/switch.spice
+.include ../circuits/lesrec.spice
+.include ../circuits/inductor.spice
+
+.param prf_dbm=-25
+.param vhold=1.2
+.param ra=50
+.param frf=2.45g
+.param pa={1e-3*pwr(10, prf_dbm/10)}
+.param va={sqrt(8*ra*pa)}
+
+* antenna
+VRF source 0 sin(0 {va} {frf})
+RA source antenna {ra}
+XL antenna rf inductor
+
+* rf pad, TopMetal2 only
+XPAD rf 0 cparasitic c=10f
+
+XLESREC rf vstore vload pg 0 lesrec
+
+* storage held
+VHOLD vstore 0 {vhold}
+
+* reference current, read through a unit mirror device on its own supply
+VMETER meter 0 {vhold}
+XMIRROR meter xlesrec.nbias 0 0 sg13_hv_nmos w=1u l=5u
+
+* start in accumulate at the held level
+* A ramp from 0 V leaves the multiplier chain pumping up for tens of microseconds at
+* carrier time steps, so the chain starts near its ladder levels as in the held bench,
+* the comparator's regenerative nodes start at accumulate as in the function bench, and
+* the bias nodes only get a nodeset, so the reference still has to hold itself up.
+.ic v(xlesrec.xmultiplier.node1)={0.1*vhold-0.025} v(xlesrec.xmultiplier.node2)={0.2*vhold+0.003}
+.ic v(xlesrec.xmultiplier.node3)={0.3*vhold-0.025} v(xlesrec.xmultiplier.node4)={0.4*vhold+0.003}
+.ic v(xlesrec.xmultiplier.node5)={0.5*vhold-0.025} v(xlesrec.xmultiplier.node6)={0.6*vhold+0.003}
+.ic v(xlesrec.xmultiplier.node7)={0.7*vhold-0.025} v(xlesrec.xmultiplier.node8)={0.8*vhold+0.003}
+.ic v(xlesrec.xmultiplier.node9)={0.9*vhold-0.025}
+.ic v(xlesrec.xcomparator.decide)=0 v(xlesrec.xcomparator.pgb)={vhold} v(pg)=0
+.ic v(xlesrec.xswitch.gate)={vhold} v(vload)=0
+.nodeset v(xlesrec.pbias)={vhold-0.83} v(xlesrec.nbias)=0.52
+
+.control
+save i(vhold) i(vmeter) v(pg)
+let period = 1/2.45e9
+let tstop = 2000*period
+* Steps are capped at 2 ps, as in the held bench, because coarser steps shift the resonance.
+tran 2p $&tstop 0 2p
+
+* two windows of 500 whole cycles
+let t1 = 1000*period
+let t2 = 1500*period
+let t3 = 2000*period
+let meter = -i(vmeter)
+
+* A failed meas leaves these marks in place, and nothing is printed for them.
+let inet_early = -1e30
+let inet_late = -1e30
+let mirror_current = -1e30
+let pg_high = -1e30
+let tend = time[length(time) - 1]
+if tend > t3 - 0.1*period
+  meas tran inet_early avg i(vhold) from=$&t1 to=$&t2
+  meas tran inet_late avg i(vhold) from=$&t2 to=$&t3
+  meas tran mirror_current avg meter from=$&t2 to=$&t3
+  meas tran pg_high max v(pg) from=$&t2 to=$&t3
+end
+
+* report, only while the reference runs and the chain has settled
+if mirror_current > 1e-9 and inet_early > -1e29 and inet_late > -1e29
+  let iref = 1e9 * mirror_current
+  let inet = 1e9 * inet_late
+  let drift = 1e9 * (inet_late - inet_early)
+  let pg_level = pg_high
+  echo "iref_na = $&iref"
+  echo "pg_v = $&pg_level"
+  echo "drift_na = $&drift"
+  let tolerance = 0.5 + 0.02*abs(inet)
+  if abs(drift) < tolerance
+    echo "inet_na = $&inet"
+  end
+end
+.endc
+.end

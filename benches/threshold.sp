@@ -1,0 +1,67 @@
+power-good thresholds of the detector on a slow storage triangle
+.include ../circuits/reference.spice
+.include ../circuits/threshold.spice
+.include ../circuits/comparator.spice
+.include ../circuits/switch.spice
+
+* slope through the threshold window 1.0 to 1.5 V, in mV/us
+.param slope=0.03
+.param t_window={500/slope}
+.csparam t_stop={430u+2*t_window*1u}
+
+* storage triangle
+* The supply rises to 0.8 V and then takes 200 us to reach 1.0 V, so the bias has
+* settled before the window. Inside the window the slope is low enough that
+* the detector delay adds under 5 mV to the hysteresis.
+VSUPPLY supply 0 pwl(0 0 10u 0.8 210u 1.0 {210u+t_window*1u} 1.5 {310u+t_window*1u} 2.5
++ {410u+t_window*1u} 1.5 {410u+2*t_window*1u} 1.0 {430u+2*t_window*1u} 0.8)
+RSUPPLY supply vstore 1k
+
+* storage capacitor
+* With less than about 10 nF here, or a step above 0.5 us, ngspice meets a NaN on
+* vstore at some fast ready and pg edges and stops with a timestep too small.
+CSTORE vstore 0 10n
+
+* detector
+xreference vstore 0 pbias nbias reference
+xthreshold vstore 0 pbias nbias vsense vref ready threshold
+xcomparator vstore 0 nbias vsense vref ready pg comparator
+xswitch vstore vload pg 0 switch
+
+* tag load
+RLOAD vload 0 10Meg
+CLOAD vload 0 0.1p
+
+* half of the storage level, for the crossings
+BHALF half 0 v=0.5*v(vstore)
+
+.control
+save v(vstore) v(pg) v(half)
+tran 0.5u $&t_stop
+
+let vrise_at = 0
+let vfall_at = 0
+
+* crossings, looked for only where they exist
+let excess = v(pg) - v(half)
+let excess_top = vecmax(excess)
+let last = length(excess) - 1
+if excess_top > 0
+  meas tran vrise_at find v(vstore) when v(pg)=v(half) rise=1
+  if excess[last] < 0
+    meas tran vfall_at find v(vstore) when v(pg)=v(half) fall=last
+  end
+end
+
+if vrise_at > 0.5
+  echo "vrise_v = $&vrise_at"
+end
+if vfall_at > 0.5
+  echo "vfall_v = $&vfall_at"
+end
+if vrise_at > 0.5 and vfall_at > 0.5
+  let hyst = 1000 * (vrise_at - vfall_at)
+  echo "hyst_mv = $&hyst"
+end
+.endc
+.end

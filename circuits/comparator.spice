@@ -1,0 +1,52 @@
+.subckt comparator vstore gnd nbias inp inn ready pg
+
+* tail
+XMN_TAIL tail nbias gnd gnd sg13_hv_nmos w=1u l=5u              ; one Iref
+
+* input pair
+XMN_INP load_inp inp tail gnd sg13_hv_nmos w=6u l=3u         ; 18 um2 keeps the pair sigma near 2 mV
+XMN_INN load_inn inn tail gnd sg13_hv_nmos w=6u l=3u
+
+* hysteresis
+* While pg is high five more input units join the inp side, so the pair trips at
+* inp = inn rising and about nVt ln 6 lower falling. They drain into the diode
+* load, which keeps their capacitance off the high-impedance decide node.
+XMN_HYST load_inp pg hyst gnd sg13_hv_nmos w=1u l=0.45u
+XMN_INP_H1 hyst inp tail gnd sg13_hv_nmos w=6u l=3u
+XMN_INP_H2 hyst inp tail gnd sg13_hv_nmos w=6u l=3u
+XMN_INP_H3 hyst inp tail gnd sg13_hv_nmos w=6u l=3u
+XMN_INP_H4 hyst inp tail gnd sg13_hv_nmos w=6u l=3u
+XMN_INP_H5 hyst inp tail gnd sg13_hv_nmos w=6u l=3u
+
+* diode loads
+XMP_LOAD_INP load_inp load_inp vstore vstore sg13_hv_pmos w=2u l=2u
+XMP_LOAD_INN load_inn load_inn vstore vstore sg13_hv_pmos w=2u l=2u
+
+* second stage
+XMP_SOURCE decide load_inp vstore vstore sg13_hv_pmos w=2u l=2u
+XMP_TURN turn load_inn vstore vstore sg13_hv_pmos w=2u l=2u
+XMN_TURN turn turn gnd gnd sg13_hv_nmos w=2u l=2u
+XMN_SINK decide turn gnd gnd sg13_hv_nmos w=2u l=2u
+
+* ready gate
+* The ready input is skewed so that a ready level halfway up still holds pg low.
+XMP_NAND_DECIDE pgb decide vstore vstore sg13_hv_pmos w=0.5u l=0.45u
+XMP_NAND_READY pgb ready vstore vstore sg13_hv_pmos w=2u l=0.45u
+XMN_NAND_DECIDE pgb decide series gnd sg13_hv_nmos w=0.5u l=0.45u
+XMN_NAND_READY series ready gnd gnd sg13_hv_nmos w=0.5u l=4u
+
+* output driver
+* The pull-down holds pg low whenever ready is low, because pgb then follows vstore.
+XMP_OUT pg pgb vstore vstore sg13_hv_pmos w=1u l=0.45u
+XMN_OUT pg pgb gnd gnd sg13_hv_nmos w=0.5u l=0.45u
+
+* wire loads
+XC_TAIL tail gnd cparasitic c=1f
+XC_HYST hyst gnd cparasitic c=1f
+XC_LOAD_INP load_inp gnd cparasitic c=1f
+XC_LOAD_INN load_inn gnd cparasitic c=1f
+XC_TURN turn gnd cparasitic c=1f
+XC_DECIDE decide gnd cparasitic c=1f
+XC_PGB pgb gnd cparasitic c=1f
+XC_PG pg gnd cparasitic c=2f
+.ends comparator

@@ -1,0 +1,32 @@
+held_current, attempt 3
+=========================
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - bench
+     - held (schematic, -25 dBm, storage held at 1.2 V, 2 ps step)
+   * - stages N
+     - 12
+   * - coupling and hold capacitors
+     - 60 fF each (cap_cmim)
+   * - shunt capacitor Cm
+     - 2.1 fF (cap_cmim, 1.14 um square)
+   * - inductor
+     - 104.1 nH with Q 40, the tt value at every corner
+   * - diodes
+     - sg13_lv_pmos w=1u l=0.13u
+   * - iout_na at tt
+     - 144.0
+   * - iout_na at ss_cold
+     - 0.088
+   * - iout_na at ff_hot
+     - 32.6
+
+Twelve stages raise ss_cold and ff_hot a little and lose the tt row. The row needs 150 nA at every corner. At ss_cold the diode drop is about 90 mV
+higher than at tt and the match detunes with Ck, and at ff_hot Ck falls by about 8 %
+against the fixed inductor at a loaded Q near 16. A check run outside the rules, with
+the inductor retuned to the ss_cold Ck, gave 45.5 nA for ten stages and 55 nA for eight,
+so tuning alone does not close ss_cold.

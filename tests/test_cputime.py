@@ -1,0 +1,53 @@
+import os
+
+import pytest
+
+from analysis import cputime
+
+
+def make_run(folder, start, seconds):
+    folder.mkdir(parents=True)
+    deck = folder / "run.sp"
+    log = folder / "run.log"
+    deck.write_text("title\n.end\n")
+    log.write_text("done\n")
+    os.utime(deck, (start, start))
+    os.utime(log, (start + seconds, start + seconds))
+
+
+def test_known_durations(tmp_path):
+    make_run(tmp_path / "held" / "tt", 1000, 120)
+    make_run(tmp_path / "held" / "ss_cold", 1000, 300)
+    make_run(tmp_path / "loop" / "tt", 1000, 5)
+    rows = {row[0]: row for row in cputime.summary(cputime.bench_times(tmp_path))}
+    assert rows["held"][1:4] == (2, pytest.approx(420), pytest.approx(300))
+    assert rows["held"][4] == "ss_cold"
+    assert rows["loop"][2] == pytest.approx(5)
+
+
+@pytest.mark.parametrize("first, second", [(50, 200), (200, 50)])
+def test_longest_in_both_orders(tmp_path, first, second):
+    make_run(tmp_path / "threshold" / "a", 1000, first)
+    make_run(tmp_path / "threshold" / "b", 1000, second)
+    row = cputime.summary(cputime.bench_times(tmp_path))[0]
+    assert row[3] == pytest.approx(200)
+    assert row[4] == ("b" if second > first else "a")
+
+
+def test_missing_log_fails(tmp_path):
+    make_run(tmp_path / "held" / "tt", 1000, 10)
+    (tmp_path / "held" / "tt" / "run.log").unlink()
+    with pytest.raises(ValueError, match="run.log is missing"):
+        cputime.bench_times(tmp_path)
+
+
+def test_log_older_than_deck_fails(tmp_path):
+    make_run(tmp_path / "held" / "tt", 1000, -10)
+    with pytest.raises(ValueError, match="older"):
+        cputime.bench_times(tmp_path)
+
+
+def test_empty_or_missing_folder_fails(tmp_path):
+    with pytest.raises(ValueError, match="no runs"):
+        cputime.bench_times(tmp_path)
+    assert cputime.main([str(tmp_path / "absent")]) == 1
