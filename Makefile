@@ -45,8 +45,8 @@ creep:
 	signoff sim signoff/lesrec.toml creep --corner ff_hot
 
 half-slope:
-	signoff sim signoff/lesrec.toml threshold --corner tt --at slope_scale=1
-	signoff sim signoff/lesrec.toml threshold --corner tt --at slope_scale=0.5
+	signoff sim signoff/lesrec.toml threshold --corner tt --samples 0 --at slope=0.03
+	signoff sim signoff/lesrec.toml threshold --corner tt --samples 0 --at slope=0.015
 
 clean:
 	rm -rf build

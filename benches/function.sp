@@ -8,6 +8,7 @@ whole IP from -20 dBm, power-good and load switch closing on a 2 pF store
 .include ../circuits/lesrec.spice
 
 .param prf_dbm=-20
+.param pg_init=0
 .param ra=50
 .param frf=2.45g
 .param level={prf_dbm}
@@ -46,8 +47,9 @@ BCLOSED closed 0 v=v(vload)-0.9*v(vstore)
 .ic v(xlesrec.xmultiplier.node1)=0.075 v(xlesrec.xmultiplier.node2)=0.2 v(xlesrec.xmultiplier.node3)=0.275
 .ic v(xlesrec.xmultiplier.node4)=0.4 v(xlesrec.xmultiplier.node5)=0.475 v(xlesrec.xmultiplier.node6)=0.6
 .ic v(xlesrec.xmultiplier.node7)=0.675 v(xlesrec.xmultiplier.node8)=0.8 v(xlesrec.xmultiplier.node9)=0.875
-.ic v(xlesrec.xcomparator.decide)=0 v(xlesrec.xcomparator.pgb)=1.0 v(pg)=0
-.ic v(xlesrec.xswitch.gate)=1.0
+* pg_init=1 starts the comparator in spend instead, for the opposite-state run.
+.ic v(xlesrec.xcomparator.decide)={pg_init} v(xlesrec.xcomparator.pgb)={1-pg_init} v(pg)={pg_init}
+.ic v(xlesrec.xswitch.gate)={1-pg_init}
 .nodeset v(xlesrec.pbias)=0.367 v(xlesrec.nbias)=0.520
 
 .control

@@ -9,6 +9,7 @@ net current into the storage node after the detector's draw
 
 .param prf_dbm=-25
 .param vhold=1.2
+.param pg_init=0
 .param ra=50
 .param frf=2.45g
 .param pa={1e-3*pwr(10, prf_dbm/10)}
@@ -36,13 +37,14 @@ XMIRROR meter xlesrec.nbias 0 0 sg13_hv_nmos w=1u l=5u
 * carrier time steps, so the chain starts near its ladder levels as in the held bench,
 * the comparator's regenerative nodes start at accumulate as in the function bench, and
 * the bias nodes only get a nodeset, so the reference still has to hold itself up.
+* pg_init=1 starts the comparator in spend, for a held level above the rising threshold.
 .ic v(xlesrec.xmultiplier.node1)={0.1*vhold-0.025} v(xlesrec.xmultiplier.node2)={0.2*vhold+0.003}
 .ic v(xlesrec.xmultiplier.node3)={0.3*vhold-0.025} v(xlesrec.xmultiplier.node4)={0.4*vhold+0.003}
 .ic v(xlesrec.xmultiplier.node5)={0.5*vhold-0.025} v(xlesrec.xmultiplier.node6)={0.6*vhold+0.003}
 .ic v(xlesrec.xmultiplier.node7)={0.7*vhold-0.025} v(xlesrec.xmultiplier.node8)={0.8*vhold+0.003}
 .ic v(xlesrec.xmultiplier.node9)={0.9*vhold-0.025}
-.ic v(xlesrec.xcomparator.decide)=0 v(xlesrec.xcomparator.pgb)={vhold} v(pg)=0
-.ic v(xlesrec.xswitch.gate)={vhold} v(vload)=0
+.ic v(xlesrec.xcomparator.decide)={vhold*pg_init} v(xlesrec.xcomparator.pgb)={vhold*(1-pg_init)} v(pg)={vhold*pg_init}
+.ic v(xlesrec.xswitch.gate)={vhold*(1-pg_init)} v(vload)={vhold*pg_init}
 .nodeset v(xlesrec.pbias)={vhold-0.83} v(xlesrec.nbias)=0.52
 
 .control

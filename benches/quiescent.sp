@@ -9,6 +9,12 @@ quiescent current of the detector at 1.2 V
 VSUPPLY supply 0 pwl(0 0 1m 1.2)
 RSUPPLY supply vstore 1k
 
+* pg start
+* pg_init=1 starts pg high instead, for the opposite-state run, which must give
+* the same figure.
+.param pg_init=0
+.ic v(pg)={1.2*pg_init}
+
 * storage capacitor
 * A small store, far below the application's, keeps the ramp shape and spares
 * ngspice the NaN that an unloaded vstore meets at fast pg and ready edges.
@@ -42,15 +48,20 @@ let reference_current = -1
 let threshold_current = -1
 let comparator_current = -1
 let mirror_current = -1
+let pg_late = -1
 meas tran reference_current avg i(vreference) from=2.9m to=3m
 meas tran threshold_current avg i(vthreshold) from=2.9m to=3m
 meas tran comparator_current avg i(vcomparator) from=2.9m to=3m
 meas tran mirror_current avg i(vmeter) from=2.9m to=3m
+meas tran pg_late max v(pg) from=2.9m to=3m
 
 * report, with the block currents only while the reference runs
 if mirror_current > -1
   let iref = 1e9 * mirror_current
   echo "iref_na = $&iref"
+end
+if pg_late > -1
+  echo "pg_v = $&pg_late"
 end
 if mirror_current > 1e-9
   let total = 1e9 * (reference_current + threshold_current + comparator_current)
