@@ -9,7 +9,7 @@ sizing:
 	$(PYTHON) -m analysis.rectenna
 
 function:
-	signoff sim signoff/lesrec.toml function --corner tt
+	signoff sim -j 2 signoff/lesrec.toml function --corner tt
 
 check: test signoff pending
 
@@ -28,25 +28,25 @@ cputime:
 
 # review runs, recorded in doc/review_runs.rst
 opposite-state:
-	signoff sim signoff/lesrec.toml function --corner ff_hot --at pg_init=1
-	signoff sim signoff/lesrec.toml quiescent --corner tt --at pg_init=1
+	signoff sim -j 2 signoff/lesrec.toml function --corner ff_hot --at pg_init=1
+	signoff sim -j 2 signoff/lesrec.toml quiescent --corner tt --at pg_init=1
 
 # The copy holds a reference without its start-up, so both benches must print no figure.
 dead-reference:
 	rm -rf build/dead-reference && mkdir -p build/dead-reference
 	git ls-files | tar -cf - -T - | tar -xf - -C build/dead-reference
 	cd build/dead-reference && patch -p1 < tests/faults/dead_reference.patch
-	cd build/dead-reference && signoff sim signoff/lesrec.toml quiescent --corner tt > quiescent.log 2>&1; \
+	cd build/dead-reference && signoff sim -j 2 signoff/lesrec.toml quiescent --corner tt > quiescent.log 2>&1; \
 	  cat quiescent.log; ! grep -q 'iq_na=' quiescent.log
-	cd build/dead-reference && signoff sim signoff/lesrec.toml loop --corner tt > loop.log 2>&1; \
+	cd build/dead-reference && signoff sim -j 2 signoff/lesrec.toml loop --corner tt > loop.log 2>&1; \
 	  cat loop.log; ! grep -q 'peak_gain_db=' loop.log
 
 creep:
-	signoff sim signoff/lesrec.toml creep --corner ff_hot
+	signoff sim -j 2 signoff/lesrec.toml creep --corner ff_hot
 
 half-slope:
-	signoff sim signoff/lesrec.toml threshold --corner tt --samples 0 --at slope=0.03
-	signoff sim signoff/lesrec.toml threshold --corner tt --samples 0 --at slope=0.015
+	signoff sim -j 2 signoff/lesrec.toml threshold --corner tt --samples 0 --at slope=0.03
+	signoff sim -j 2 signoff/lesrec.toml threshold --corner tt --samples 0 --at slope=0.015
 
 clean:
 	rm -rf build
