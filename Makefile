@@ -27,8 +27,9 @@ cputime:
 	$(PYTHON) -m analysis.cputime build/signoff/lesrec/spec
 
 # review runs, recorded in doc/review_runs.rst
+# function must print no t_close_us when pg starts high, so its exit status is not used.
 opposite-state:
-	signoff sim -j 2 signoff/lesrec.toml function --corner ff_hot --at pg_init=1
+	-signoff sim -j 2 signoff/lesrec.toml function --corner ff_hot --at pg_init=1
 	signoff sim -j 2 signoff/lesrec.toml quiescent --corner tt --at pg_init=1
 
 # The copy holds a reference without its start-up, so both benches must print no figure.

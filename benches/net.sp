@@ -48,32 +48,49 @@ XMIRROR meter xlesrec.nbias 0 0 sg13_hv_nmos w=1u l=5u
 .nodeset v(xlesrec.pbias)={vhold-0.83} v(xlesrec.nbias)=0.52
 
 .control
-save i(vhold) i(vmeter) v(pg)
+save v(vstore) v(pg) i(vhold) i(vmeter)
 let period = 1/2.45e9
 let tstop = 2000*period
-* Steps are capped at 2 ps, as in the held bench, because coarser steps shift the resonance.
-tran 2p $&tstop 0 2p
-
-* two windows of 500 whole cycles
 let t1 = 1000*period
 let t2 = 1500*period
 let t3 = 2000*period
-let meter = -i(vmeter)
 
-* A failed meas leaves these marks in place, and nothing is printed for them.
-let inet_early = -1e30
-let inet_late = -1e30
-let mirror_current = -1e30
-let pg_high = -1e30
-let tend = time[length(time) - 1]
-if tend > t3 - 0.1*period
-  meas tran inet_early avg i(vhold) from=$&t1 to=$&t2
-  meas tran inet_late avg i(vhold) from=$&t2 to=$&t3
-  meas tran mirror_current avg meter from=$&t2 to=$&t3
-  meas tran pg_high max v(pg) from=$&t2 to=$&t3
+* A start in accumulate above the rising threshold flips to spend within the run and
+* never settles, so such a run is repeated once from spend, the state that a storage
+* node arriving from below would be in.
+let again = 1
+let attempt = 0
+while again > 0
+  * Steps are capped at 2 ps, as in the held bench, because coarser steps shift the resonance.
+  tran 2p $&tstop 0 2p
+  let again = 0
+  let attempt = attempt + 1
+  let meter = -i(vmeter)
+
+  * A failed meas leaves these marks in place, and nothing is printed for them.
+  let inet_early = -1e30
+  let inet_late = -1e30
+  let mirror_current = -1e30
+  let pg_first = -1e30
+  let pg_high = -1e30
+  let level = -1e30
+  let tend = time[length(time) - 1]
+  if tend > t3 - 0.1*period
+    meas tran inet_early avg i(vhold) from=$&t1 to=$&t2
+    meas tran inet_late avg i(vhold) from=$&t2 to=$&t3
+    meas tran mirror_current avg meter from=$&t2 to=$&t3
+    meas tran pg_first find v(pg) at=0
+    meas tran pg_high max v(pg) from=$&t2 to=$&t3
+    meas tran level find v(vstore) at=$&t3
+  end
+  if level > 0 and pg_first < 0.5*level and pg_high > 0.5*level and attempt < 2
+    alterparam pg_init=1
+    reset
+    let again = 1
+  end
 end
 
-* report, only while the reference runs and the chain has settled
+* two windows of 500 whole cycles, only while the reference runs and the chain has settled
 if mirror_current > 1e-9 and inet_early > -1e29 and inet_late > -1e29
   let iref = 1e9 * mirror_current
   let inet = 1e9 * inet_late

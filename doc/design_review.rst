@@ -24,7 +24,7 @@ First review
      - high
      - The sizing script uses the large-signal form Rin = Vin / (2 N IL) (1 + Cs/Cc)^2.
        Equation (18) stays as the small-signal figure.
-     - @DR1@
+     - A sizing test gives 230 kOhm at N = 8, 150 nA and 0.55 V (passes). The held bench reads rin_kohm 187 and ck_ff 37.5 at tt, against the script's 186 kOhm and 37.4 fF.
    * - DR-2
      - With L frozen at its typical value, ss_cold raises the diode drop by about
        80 mV and detunes the match, so the held current falls to 30 to 75 nA.
@@ -32,26 +32,26 @@ First review
      - The sizing script evaluates all three corners with one L. The diodes have the
        n-well tied to the gate and the channel length at the minimum of the slow and
        cold threshold. Estimated loads use cparasitic, so they follow the cap corner.
-     - @DR2@
+     - Held bench with one inductor, schematic: 164.3 nA at tt, 0.049 nA at ss_cold and 28.4 nA at ff_hot. The row is unmet at two corners after three recorded attempts (doc/attempts) and stays pending. The sizing test of held current against Ck moved by 5 % passes. The Cm sweep target is not built yet.
    * - DR-3
      - The rf pad was missing from Ck.
      - medium
      - A 10 fF TopMetal2 pad is counted in Ck and loads rf in every RF bench.
-     - @DR3@
+     - Held at tt with the pad load: 164.3 nA. The pad loads rf in the held, net and function benches.
    * - DR-4
      - Two Vgs terms in the rising threshold give a drift of -1.3 to -2.5 mV/K that
        no PTAT term can cancel.
      - high
      - Exactly one Vgs term enters the threshold, and the rest is PTAT or a ratio of
        the storage node.
-     - @DR4@
+     - Threshold bench, schematic: 1.253 V at tt, 1.352 V at ss_cold, 1.144 V at ff_hot. Mismatch at ss_cold, 30 samples: 1.315 to 1.392 V with sigma 21.1 mV (rows pg_rise_mismatch and pg_rise_sigma met). Hand runs at ss 70 C and ff 0 C gave 1.266 V and 1.214 V.
    * - DR-5
      - In cold start a starved threshold stack reads above threshold and pg rises
        onto the tag.
      - high
      - A ready flag enables the pg pull-up, and an always-on pull-down holds pg low
        until then.
-     - @DR5@
+     - Startup bench, both ramps, every corner: pg_max_v at most 0.188 V and the reference running (iref_na 5.2 to 13.1). The creep bench (0 to 1.1 V in 40 ms) at every corner: pg_max_v at most 0.073 V.
    * - DR-6
      - Benches started inside the hysteresis band let the operating point choose the
        mode, and pg starting high gives a false pass.
@@ -59,27 +59,27 @@ First review
      - The falling threshold is aimed at 1.02 V or more. quiescent and net ramp the
        storage node up from 0 V. function sets .ic at accumulate, prints pg_start_v
        and gives no t_close_us when pg starts high.
-     - @DR6@
+     - The falling threshold is 1.127 V at tt and 1.237 V at ss_cold but 1.000 V at ff_hot, so the row pg_fall is pending. The opposite-state runs (doc/review_runs.rst) keep the mode, and function gives no t_close_us from a start with pg high. The net bench starts at its held level with .ic at accumulate, not from a ramp, because a ramp leaves the multiplier chain pumping up for tens of microseconds at carrier steps, and a start above the rising threshold is run again from spend.
    * - DR-7
      - A failed operating point becomes a transient from zero, and the quiescent row
        then passes on leakage.
      - high
      - quiescent, loop, net and function print iref_na and give no figure when the
        reference is not running. No bench uses uic.
-     - @DR7@
+     - make dead-reference: quiescent and loop on a copy without start-up print no figure (doc/review_runs.rst).
    * - DR-8
      - At -20 dBm with a light load the storage node and the lv diodes pass their
        ratings.
      - medium
      - The function run stops once vload reaches 90 % of vstore. The strong-field
        sweep is a make target.
-     - @DR8@
+     - The function bench stops at closure. The strong-field target is not built yet and is pending.
    * - DR-9
      - The 10 uF charge needs 10^11 carrier cycles, and RF benches cost more CPU time
        than planned.
      - medium
      - The model gets an envelope form. The CPU time of each bench is recorded.
-     - @DR9@
+     - CPU time per bench is in the README. The envelope model is not built yet and is pending.
 
 Second review
 -------------
@@ -97,27 +97,27 @@ Second review
      - ready defined as a current ratio goes high on a starved reference while the
        storage node creeps up slowly, and no bench ramps slowly enough to show it.
      - high
-     - @SR1FIX@
-     - @SR1@
+     - ready needs the PTAT drop at vref to reach an absolute level before it can rise, and a quarter-unit pull-up loses to a sink fed four times harder while the reference is weak. The creep bench ramps the storage node from 0 to 1.1 V in 40 ms.
+     - Row pg_low_creep, every corner: pg_max_v 0.036 V at tt, 0.073 V at ss_cold, 0.027 V at ff_hot. ready rises at 0.82 to 0.88 V of vstore.
    * - SR-2
      - A fast storage ramp with RF off leaves the multiplier nodes near 0 V, so the
        last lv diode sees almost the whole storage voltage.
      - medium
-     - @SR2FIX@
-     - @SR2@
+     - hv PMOS clamps from hold node to hold node bound each lv diode to one clamp drop and one forward drop. They see 0.24 V in normal operation and load no coupled node.
+     - Row lv_diode_stress, stress bench on lesrec with rf off: at most 1.281 V (ss_cold, 10 us ramp) against 1.65 V. The held current at tt stayed at 164.3 nA.
    * - SR-3
      - The load switch had no rated current, so a switch of 1 MOhm passed every row.
      - medium
-     - @SR3FIX@
-     - @SR3@
+     - The switch is rated for 10 uA with at most 50 mV of drop at vstore = 1.05 V, and at most 1 nA off-state leakage into a grounded vload at vstore = 2.5 V.
+     - Rows switch_drop and switch_leakage, switchload bench: drop 23.2, 29.5 and 19.4 mV, leakage 0.0006, 0.00001 and 0.052 nA at tt, ss_cold and ff_hot.
    * - SR-4
      - A moving triangle adds the detector's delay to the measured hysteresis.
      - medium
-     - @SR4FIX@
-     - @SR4@
+     - The storage node moves at 0.03 mV/us through the 1.0 to 1.5 V window of the threshold bench, and a make target repeats the run at half the slope.
+     - make half-slope at tt: 126.04 mV at the bench slope and 125.19 mV at half of it.
    * - SR-5
      - At -25 dBm the storage node can stall below the rising threshold while the net
        current at 1.2 V looks healthy.
      - medium
-     - @SR5FIX@
-     - @SR5@
+     - The net bench also holds the storage node at 1.45 V, the highest rising threshold allowed, and the project row net_at_threshold needs a positive net current there. The detector model with its fitted supply current is not built yet.
+     - Row net_at_threshold, net bench at 1.45 V: 82.0 nA at tt, -27.7 nA at ss_cold, -90.7 nA at ff_hot. The row is pending.

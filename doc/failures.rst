@@ -78,3 +78,49 @@ Loop gain off by 1 dB
    The transient loop measurement read up to 1 dB wrong until the mean was removed
    before the sums and the step was limited to a fortieth of a period. Shown by the
    loop bench at tt against an ac run.
+
+Comparator, switch and their benches
+------------------------------------
+
+Time step too small in the threshold bench
+   About 8 of 31 threshold runs stopped with a time step too small at fast ready and
+   pg edges, where ngspice showed a NaN on vstore. A 10 nF store behind the 1 kOhm
+   source and a 0.5 us largest step brought it to 0 of 31, where a 1 us step still
+   failed 1 of 31. Shown by the threshold bench at ss_cold with 30 samples.
+
+Delay inflated the measured hysteresis
+   The first comparator kept its gain on one high-impedance node that had to swing
+   0.45 to 0.63 V on nanoamps, and its delay added 20 to 30 mV to the measured
+   hysteresis at 1 mV/us. The first stage now has diode loads and a mirror second
+   stage, and the storage node moves at 0.03 mV/us through the 1.0 to 1.5 V window.
+   Shown by the threshold bench at tt at the full and at half the slope.
+
+Operating point lost at ss_cold
+   Nodesets on vref and ready at their tt levels made the function bench's operating
+   point fail at ss_cold, so ngspice fell back to a transient from zero. Only pbias and
+   nbias get a nodeset now. Shown by the function bench at ss_cold.
+
+Reference meter read zero at the initial point
+   The unit mirror that reads the reference current gave 0 at the .ic point itself. It
+   is read 20 ps later. Shown by the function bench at tt.
+
+Missing closure voided the function run
+   A closure measurement that found no crossing voided the whole run, so pg_start_v and
+   iref_start_na were lost too. The measurement now runs only when the run stopped on
+   closure, and the threshold bench has the same guard. Shown by the function bench at
+   ss_cold.
+
+Lead integration
+----------------
+
+Net bench never settled from a ramp
+   A net run that ramped the storage node from 0 V and then started the carrier read
+   -34.5 nA at tt, still drifting by 4.9 nA in 1.5 us, because the multiplier chain
+   starts from 0 V and pumps up for tens of microseconds. The bench now holds the
+   storage node at its level from the start, with the chain near its ladder levels and
+   the comparator at accumulate by .ic, and it reads 120.5 nA at tt.
+
+Net bench at carrier steps too slow
+   A carrier time step of a sixteenth of a period, forced by a pulse source, took 13
+   minutes for 8 us of the whole IP and was coarser than the held bench allows. The net
+   bench now uses the held bench's 2 ps step over 2000 cycles.

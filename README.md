@@ -23,7 +23,43 @@ L and R for a Q of 40, with one value at every corner.
 
 ## Results
 
-@RESULTS@
+Every figure below is from the schematic, in one `signoff run signoff/lesrec.toml` of
+this tree, at the corner named (tt 27 C, ss_cold ss 0 C, ff_hot ff 70 C). Rows that
+are not met are listed in signoff/pending with their reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| held_current, held at 1.2 V, -25 dBm | at least 150 nA | 164.3 | 0.049 | 28.4 | met at tt only |
+| held_current_30dbm (stretch) | at least 40 nA | 1.38 | | | missed |
+| net_current (recorded) | | 120.6 | -28.6 | not settled | |
+| net_at_threshold, held at 1.45 V | above 0 nA | 82.0 | -27.7 | -90.7 | met at tt only |
+| quiescent at 1.2 V | at most 100 nA | 43.8 | | | met |
+| pg_rise | 1.05 to 1.45 V | 1.253 | 1.352 | 1.144 | met |
+| pg_fall | at least 1.02 V | 1.127 | 1.237 | 1.000 | met at tt and ss_cold |
+| pg_hysteresis | at least 100 mV | 126.0 | 115.6 | 143.9 | met |
+| pg_rise_mismatch, 30 samples | 1.05 to 1.45 V | | 1.315 to 1.392 | | met |
+| pg_rise_sigma, 30 samples | at most 30 mV | | 21.1 | | met |
+| reference_starts, 10 us and 1 ms ramps | at least 1 nA | 7.62 | 5.17 | 13.07 | met |
+| pg_low_below_0v9, same ramps | at most 0.3 V | 0.149 | 0.188 | 0.091 | met |
+| pg_low_creep, 40 ms ramp to 1.1 V | at most 0.3 V | 0.036 | 0.073 | 0.027 | met |
+| reference_loop | at most -3 dB | -8.92 | -9.03 | -8.70 | met |
+| function_typical, -20 dBm, 2 pF from 1.0 V | at most 10 us | 2.30 | | | met |
+| function | at most 10 us | 2.30 | no closure | 1.64 | met at tt and ff_hot |
+| lv_diode_stress, 10 us and 1 ms ramps | at most 1.65 V | 1.093 | 1.281 | 0.870 | met |
+| switch_drop at 10 uA, vstore 1.05 V | at most 50 mV | 23.2 | 29.5 | 19.4 | met |
+| switch_leakage at vstore 2.5 V | at most 1 nA | 0.0006 | 0.00001 | 0.052 | met |
+| model_agreement | at most 15 % | | | | the model is not built |
+
+The held current at tt is the design's principal figure and its principal risk. At
+ss_cold the diode drop rises by about 90 mV and Ck moves against an inductor fixed at
+its tt value, and the held current collapses. At ff_hot Ck falls by about 8 % at a
+loaded Q near 16, which detunes the match. The extra figures of the held bench at tt
+are rin_kohm 187 and ck_ff 37.5.
+
+The longest runs of that sign-off, each on one core, took 1143 s (function at ss_cold,
+which runs its whole 10.5 us without closure), 431 to 441 s (each net run), 241 s
+(function at tt) and 125 to 128 s (each held run). The spec check took 1541 s on
+8 cores. `make cputime` lists every bench after a run.
 
 ## Use
 
@@ -63,4 +99,4 @@ Longer runs have their own targets, and their results are kept in doc/review_run
 | analysis/ | the sizing script rectenna.py and the run-time summary cputime.py |
 | signoff/ | lesrec.toml, the locked lesrec.limits.toml, and pending |
 | tests/ | pytest for the Python code, and faults/ for deliberate test patches |
-| doc/ | the design review, the failures met, and the review runs |
+| doc/ | the design review, the failures met, the review runs, and the recorded sizing attempts of unmet rows (attempts/) |
