@@ -48,16 +48,16 @@ XMIRROR meter xlesrec.nbias 0 0 sg13_hv_nmos w=1u l=5u
 .nodeset v(xlesrec.pbias)={vhold-0.83} v(xlesrec.nbias)=0.52
 
 .control
-save v(vstore) v(pg) i(vhold) i(vmeter)
+save v(vstore) v(pg) v(xlesrec.vsense) v(xlesrec.vref) i(vhold) i(vmeter)
 let period = 1/2.45e9
 let tstop = 2000*period
 let t1 = 1000*period
 let t2 = 1500*period
 let t3 = 2000*period
 
-* A start in accumulate above the rising threshold flips to spend within the run and
-* never settles, so such a run is repeated once from spend, the state that a storage
-* node arriving from below would be in.
+* A start in accumulate above the rising threshold drifts toward spend for longer than
+* the run, so a run that ends with vsense above vref and pg still low is repeated once
+* from spend, the state that a storage node arriving from below would be in.
 let again = 1
 let attempt = 0
 while again > 0
@@ -66,6 +66,7 @@ while again > 0
   let again = 0
   let attempt = attempt + 1
   let meter = -i(vmeter)
+  let overdrive = v(xlesrec.vsense) - v(xlesrec.vref)
 
   * A failed meas leaves these marks in place, and nothing is printed for them.
   let inet_early = -1e30
@@ -74,6 +75,7 @@ while again > 0
   let pg_first = -1e30
   let pg_high = -1e30
   let level = -1e30
+  let overdrive_end = -1e30
   let tend = time[length(time) - 1]
   if tend > t3 - 0.1*period
     meas tran inet_early avg i(vhold) from=$&t1 to=$&t2
@@ -82,8 +84,9 @@ while again > 0
     meas tran pg_first find v(pg) at=0
     meas tran pg_high max v(pg) from=$&t2 to=$&t3
     meas tran level find v(vstore) at=$&t3
+    meas tran overdrive_end find overdrive at=$&t3
   end
-  if level > 0 and pg_first < 0.5*level and pg_high > 0.5*level and attempt < 2
+  if level > 0 and pg_first < 0.5*level and overdrive_end > 0 and attempt < 2
     alterparam pg_init=1
     reset
     let again = 1
