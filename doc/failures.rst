@@ -124,3 +124,18 @@ Net bench at carrier steps too slow
    A carrier time step of a sixteenth of a period, forced by a pulse source, took 13
    minutes for 8 us of the whole IP and was coarser than the held bench allows. The net
    bench now uses the held bench's 2 ps step over 2000 cycles.
+
+Planted hysteresis fault crashes at ss_cold
+   With tests/faults/hysteresis_polarity.patch applied, the threshold bench reads 0.13 mV
+   of hysteresis at tt and 0.08 mV at ff_hot, but at ss_cold it stops on a time step too
+   small at vstore near 23 ms, where the comparator, now in negative feedback, sits at
+   its trip point. signoff counts the crash as no catch. A 0.2 us step and an rshunt of
+   1e12 still stopped. A 100 nF store let the run finish at 99.8 mV, only because the
+   store's 100 us lag adds to the reading, so it was not taken. The fault stays listed as
+   a miss. Shown by the fault check of signoff run and by hand runs at ss_cold.
+
+Net bench blind at ff_hot
+   At ff_hot the rising threshold (1.144 V) lies below the held 1.2 V, so a start in
+   accumulate drifted toward spend for longer than the run, and the net current was not
+   printed. A run that ends with vsense above vref and pg low is now repeated once from
+   spend with alterparam. Shown by the net bench at ff_hot.

@@ -31,7 +31,7 @@ are not met are listed in signoff/pending with their reasons.
 |---|---|---|---|---|---|
 | held_current, held at 1.2 V, -25 dBm | at least 150 nA | 164.3 | 0.049 | 28.4 | met at tt only |
 | held_current_30dbm (stretch) | at least 40 nA | 1.38 | | | missed |
-| net_current (recorded) | | 120.6 | -28.6 | not settled | |
+| net_current (recorded), held at 1.2 V | | 120.6 | -28.6 | -45.4 (pg high) | recorded |
 | net_at_threshold, held at 1.45 V | above 0 nA | 82.0 | -27.7 | -90.7 | met at tt only |
 | quiescent at 1.2 V | at most 100 nA | 43.8 | | | met |
 | pg_rise | 1.05 to 1.45 V | 1.253 | 1.352 | 1.144 | met |
@@ -56,10 +56,22 @@ its tt value, and the held current collapses. At ff_hot Ck falls by about 8 % at
 loaded Q near 16, which detunes the match. The extra figures of the held bench at tt
 are rin_kohm 187 and ck_ff 37.5.
 
-The longest runs of that sign-off, each on one core, took 1143 s (function at ss_cold,
-which runs its whole 10.5 us without closure), 431 to 441 s (each net run), 241 s
-(function at tt) and 125 to 128 s (each held run). The spec check took 1541 s on
-8 cores. `make cputime` lists every bench after a run.
+The sign-off run that made these figures took 29 minutes on 8 cores from a clean
+clone, the faults check included. The run time of each bench, each run on one core,
+is from `make cputime` after that run.
+
+| Bench | Runs | Total (s) | Longest (s) | Longest run |
+|---|---|---|---|---|
+| function | 3 | 1569 | 1110 | ss_cold, which runs its whole 10.5 us without closure |
+| net | 6 | 3214 | 951 | ff_hot, run twice because 1.2 V is above its rising threshold |
+| threshold | 33 | 1555 | 56 | ss_cold, with 30 mismatch samples |
+| stress | 6 | 723 | 168 | ss_cold, 1 ms ramp |
+| held | 4 | 606 | 154 | tt |
+| loop | 3 | 78 | 27 | ss_cold |
+| startup | 6 | 45 | 11 | ss_cold, 1 ms ramp |
+| creep | 3 | 41 | 14 | ss_cold |
+| quiescent | 1 | 3 | 3 | tt |
+| switchload | 3 | 1 | 1 | ss_cold |
 
 ## Use
 
@@ -68,12 +80,13 @@ which runs its whole 10.5 us without closure), 431 to 441 s (each net run), 241 
 | `make` | prints the sizing script's design point and runs the whole IP at typical (the function bench), with its figures |
 | `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
-Longer runs have their own targets, and their results are kept in doc/review_runs.rst.
+`make check` ends in SIGNOFF OPEN at present, because the rows and parts in
+signoff/pending are not met or not built yet. Longer runs have their own targets, and their results are kept in doc/review_runs.rst.
 
 | Target | Run |
 |---|---|
 | `make opposite-state` | function at ff_hot and quiescent at tt, each started with pg high |
-| `make dead-reference` | quiescent and loop on a copy whose reference has no start-up; both must print no figure |
+| `make dead-reference` | quiescent and loop on a copy whose reference has no start-up, where neither may print its figure |
 | `make creep` | the slow 0 to 1.1 V storage ramp at ff_hot |
 | `make half-slope` | the threshold bench at tt at its own slope and at half of it |
 | `make cputime` | the run time of each bench from the last `signoff run` |
