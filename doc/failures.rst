@@ -110,7 +110,7 @@ Missing closure voided the function run
    closure, and the threshold bench has the same guard. Shown by the function bench at
    ss_cold.
 
-Lead integration
+Whole IP benches
 ----------------
 
 Net bench never settled from a ramp
