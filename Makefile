@@ -27,9 +27,12 @@ cputime:
 	$(PYTHON) -m analysis.cputime build/signoff/lesrec/spec
 
 # review runs, recorded in doc/review_runs.rst
-# function must print no t_close_us when pg starts high, so its exit status is not used.
+# function started with pg high must report its start and give no t_close_us.
 opposite-state:
-	-signoff sim -j 2 signoff/lesrec.toml function --corner ff_hot --at pg_init=1
+	mkdir -p build
+	signoff sim -j 2 signoff/lesrec.toml function --corner ff_hot --at pg_init=1 > build/opposite-function.log 2>&1; \
+	  cat build/opposite-function.log; grep -q 'pg_start_v=' build/opposite-function.log && \
+	  ! grep -q 't_close_us=' build/opposite-function.log
 	signoff sim -j 2 signoff/lesrec.toml quiescent --corner tt --at pg_init=1
 
 # The copy holds a reference without its start-up, so both benches must print no figure.

@@ -29,9 +29,11 @@ First review
      - With L frozen at its typical value, ss_cold raises the diode drop by about
        80 mV and detunes the match, so the held current falls to 30 to 75 nA.
      - high
-     - The sizing script evaluates all three corners with one L. The diodes have the
-       n-well tied to the gate and the channel length at the minimum of the slow and
-       cold threshold. Estimated loads use cparasitic, so they follow the cap corner.
+     - The sizing script evaluates all three corners with one L. The five diodes into
+       hold nodes have the n-well tied to the gate, which lowers their drop by about
+       55 mV. The five into coupled nodes keep the well on their hold-side source, so no
+       well loads rf. The drop is flat in l, so l is the minimum. Estimated loads use
+       cparasitic, so they follow the cap corner.
      - Held bench with one inductor, schematic: 164.3 nA at tt, 0.049 nA at ss_cold and 28.4 nA at ff_hot. The row is unmet at two corners after three recorded attempts (doc/attempts) and stays pending. The sizing test of held current against Ck moved by 5 % passes. The Cm sweep target is not built yet.
    * - DR-3
      - The rf pad was missing from Ck.
@@ -56,10 +58,11 @@ First review
      - Benches started inside the hysteresis band let the operating point choose the
        mode, and pg starting high gives a false pass.
      - high
-     - The falling threshold is aimed at 1.02 V or more. quiescent and net ramp the
-       storage node up from 0 V. function sets .ic at accumulate, prints pg_start_v
-       and gives no t_close_us when pg starts high.
-     - The falling threshold is 1.127 V at tt and 1.237 V at ss_cold but 1.000 V at ff_hot, so the row pg_fall is pending. The opposite-state runs (doc/review_runs.rst) keep the mode, and function gives no t_close_us from a start with pg high. The net bench starts at its held level with .ic at accumulate, not from a ramp, because a ramp leaves the multiplier chain pumping up for tens of microseconds at carrier steps, and a start above the rising threshold is run again from spend.
+     - The falling threshold is aimed at 1.02 V or more (row pg_fall). quiescent ramps
+       the storage node up from 0 V. function and net set .ic at accumulate, function
+       prints pg_start_v and gives no t_close_us when pg starts high, and net repeats a
+       run from spend when its held level lies above the rising threshold.
+     - The falling threshold is 1.127 V at tt and 1.237 V at ss_cold but 1.000 V at ff_hot, so the row pg_fall is pending. The opposite-state runs (doc/review_runs.rst) keep the mode, and function gives no t_close_us from a start with pg high. The net bench does not ramp from 0 V as planned, because a ramp left the multiplier chain still pumping up after 6 us of carrier (-34.5 nA at tt, drifting).
    * - DR-7
      - A failed operating point becomes a transient from zero, and the quiescent row
        then passes on leakage.
@@ -72,13 +75,13 @@ First review
        ratings.
      - medium
      - The function run stops once vload reaches 90 % of vstore. The strong-field
-       sweep is a make target.
+       sweep is to be a make target.
      - The function bench stops at closure. The strong-field target is not built yet and is pending.
    * - DR-9
      - The 10 uF charge needs 10^11 carrier cycles, and RF benches cost more CPU time
        than planned.
      - medium
-     - The model gets an envelope form. The CPU time of each bench is recorded.
+     - The model is to get an envelope form. The CPU time of each bench is recorded.
      - CPU time per bench is in the README. The envelope model is not built yet and is pending.
 
 Second review
@@ -98,7 +101,7 @@ Second review
        storage node creeps up slowly, and no bench ramps slowly enough to show it.
      - high
      - ready needs the PTAT drop at vref to reach an absolute level before it can rise, and a quarter-unit pull-up loses to a sink fed four times harder while the reference is weak. The creep bench ramps the storage node from 0 to 1.1 V in 40 ms.
-     - Row pg_low_creep, every corner: pg_max_v 0.036 V at tt, 0.073 V at ss_cold, 0.027 V at ff_hot. ready rises at 0.82 to 0.88 V of vstore.
+     - Row pg_low_creep, every corner: pg_max_v 0.036 V at tt, 0.073 V at ss_cold, 0.027 V at ff_hot. ready rose at 0.82 to 0.88 V of vstore in hand runs of the creep and startup benches.
    * - SR-2
      - A fast storage ramp with RF off leaves the multiplier nodes near 0 V, so the
        last lv diode sees almost the whole storage voltage.
