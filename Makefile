@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing function check test signoff pending cputime opposite-state dead-reference creep half-slope clean
+.PHONY: all sizing function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings clean
 
 all: sizing function
 
@@ -51,6 +51,24 @@ creep:
 half-slope:
 	signoff sim -j 2 signoff/lesrec.toml threshold --corner tt --samples 0 --at slope=0.03
 	signoff sim -j 2 signoff/lesrec.toml threshold --corner tt --samples 0 --at slope=0.015
+
+# Each RF bench at its own step and at half of it, at every corner.
+STEP_BENCHES ?= held net function stress
+step-check:
+	@for bench in $(STEP_BENCHES); do for corner in tt ss_cold ff_hot; do \
+	  case $$bench in stress) steps="10n 5n";; *) steps="10p 5p";; esac; \
+	  for step in $$steps; do \
+	    signoff sim -j 2 signoff/lesrec.toml $$bench --corner $$corner --at step=$$step || exit 1; \
+	  done; done; done
+
+# Each block's shortest bench at the crossings of the specification's ranges.
+CROSSING_BENCHES ?= held loop startup quiescent threshold switchload
+CROSSING_CORNERS ?= ss_hot ff_cold ff_hot_floor ss_passives_fast ff_passives_slow
+crossings:
+	@mkdir -p build && rm -f build/crossings.log
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+	  signoff sim -j 2 review/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 || status=1; \
+	done; done; cat build/crossings.log; exit $$status
 
 clean:
 	rm -rf build

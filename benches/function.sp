@@ -15,8 +15,14 @@ whole IP from -20 dBm, power-good and load switch closing on a 2 pF store
 .param pa={1e-3*pwr(10, level/10)}
 .param va={sqrt(8*ra*pa)}
 
+* carrier on the integrator's grid, as in the held bench
+.param step=10p
+.param pi={4*atan(1)}
+.param fdrive={atan(pi*frf*step)/(pi*step)}
+.csparam tstep={step}
+
 * antenna
-VRF source 0 sin(0 {va} {frf})
+VRF source 0 sin(0 {va} {fdrive})
 RA source antenna {ra}
 XL antenna rf inductor
 
@@ -52,11 +58,14 @@ BCLOSED closed 0 v=v(vload)-0.9*v(vstore)
 .ic v(xlesrec.xswitch.gate)={1-pg_init}
 .nodeset v(xlesrec.pbias)=0.367 v(xlesrec.nbias)=0.520
 
+* trapezoidal, as in the held bench
+.options method=trap
+
 .control
 save v(vstore) v(vload) v(pg) v(closed) i(vmeter)
 stop when v(closed) > 0
 * The run ends at 10.5 us without closure, since the limit is 10 us.
-tran 10p 10.5u 0 10p
+tran $&tstep 10.5u 0 $&tstep
 
 let pg_at = -1
 let iref_at = -1

@@ -10,8 +10,18 @@ held output current of the multiplier at 1.2 V
 .param pa={1e-3*pwr(10, level/10)}
 .param va={sqrt(8*ra*pa)}
 
+* carrier on the integrator's grid
+* Trapezoidal integration at a fixed step h answers a carrier at f as the circuit would
+* at tan(pi f h)/(pi h), which is 0.2 % high at 10 ps and detunes the match. The source is
+* set to the frequency that maps onto frf, and every window counts its cycles.
+.param step=10p
+.param pi={4*atan(1)}
+.param fdrive={atan(pi*frf*step)/(pi*step)}
+.csparam tstep={step}
+.csparam period={1/fdrive}
+
 * antenna
-VRF source gnd sin(0 {va} {frf})
+VRF source gnd sin(0 {va} {fdrive})
 RA source antenna {ra}
 XL antenna rf inductor
 
@@ -28,14 +38,13 @@ VHOLD vstore gnd 1.2
 .ic v(xmult.node1)=0.095 v(xmult.node2)=0.243 v(xmult.node3)=0.335 v(xmult.node4)=0.483 v(xmult.node5)=0.575
 .ic v(xmult.node6)=0.723 v(xmult.node7)=0.815 v(xmult.node8)=0.963 v(xmult.node9)=1.055
 
+.options method=trap
+
 .control
 save v(rf) i(vrf) i(vhold)
-let period = 1/2.45e9
 let tstop = 3000*period
 
-* Steps are capped at 2 ps, about 200 a cycle. At 10 ps ck_ff read 1 % high, which moves the
-* resonance by more than the tuning the held current allows.
-tran 2p $&tstop 0 2p
+tran $&tstep $&tstop 0 $&tstep
 
 * two windows of 1000 whole cycles
 let t1 = 1000*period

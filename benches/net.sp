@@ -15,8 +15,15 @@ net current into the storage node after the detector's draw
 .param pa={1e-3*pwr(10, prf_dbm/10)}
 .param va={sqrt(8*ra*pa)}
 
+* carrier on the integrator's grid, as in the held bench
+.param step=10p
+.param pi={4*atan(1)}
+.param fdrive={atan(pi*frf*step)/(pi*step)}
+.csparam tstep={step}
+.csparam period={1/fdrive}
+
 * antenna
-VRF source 0 sin(0 {va} {frf})
+VRF source 0 sin(0 {va} {fdrive})
 RA source antenna {ra}
 XL antenna rf inductor
 
@@ -47,9 +54,11 @@ XMIRROR meter xlesrec.nbias 0 0 sg13_hv_nmos w=1u l=5u
 .ic v(xlesrec.xswitch.gate)={vhold*(1-pg_init)} v(vload)={vhold*pg_init}
 .nodeset v(xlesrec.pbias)={vhold-0.83} v(xlesrec.nbias)=0.52
 
+* trapezoidal, as in the held bench
+.options method=trap
+
 .control
 save v(vstore) v(pg) v(xlesrec.vsense) v(xlesrec.vref) i(vhold) i(vmeter)
-let period = 1/2.45e9
 let tstop = 2000*period
 let t1 = 1000*period
 let t2 = 1500*period
@@ -61,8 +70,7 @@ let t3 = 2000*period
 let again = 1
 let attempt = 0
 while again > 0
-  * Steps are capped at 2 ps, as in the held bench, because coarser steps shift the resonance.
-  tran 2p $&tstop 0 2p
+  tran $&tstep $&tstop 0 $&tstep
   let again = 0
   let attempt = attempt + 1
   let meter = -i(vmeter)

@@ -9,6 +9,8 @@ lv diode stress of the multiplier on a storage ramp from 0 to 2.5 V with rf off
 
 .param tramp=10u
 .csparam ramp={tramp}
+.param step=10n
+.csparam tstep={step}
 
 * antenna present, no carrier
 VRF source gnd 0
@@ -35,8 +37,7 @@ save v(vstore) v(xip.xmultiplier.node1) v(xip.xmultiplier.node2) v(xip.xmultipli
 let t_stop = ramp + 1m
 * Steps are capped at 10 ns, because longer steps stopped on 'timestep too small' at the rf tank
 * when the detector switched (ss_cold at 64 us, tt at 0.5 ms with a 1 ms ramp).
-let t_max = 10n
-tran $&t_max $&t_stop 0 $&t_max
+tran $&tstep $&t_stop 0 $&tstep
 
 * A run that stopped early gives no figure.
 let tend = time[length(time) - 1]

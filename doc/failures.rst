@@ -134,6 +134,27 @@ Planted hysteresis fault crashes at ss_cold
    store's 100 us lag adds to the reading, so it was not taken. The fault stays listed as
    a miss. Shown by the fault check of signoff run and by hand runs at ss_cold.
 
+Gear's phase error at the detuned corners
+   At ss_cold and -20 dBm the held bench read 12.2 nA with gear at 10 ps, 71.8 nA at
+   2 ps and 75.2 nA at 1 ps, while tt agreed within 0.3 %. Gear's numerical loss and phase
+   error move the resonance, and the detuned corners sit on the steep side of it. The RF
+   benches now integrate with the trapezoidal rule (75.2 nA at 2 ps, 76.0 nA at 1 ps).
+   Shown by the held bench at ss_cold, schematic.
+
+Function bench too slow at a 2 ps step
+   With the trapezoidal rule at 2 ps the function run at tt had not closed after its 30
+   minute allowance, against about 4 minutes at 10 ps. The carrier is now set to the
+   frequency that the trapezoidal rule maps onto 2.45 GHz at the step in use, which lets
+   the RF benches run at 10 ps (held at ss_cold and -20 dBm 76.0 nA at 10 ps, against
+   76.0 nA at 1 ps without the correction). Shown by the function bench at tt and the held
+   bench at ss_cold.
+
+Averaging window off the carrier's cycles
+   With the carrier moved off 2.45 GHz, the held bench still averaged over 1000 periods
+   of 2.45 GHz. At 5 ps that cut half a cycle of the diode current pulses and gave a drift
+   of 3.1 nA between windows, so no figure was printed. The windows now count periods of
+   the source. Shown by the held bench at ss_cold and -20 dBm.
+
 Net bench blind at ff_hot
    At ff_hot the rising threshold (1.144 V) lies below the held 1.2 V, so a start in
    accumulate drifted toward spend for longer than the run, and the net current was not
