@@ -1,7 +1,7 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from scipy import optimize, special
 
@@ -51,6 +51,12 @@ DIODE_LENGTH = 0.13e-6
 # of the diodes' own capacitance.
 DROP_EXCESS = 0.0121
 
+# Width scaling for the ceiling sweep. The diodes run in weak inversion, so at a given current the drop
+# falls by n phiT ln(W / 1 um) and the device capacitance grows in proportion to W. The excess drop is
+# held at its 1 um value. An lv n-well of a 1 um diode adds 2.9 fF to substrate (the multiplier's
+# estimated loads), also scaled with W, and loads a coupled node only when its diode's well is tied there.
+LV_WELL_CAPACITANCE = 2.9e-15
+
 
 @dataclass(frozen=True)
 class Corner:
@@ -78,6 +84,14 @@ class Design:
     stages: int
     coupling: float
     shunt: float
+    width: float = DIODE_WIDTH
+    tie: str = "source"
+
+    def __post_init__(self):
+        if self.tie not in ("source", "gate"):
+            raise ValueError(f"well tie must be source or gate, not {self.tie!r}")
+        if not self.width > 0:
+            raise ValueError(f"diode width must be positive, not {self.width!r}")
 
 
 def thermal_voltage(temperature):
@@ -210,13 +224,16 @@ def characterised_drop(current, drop, slope, phit):
     return drop + slope * phit * math.log(current / REFERENCE_CURRENT)
 
 
-def stage_drop(current, amplitude, corner):
-    # VD of (16) as the mean of the two diodes of a doubler, each at its crest current
+def stage_drop(current, amplitude, corner, width=DIODE_WIDTH, tie="source"):
+    # VD of (16) as the mean of the two diodes of a doubler, each at its crest current. The diode into
+    # a hold node keeps its well on the gate. The diode into a coupled node has it on the tie given.
     phit = thermal_voltage(corner.temperature)
+    coupled = {"source": (corner.drop_well_on_source, corner.slope_well_on_source),
+               "gate": (corner.drop_well_on_gate, corner.slope_well_on_gate)}[tie]
     drops = []
-    for drop, slope in ((corner.drop_well_on_gate, corner.slope_well_on_gate),
-                        (corner.drop_well_on_source, corner.slope_well_on_source)):
-        drops.append(characterised_drop(crest_current(current, amplitude, slope, phit), drop, slope, phit))
+    for drop, slope in ((corner.drop_well_on_gate, corner.slope_well_on_gate), coupled):
+        crest = crest_current(current, amplitude, slope, phit) * DIODE_WIDTH / width
+        drops.append(characterised_drop(crest, drop, slope, phit))
     return sum(drops) / len(drops) + DROP_EXCESS
 
 
@@ -251,7 +268,10 @@ def network(design, corner, pad=PAD_CAPACITANCE):
     shunt_side = mim_side(design.shunt)
     cc = mim_capacitance(coupling_side, coupling_side, corner.mim_scale)
     cm = mim_capacitance(shunt_side, shunt_side, corner.mim_scale)
-    cs = NODE_DEVICE + NODE_ESTIMATE * corner.parasitic_scale
+    scale = design.width / DIODE_WIDTH
+    cs = NODE_DEVICE * scale + NODE_ESTIMATE * corner.parasitic_scale
+    if design.tie == "gate":
+        cs += LV_WELL_CAPACITANCE * scale
     cn = bottom_plate(coupling_side) * corner.parasitic_scale
     cin = input_capacitance(design.stages, cc, cs, cn)
     ck = cin + cm + (RF_WIRE_CAPACITANCE + pad) * corner.parasitic_scale + corner.extra_load
@@ -285,7 +305,7 @@ def output_voltage(design, corner, inductance, current, va, ra, q, pad=PAD_CAPAC
     phit = thermal_voltage(corner.temperature)
     vin = rf_amplitude(design, corner, inductance, current, va, ra, q, pad)
     amplitude = parts.cc / (parts.cc + parts.cs) * vin
-    vd = stage_drop(current, amplitude, corner)
+    vd = stage_drop(current, amplitude, corner, design.width, design.tie)
     kr = rectification_efficiency(vin, phit)
     return multiplier_output(design.stages, parts.cc, parts.cs, kr, vin, vd, current), vin
 
@@ -369,6 +389,10 @@ def drawn(capacitance):
     return mim_capacitance(side, side)
 
 
+# the multiplier as built, ten stages of 80 fF and the smallest MIM as shunt
+PRESENT = Design(10, drawn(80e-15), drawn(0.0))
+
+
 def choose(va, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q):
     # Corners that meet the required current count first. Held currents near zero cannot rank
     # designs that all miss a corner by far, so the best worst corner is then the one that needs
@@ -386,6 +410,216 @@ def choose(va, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q):
 def score(result, required=REQUIRED_CURRENT):
     meeting = sum(1 for point in result.points.values() if point.current >= required)
     return meeting, -result.weakest[1]
+
+
+CEILING_STAGES = (4, 6, 8, 10, 12, 14, 16)
+CEILING_COUPLING = tuple(x * 1e-15 for x in range(20, 320, 20))
+CEILING_WIDTHS = (0.3e-6, 0.5e-6, 1e-6, 2e-6, 4e-6)
+CEILING_TIES = ("source", "gate")
+
+# inductance as a fraction of the tt resonance, a coarse grid and then a fine one about its best step
+COARSE_STEPS = tuple(0.88 + 0.01 * k for k in range(25))
+FINE_STEPS = tuple(0.001 * k for k in range(-10, 11))
+POWER_STEPS = tuple(0.002 * k for k in range(-10, 11))
+CHECK_LEVELS = (-25.0, -20.0)
+
+
+@dataclass(frozen=True)
+class Tuning:
+    inductance: float
+    currents: dict
+
+
+def corner_currents(design, inductance, va, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q):
+    return {corner.name: held_current(design, corner, inductance, va, ra, q).current for corner in corners}
+
+
+def refined(design, va, rank, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q,
+            coarse=COARSE_STEPS, fine=FINE_STEPS):
+    # The best tuning by rank, a key on the corner currents that is None where a tuning is barred.
+    # A later step replaces an earlier one only when it ranks strictly higher, so ties keep the first.
+    resonance = resonant_inductance(network(design, corners[0]).ck)
+
+    def best_of(steps, best):
+        for step in steps:
+            inductance = step * resonance
+            tuning = Tuning(inductance, corner_currents(design, inductance, va, corners, ra, q))
+            key = rank(tuning.currents)
+            if key is not None and (best is None or key > rank(best.currents)):
+                best = tuning
+        return best
+
+    best = best_of(coarse, None)
+    if best is None:
+        return None
+    centre = best.inductance / resonance
+    return best_of((centre + step for step in fine if step != 0), best)
+
+
+def one_inductor(design, va, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q, typical_floor=None,
+                 coarse=COARSE_STEPS, fine=FINE_STEPS):
+    # one inductor for every corner, chosen for the best worst corner, and with typical_floor given
+    # only among inductors that keep the typical corner at or above it
+    typical = corners[0].name
+
+    def rank(currents):
+        if typical_floor is not None and currents[typical] < typical_floor:
+            return None
+        return worst_corner(currents)[1]
+
+    return refined(design, va, rank, corners, ra, q, coarse, fine)
+
+
+def retuned(design, va, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q,
+            coarse=COARSE_STEPS, fine=FINE_STEPS):
+    # each corner with the inductor that serves it best, which no product with one inductor can have
+    tunings = {}
+    for corner in corners:
+        tuning = refined(design, va, lambda currents: currents[corner.name], (corner,), ra, q, coarse, fine)
+        tunings[corner.name] = tuning
+    return tunings
+
+
+@dataclass(frozen=True)
+class Case:
+    title: str
+    design: Design
+    inductances: dict
+    currents: dict
+    powers: dict = None
+
+    @property
+    def worst(self):
+        return worst_corner(self.currents)
+
+
+def single_case(title, design, tuning, corners=CORNERS):
+    return Case(title, design, {corner.name: tuning.inductance for corner in corners}, tuning.currents)
+
+
+def retuned_case(title, design, tunings):
+    return Case(title, design, {name: tuning.inductance for name, tuning in tunings.items()},
+                {name: tuning.currents[name] for name, tuning in tunings.items()})
+
+
+def designs(stages=CEILING_STAGES, couplings=CEILING_COUPLING, widths=CEILING_WIDTHS, ties=CEILING_TIES,
+            shunt=0.0):
+    for tie in ties:
+        for width in widths:
+            for count in stages:
+                for coupling in couplings:
+                    yield Design(count, drawn(coupling), drawn(shunt), width, tie)
+
+
+@dataclass(frozen=True)
+class Sweep:
+    present: Case
+    single: Case
+    single_typical_met: Case
+    ceiling: Case
+    by_width: dict
+
+
+def sweep(va, present, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q, corners=CORNERS, candidates=None,
+          required=REQUIRED_CURRENT, coarse=COARSE_STEPS, fine=FINE_STEPS):
+    # Every design is tuned three ways: one inductor for the best worst corner, the same with the
+    # typical corner kept at the required current, and the inductor retuned at each corner.
+    if candidates is None:
+        candidates = designs()
+    inductance = typical_inductance(present, va, ra, q)
+    present_case = Case("present design, tt inductor", present,
+                        {corner.name: inductance for corner in corners},
+                        corner_currents(present, inductance, va, corners, ra, q))
+    best = {"single": None, "met": None, "ceiling": None}
+    by_width = {}
+
+    def better(case, held):
+        return case is not None and (held is None or case.worst[1] > held.worst[1])
+
+    for design in candidates:
+        tuning = one_inductor(design, va, corners, ra, q, None, coarse, fine)
+        single = single_case("one inductor, best worst corner", design, tuning, corners)
+        met_tuning = one_inductor(design, va, corners, ra, q, required, coarse, fine)
+        met = None
+        if met_tuning is not None:
+            met = single_case("one inductor, best worst corner with tt met", design, met_tuning, corners)
+        ceiling = retuned_case("inductor retuned at each corner", design, retuned(design, va, corners, ra, q,
+                                                                                  coarse, fine))
+        for key, case in (("single", single), ("met", met), ("ceiling", ceiling)):
+            if better(case, best[key]):
+                best[key] = case
+        group = (design.tie, design.width)
+        held = by_width.get(group, (None, None))
+        by_width[group] = (single if better(single, held[0]) else held[0],
+                           ceiling if better(ceiling, held[1]) else held[1])
+    return Sweep(present_case, best["single"], best["met"], best["ceiling"], by_width)
+
+
+def fixed_powers(case, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q):
+    return {corner.name: required_power(case.design, corner, case.inductances[corner.name], ra, q)
+            for corner in corners}
+
+
+def retuned_powers(case, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q, steps=POWER_STEPS):
+    # the least power over inductors about the one tuned at the sweep's level
+    powers = {}
+    for corner in corners:
+        centre = case.inductances[corner.name]
+        powers[corner.name] = min(required_power(case.design, corner, (1 + step) * centre, ra, q)
+                                  for step in steps)
+    return powers
+
+
+def with_powers(case, retune, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q):
+    if case is None:
+        return None
+    powers = retuned_powers(case, corners, ra, q) if retune else fixed_powers(case, corners, ra, q)
+    return replace(case, powers=powers)
+
+
+def describe(design):
+    return (f"N {design.stages}, Cc {design.coupling * 1e15:.0f} fF, W {design.width * 1e6:.1f} um, "
+            f"coupled-node well on {design.tie}")
+
+
+def ceiling_report(result, dbm, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q,
+                   levels=CHECK_LEVELS):
+    lines = [f"held current at {dbm:.1f} dBm and power for {REQUIRED_CURRENT * 1e9:.0f} nA at "
+             f"{HELD_VOLTAGE:.1f} V, Q {q:.0f}, Ra {ra:.0f} ohm", ""]
+    header = f"{'corner':8}  {'L nH':>6}  {'held nA':>9}  {'dBm for 150 nA':>14}"
+    for case in (result.present, result.single, result.single_typical_met, result.ceiling):
+        if case is None:
+            lines += ["one inductor, best worst corner with tt met", "  no design meets tt", ""]
+            continue
+        lines += [case.title, f"  {describe(case.design)}", "  " + header]
+        for corner in corners:
+            name = corner.name
+            power = case.powers[name] if case.powers else float("nan")
+            lines.append(f"  {name:8}  {case.inductances[name] * 1e9:6.1f}  {case.currents[name] * 1e9:9.3f}  "
+                         f"{power:14.1f}")
+        lines.append(f"  worst corner {case.worst[0]}, {case.worst[1] * 1e9:.3f} nA")
+        lines.append("")
+    lines += ["best worst corner by well tie and diode width, nA",
+              f"  {'tie':6}  {'W um':>4}  {'one L':>7}  {'retuned':>7}"]
+    for (tie, width), (single, ceiling) in result.by_width.items():
+        lines.append(f"  {tie:6}  {width * 1e6:4.1f}  {single.worst[1] * 1e9:7.2f}  {ceiling.worst[1] * 1e9:7.2f}")
+    lines += ["", "present design at the bench check levels, nA",
+              f"  {'dBm':>5}  " + "  ".join(f"{corner.name:>8}" for corner in corners)]
+    for level in levels:
+        va = antenna_voltage(ra, power_from_dbm(level))
+        currents = corner_currents(result.present.design, result.present.inductances[corners[0].name], va,
+                                   corners, ra, q)
+        lines.append(f"  {level:5.1f}  " + "  ".join(f"{currents[corner.name] * 1e9:8.3f}" for corner in corners))
+    return "\n".join(lines)
+
+
+def ceiling(va, present, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q, corners=CORNERS, candidates=None):
+    result = sweep(va, present, ra, q, corners, candidates)
+    return replace(result,
+                   present=with_powers(result.present, False, corners, ra, q),
+                   single=with_powers(result.single, False, corners, ra, q),
+                   single_typical_met=with_powers(result.single_typical_met, False, corners, ra, q),
+                   ceiling=with_powers(result.ceiling, True, corners, ra, q))
 
 
 def positive(name):
@@ -418,6 +652,8 @@ def arguments(argv):
     parser.add_argument("--prf-dbm", type=finite("--prf-dbm"), default=-25.0, help="available power, dBm")
     parser.add_argument("--ra", type=positive("--ra"), default=SOURCE_RESISTANCE, help="source resistance, ohm")
     parser.add_argument("--q", type=positive("--q"), default=INDUCTOR_Q, help="inductor Q")
+    parser.add_argument("--ceiling", action="store_true",
+                        help="sweep N, Cc, diode width and well tie for held current at every corner")
     return parser.parse_args(argv)
 
 
@@ -464,6 +700,10 @@ def report(result, va, ra, q):
 def main(argv=None):
     options = arguments(argv)
     va = antenna_voltage(options.ra, power_from_dbm(options.prf_dbm))
+    if options.ceiling:
+        result = ceiling(va, PRESENT, options.ra, options.q)
+        print(ceiling_report(result, options.prf_dbm, ra=options.ra, q=options.q))
+        return 0
     result = choose(va, options.ra, options.q)
     print(report(result, va, options.ra, options.q))
     return 0

@@ -273,6 +273,144 @@ def test_weakest_corner_needs_the_most_power(design_point):
     assert design_point.powers[name] == dbm
 
 
+# ceiling sweep
+
+def minus_25_dbm():
+    return rectenna.antenna_voltage(50, rectenna.power_from_dbm(-25))
+
+
+def test_wider_diode_drops_less_by_n_phit_ln_width():
+    # weak inversion: twice the width is the current density halved, the mean slope 1.455 times phiT ln 2 less
+    typical = rectenna.CORNERS[0]
+    phit = rectenna.thermal_voltage(typical.temperature)
+    narrow = rectenna.stage_drop(150e-9, 0.3, typical)
+    wide = rectenna.stage_drop(150e-9, 0.3, typical, width=2e-6)
+    assert wide - narrow == pytest.approx(-1.455 * phit * math.log(2), rel=1e-6)
+    assert wide - narrow == pytest.approx(-0.0261, abs=0.0005)
+
+
+def test_well_tie_on_gate_lowers_the_coupled_diode_drop():
+    # At 150 nA with no drive both diodes sit at their characterised drops: (0.294 + 0.347) / 2 on the
+    # source tie and 0.294 on the gate tie, each with the excess drop of 12.1 mV.
+    typical, cold = rectenna.CORNERS[0], rectenna.CORNERS[1]
+    assert rectenna.stage_drop(150e-9, 0.0, typical) == pytest.approx(0.3326, abs=1e-6)
+    assert rectenna.stage_drop(150e-9, 0.0, typical, tie="gate") == pytest.approx(0.3061, abs=1e-6)
+    assert rectenna.stage_drop(150e-9, 0.0, cold, tie="gate") == pytest.approx(0.3961, abs=1e-6)
+
+
+def test_node_capacitance_scales_with_width_and_tie():
+    # 1 um on the source tie: 1.856 + 1.5 fF. 2 um on the gate tie: 3.712 + 1.5 + 2 x 2.9 fF of n-well.
+    typical = rectenna.CORNERS[0]
+    narrow = rectenna.Design(10, 80e-15, 2.1e-15)
+    wide = rectenna.Design(10, 80e-15, 2.1e-15, 2e-6, "gate")
+    assert rectenna.network(narrow, typical).cs == pytest.approx(3.356e-15, rel=1e-9)
+    assert rectenna.network(wide, typical).cs == pytest.approx(11.012e-15, rel=1e-9)
+    assert rectenna.network(wide, typical).ck > rectenna.network(narrow, typical).ck
+
+
+@pytest.mark.parametrize("tie,width", [("gat", 1e-6), ("Gate", 1e-6), ("", 1e-6), ("source", 0.0),
+                                       ("gate", -1e-6), ("source", float("nan"))])
+def test_garbled_design_fails(tie, width):
+    with pytest.raises(ValueError):
+        rectenna.Design(10, 80e-15, 2.1e-15, width, tie)
+
+
+@pytest.fixture(scope="module")
+def present_retuned():
+    return rectenna.retuned(rectenna.PRESENT, minus_25_dbm())
+
+
+def test_retuned_inductors_follow_ck(present_retuned):
+    # tt comes back at the built 112.7 nH, ss_cold (Ck 7.7 % up) lower and ff_hot (Ck 7.7 % down) higher
+    assert present_retuned["tt"].inductance == pytest.approx(112.7e-9, abs=0.5e-9)
+    assert present_retuned["ss_cold"].inductance == pytest.approx(104.6e-9, abs=0.5e-9)
+    assert present_retuned["ff_hot"].inductance == pytest.approx(121.8e-9, abs=0.5e-9)
+
+
+def test_retuned_currents_of_the_present_design(present_retuned):
+    # The held bench with the inductor retuned to the ss_cold Ck read 45.5 nA (attempt records).
+    assert present_retuned["tt"].currents["tt"] == pytest.approx(164.4e-9, rel=0.02)
+    assert present_retuned["ss_cold"].currents["ss_cold"] == pytest.approx(46.1e-9, rel=0.05)
+    assert present_retuned["ss_cold"].currents["ss_cold"] == pytest.approx(45.5e-9, rel=0.1)
+    assert present_retuned["ff_hot"].currents["ff_hot"] == pytest.approx(304.8e-9, rel=0.05)
+
+
+def test_one_inductor_lies_between_the_corner_peaks_in_both_orders(present_retuned):
+    typical, cold, hot = rectenna.CORNERS
+    va = minus_25_dbm()
+    forward = rectenna.one_inductor(rectenna.PRESENT, va, corners=(typical, cold, hot))
+    backward = rectenna.one_inductor(rectenna.PRESENT, va, corners=(typical, hot, cold))
+    assert forward.inductance == backward.inductance
+    assert present_retuned["ss_cold"].inductance < forward.inductance < present_retuned["ff_hot"].inductance
+    assert forward.inductance == pytest.approx(108.2e-9, abs=0.5e-9)
+    assert forward.currents["ss_cold"] == pytest.approx(5.61e-9, rel=0.05)
+    assert forward.currents["ff_hot"] == pytest.approx(5.03e-9, rel=0.05)
+    assert rectenna.worst_corner(forward.currents) == rectenna.worst_corner(backward.currents) == (
+        "ff_hot", forward.currents["ff_hot"])
+
+
+def test_one_inductor_keeps_the_typical_floor():
+    va = minus_25_dbm()
+    free = rectenna.one_inductor(rectenna.PRESENT, va)
+    kept = rectenna.one_inductor(rectenna.PRESENT, va, typical_floor=150e-9)
+    assert kept.currents["tt"] >= 150e-9
+    assert free.currents["tt"] < 150e-9
+    assert rectenna.worst_corner(kept.currents)[1] < rectenna.worst_corner(free.currents)[1]
+    assert rectenna.one_inductor(rectenna.PRESENT, va, typical_floor=1e-6) is None
+
+
+def test_sweep_picks_the_best_worst_corner_in_both_orders():
+    va = minus_25_dbm()
+    eight = rectenna.Design(8, rectenna.drawn(80e-15), rectenna.drawn(0.0))
+    worsts = {design: rectenna.worst_corner(rectenna.one_inductor(design, va).currents)[1]
+              for design in (rectenna.PRESENT, eight)}
+    assert worsts[rectenna.PRESENT] > 1.5 * worsts[eight]
+    for order in ((rectenna.PRESENT, eight), (eight, rectenna.PRESENT)):
+        result = rectenna.sweep(va, rectenna.PRESENT, candidates=order)
+        assert result.single.design == rectenna.PRESENT
+        assert result.single.worst[1] == pytest.approx(worsts[rectenna.PRESENT], rel=1e-9)
+        assert set(result.by_width) == {("source", 1e-6)}
+
+
+def test_designs_cover_the_grid():
+    grid = list(rectenna.designs(stages=(8, 10), couplings=(60e-15, 80e-15), widths=(1e-6,), ties=("source", "gate")))
+    assert len(grid) == 8
+    assert len(set(grid)) == 8
+    assert len(list(rectenna.designs())) == 7 * 15 * 5 * 2
+
+
+@pytest.fixture(scope="module")
+def present_ceiling():
+    return rectenna.ceiling(minus_25_dbm(), rectenna.PRESENT, candidates=(rectenna.PRESENT,))
+
+
+def test_ceiling_is_above_one_inductor(present_ceiling):
+    for name, current in present_ceiling.single.currents.items():
+        if name != "tt":
+            assert present_ceiling.ceiling.currents[name] > current
+    assert present_ceiling.ceiling.worst[1] > 5 * present_ceiling.single.worst[1]
+
+
+def test_ceiling_powers(present_ceiling):
+    # the present design needs -19.7 dBm at ss_cold with the tt inductor and about -24 dBm retuned
+    assert present_ceiling.present.powers["tt"] == pytest.approx(-25.2, abs=0.2)
+    assert present_ceiling.present.powers["ss_cold"] == pytest.approx(-19.7, abs=0.2)
+    assert present_ceiling.ceiling.powers["ss_cold"] == pytest.approx(-23.9, abs=0.3)
+    for name, dbm in present_ceiling.ceiling.powers.items():
+        fixed = rectenna.required_power(rectenna.PRESENT, dict((c.name, c) for c in rectenna.CORNERS)[name],
+                                        present_ceiling.ceiling.inductances[name])
+        assert dbm <= fixed + 1e-9
+
+
+def test_ceiling_report_prints_every_case(present_ceiling):
+    text = rectenna.ceiling_report(present_ceiling, -25.0)
+    for title in ("present design, tt inductor", "one inductor, best worst corner",
+                  "one inductor, best worst corner with tt met", "inductor retuned at each corner"):
+        assert title in text
+    assert re.search(r"ss_cold\s+112\.7\s+0\.05\d\s+-19\.7", text)
+    assert "-20.0" in text
+
+
 # netlists against the script
 
 def test_multiplier_netlist_matches_the_script(design_point):
@@ -342,6 +480,14 @@ def test_garbled_input_fails(option, value):
     result = run(option, value)
     assert result.returncode != 0
     assert option in result.stderr
+
+
+@pytest.mark.parametrize("options,name", [(("--ceiling", "--prf-dbm", "abc"), "--prf-dbm"),
+                                          (("--ceiling=1",), "--ceiling"), (("--ceiling", "--q", "0"), "--q")])
+def test_garbled_ceiling_input_fails(options, name):
+    result = run(*options)
+    assert result.returncode != 0
+    assert name in result.stderr
 
 
 def test_design_table_prints():
