@@ -389,8 +389,9 @@ def drawn(capacitance):
     return mim_capacitance(side, side)
 
 
-# the multiplier as built, ten stages of 80 fF and the smallest MIM as shunt
+# the multiplier and inductor as built, ten stages of 80 fF and the smallest MIM as shunt
 PRESENT = Design(10, drawn(80e-15), drawn(0.0))
+PRESENT_INDUCTANCE = 112.7e-9
 
 
 def choose(va, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q):
@@ -421,7 +422,11 @@ CEILING_TIES = ("source", "gate")
 COARSE_STEPS = tuple(0.88 + 0.01 * k for k in range(25))
 FINE_STEPS = tuple(0.001 * k for k in range(-10, 11))
 POWER_STEPS = tuple(0.002 * k for k in range(-10, 11))
-CHECK_LEVELS = (-25.0, -20.0)
+
+# held bench points that check the script, as corner, available power in dBm and inductance
+CHECK_POINTS = (("tt", -25.0, 112.7e-9), ("ss_cold", -25.0, 112.7e-9), ("ss_cold", -20.0, 112.7e-9),
+                ("ss_cold", -25.0, 104.6e-9), ("ff_hot", -25.0, 112.7e-9), ("ff_hot", -20.0, 112.7e-9),
+                ("ff_hot", -25.0, 121.8e-9))
 
 
 @dataclass(frozen=True)
@@ -521,13 +526,12 @@ class Sweep:
 
 
 def sweep(va, present, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q, corners=CORNERS, candidates=None,
-          required=REQUIRED_CURRENT, coarse=COARSE_STEPS, fine=FINE_STEPS):
+          required=REQUIRED_CURRENT, coarse=COARSE_STEPS, fine=FINE_STEPS, inductance=PRESENT_INDUCTANCE):
     # Every design is tuned three ways: one inductor for the best worst corner, the same with the
     # typical corner kept at the required current, and the inductor retuned at each corner.
     if candidates is None:
         candidates = designs()
-    inductance = typical_inductance(present, va, ra, q)
-    present_case = Case("present design, tt inductor", present,
+    present_case = Case("present design, built inductor", present,
                         {corner.name: inductance for corner in corners},
                         corner_currents(present, inductance, va, corners, ra, q))
     best = {"single": None, "met": None, "ceiling": None}
@@ -583,7 +587,7 @@ def describe(design):
 
 
 def ceiling_report(result, dbm, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q,
-                   levels=CHECK_LEVELS):
+                   points=CHECK_POINTS):
     lines = [f"held current at {dbm:.1f} dBm and power for {REQUIRED_CURRENT * 1e9:.0f} nA at "
              f"{HELD_VOLTAGE:.1f} V, Q {q:.0f}, Ra {ra:.0f} ohm", ""]
     header = f"{'corner':8}  {'L nH':>6}  {'held nA':>9}  {'dBm for 150 nA':>14}"
@@ -603,13 +607,15 @@ def ceiling_report(result, dbm, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTO
               f"  {'tie':6}  {'W um':>4}  {'one L':>7}  {'retuned':>7}"]
     for (tie, width), (single, ceiling) in result.by_width.items():
         lines.append(f"  {tie:6}  {width * 1e6:4.1f}  {single.worst[1] * 1e9:7.2f}  {ceiling.worst[1] * 1e9:7.2f}")
-    lines += ["", "present design at the bench check levels, nA",
-              f"  {'dBm':>5}  " + "  ".join(f"{corner.name:>8}" for corner in corners)]
-    for level in levels:
+    lines += ["", "present design at the held bench check points",
+              f"  {'corner':8}  {'dBm':>5}  {'L nH':>6}  {'held nA':>9}  {'Vin V':>6}"]
+    named = {corner.name: corner for corner in corners}
+    for name, level, inductance in points:
+        if name not in named:
+            continue
         va = antenna_voltage(ra, power_from_dbm(level))
-        currents = corner_currents(result.present.design, result.present.inductances[corners[0].name], va,
-                                   corners, ra, q)
-        lines.append(f"  {level:5.1f}  " + "  ".join(f"{currents[corner.name] * 1e9:8.3f}" for corner in corners))
+        point = held_current(result.present.design, named[name], inductance, va, ra, q)
+        lines.append(f"  {name:8}  {level:5.1f}  {inductance * 1e9:6.1f}  {point.current * 1e9:9.3f}  {point.vin:6.3f}")
     return "\n".join(lines)
 
 

@@ -404,11 +404,17 @@ def test_ceiling_powers(present_ceiling):
 
 def test_ceiling_report_prints_every_case(present_ceiling):
     text = rectenna.ceiling_report(present_ceiling, -25.0)
-    for title in ("present design, tt inductor", "one inductor, best worst corner",
+    for title in ("present design, built inductor", "one inductor, best worst corner",
                   "one inductor, best worst corner with tt met", "inductor retuned at each corner"):
         assert title in text
     assert re.search(r"ss_cold\s+112\.7\s+0\.05\d\s+-19\.7", text)
-    assert "-20.0" in text
+    assert re.search(r"ss_cold\s+-20\.0\s+112\.7\s+104\.8\d\d\s+0\.639", text)
+    assert re.search(r"ff_hot\s+-25\.0\s+121\.8\s+304\.8\d\d\s+0\.486", text)
+
+
+def test_present_inductance_is_the_built_one():
+    inductance = spice_value(instances(ROOT / "circuits" / "inductor.spice", "L")[0][0][3])
+    assert rectenna.PRESENT_INDUCTANCE == pytest.approx(inductance, rel=1e-9)
 
 
 # netlists against the script

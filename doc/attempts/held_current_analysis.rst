@@ -1,0 +1,319 @@
+held_current at the detuned corners, analysis
+==============================================
+
+The held_current row asks for at least 150 nA into the storage node held at 1.2 V from
+-25 dBm available from 50 ohm at 2.45 GHz, at every corner. The built multiplier meets
+it at tt and misses it far at ss_cold and ff_hot. This record gives the bound that a
+fixed inductor sets, the sizing script's sweep of the multiplier with one inductor and
+with the inductor retuned at each corner, the held bench points that check the script,
+and the conclusion. ``make held-ceiling`` prints every script figure below.
+
+Bound with one inductor
+-----------------------
+
+The inductor is off-chip and has one value for every corner. The built one is 112.7 nH
+with Q 40, which resonates the tt Ck of 37.44 fF. The kit's capacitor corners move MIM
+and cparasitic by 10 %, so Ck is 40.30 fF at ss_cold and 34.56 fF at ff_hot in the
+script (40.27 and 34.41 fF from the held bench's rf current). Even an unloaded
+multiplier then sees at most Va X_C / abs(Ra + X_L/40 + j(X_L - X_C)) at rf, with Va
+35.6 mV and X_L 1735 ohm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - X_C
+     - Largest Vin, unloaded
+     - Vin for 150 nA at 1.2 V (script)
+   * - tt
+     - 1735 ohm
+     - 0.661 V
+     - 0.560 V
+   * - ss_cold
+     - 1612 ohm
+     - 0.371 V
+     - 0.652 V
+   * - ff_hot
+     - 1879 ohm
+     - 0.388 V
+     - 0.452 V
+
+Neither detuned corner can reach the amplitude that its diodes need, whatever the
+multiplier behind the match. The sweep asks how far the sizing and the inductor value
+can move this.
+
+Sweep
+-----
+
+``python3 -m analysis.rectenna --ceiling`` evaluates every design of a fixed grid with
+the script's held-current model, the same equations that size the built multiplier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Grid
+   * - stage count N
+     - 4 to 16 in steps of 2 (7 values)
+   * - coupling and hold capacitance Cc
+     - 20 to 300 fF in steps of 20 fF, drawn as square MIM (15 values)
+   * - diode width W
+     - 0.3, 0.5, 1, 2 and 4 um at l 0.13 um
+   * - n-well of the diode into each coupled node
+     - on its source (a hold node, as built) or on its gate (the coupled node)
+   * - shunt Cm
+     - the smallest MIM, 2.1 fF, as built
+   * - inductance
+     - 0.88 to 1.12 times the tt resonance in 1 % steps, then 0.1 % steps over plus
+       or minus 1 % about the best coarse step
+   * - available power for 150 nA
+     - bisection to 0.01 dB between -60 and 0 dBm
+
+That is 1050 designs, each tuned three ways. With one inductor for all corners, the
+inductance is chosen for the largest held current at the worst corner. The same is done
+again among inductances that keep tt at 150 nA or more. With the inductor retuned, each
+corner gets the inductance that gives it the most current, which is the ceiling of the
+technique and no product with one off-chip inductor can have. The power that a corner
+needs for 150 nA is taken at the case's inductance, and for the ceiling at the best of
+21 inductances within plus or minus 2 % of the one tuned at -25 dBm. The run takes 4 to 7
+minutes on one core.
+
+The diode width enters through two assumptions. The diodes run in weak inversion, so at
+a given current a wider diode drops n phiT ln(W / 1 um) less, with the excess drop per
+diode (12.1 mV, fitted at tt) held at its 1 um value. The diodes' junction, overlap and
+gate capacitance on a coupled node (1.86 fF at 1 um) grows in proportion to W. The diode
+into a hold node keeps its n-well on its gate, which gives the lower drop at no cost. The
+diode into a coupled node has its n-well either on its source, as built, or on its gate,
+where it lowers that diode's drop by 53 mV at tt but puts the n-well's 2.9 fF (at 1 um,
+also scaled with W) on the coupled node. The first stage's n-well would then swing below
+ground and forward-bias its junction to the substrate on every negative peak, which the
+script does not model.
+
+Results at -25 dBm
+------------------
+
+Each case is the best design of the grid by its worst corner. Held currents are at
+-25 dBm and 1.2 V, and the power column is the available power that the corner needs
+for 150 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case and design
+     - Corner
+     - L
+     - Held current
+     - Power for 150 nA
+   * - built design, N 10, Cc 80 fF, W 1 um, well on source, built inductor
+     - tt
+     - 112.7 nH
+     - 164.1 nA
+     - -25.2 dBm
+   * -
+     - ss_cold
+     - 112.7 nH
+     - 0.052 nA
+     - -19.7 dBm
+   * -
+     - ff_hot
+     - 112.7 nH
+     - 34.7 nA
+     - -23.1 dBm
+   * - one inductor, best worst corner, N 10, Cc 80 fF, W 2 um, well on source
+     - tt
+     - 88.0 nH
+     - 27.0 nA
+     - -23.3 dBm
+   * -
+     - ss_cold
+     - 88.0 nH
+     - 10.4 nA
+     - -23.0 dBm
+   * -
+     - ff_hot
+     - 88.0 nH
+     - 10.5 nA
+     - -21.5 dBm
+   * - one inductor with tt met, N 10, Cc 60 fF, W 1 um, well on source
+     - tt
+     - 115.2 nH
+     - 151.6 nA
+     - -25.0 dBm
+   * -
+     - ss_cold
+     - 115.2 nH
+     - 0.215 nA
+     - -20.7 dBm
+   * -
+     - ff_hot
+     - 115.2 nH
+     - 15.5 nA
+     - -22.2 dBm
+   * - inductor retuned at each corner (ceiling), N 8, Cc 60 fF, W 0.3 um, well on gate
+     - tt
+     - 139.6 nH
+     - 187.0 nA
+     - -25.4 dBm
+   * -
+     - ss_cold
+     - 129.1 nH
+     - 75.1 nA
+     - -24.2 dBm
+   * -
+     - ff_hot
+     - 152.1 nH
+     - 305.0 nA
+     - -26.8 dBm
+
+The best worst corner for each well tie and width shows where the figures come from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Well of the coupled-node diode
+     - W
+     - Worst corner, one inductor
+     - Worst corner, retuned
+   * - source
+     - 0.3 um
+     - 2.27 nA
+     - 74.0 nA
+   * - source
+     - 0.5 um
+     - 4.26 nA
+     - 74.2 nA
+   * - source
+     - 1 um
+     - 8.97 nA
+     - 61.0 nA
+   * - source
+     - 2 um
+     - 10.4 nA
+     - 29.5 nA
+   * - source
+     - 4 um
+     - 3.93 nA
+     - 4.30 nA
+   * - gate
+     - 0.3 um
+     - 4.74 nA
+     - 75.1 nA
+   * - gate
+     - 0.5 um
+     - 7.23 nA
+     - 56.7 nA
+   * - gate
+     - 1 um
+     - 6.95 nA
+     - 17.9 nA
+   * - gate
+     - 2 um
+     - 1.35 nA
+     - 1.35 nA
+   * - gate
+     - 4 um
+     - 0.05 nA
+     - 0.05 nA
+
+With one inductor the best worst corner is about 10 nA, set where the falling ss_cold
+response meets the rising ff_hot one, and tt falls to 27 nA there. With the inductor
+retuned the worst corner is always ss_cold and levels off near 75 nA as the diodes
+narrow, because the lv diode drop is about 90 mV higher there than at tt. ss_cold then
+needs -24.2 dBm for 150 nA, 0.8 dB more than the row gives. The gate tie gains only at
+the narrowest diodes, where its n-well is smallest, and wide diodes lose more to
+capacitance than they gain in drop.
+
+Held bench checks
+-----------------
+
+The held bench (schematic, gear, 2 ps step cap, 3000 cycles with the last 1000
+averaged) was run on the built multiplier at each point below. The rows at the built
+inductor are `signoff sim -j 1 signoff/lesrec.toml held --corner CORNER --at
+prf_dbm=LEVEL`. The rows with another inductor are the deck that signoff wrote for the
+-25 dBm run at that corner, with only the inductor's L and R (omega L / 40) changed and
+run by hand with ngspice on one thread. Vin is the peak at rf from the bench's mean
+square, and the script figures are from ``make held-ceiling``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level
+     - L
+     - Bench
+     - Script
+     - Script against bench
+     - Vin bench, script
+   * - tt
+     - -25 dBm
+     - 112.7 nH
+     - 164.3 nA
+     - 164.2 nA
+     - -0.1 %
+     - 0.563, 0.563 V
+   * - ss_cold
+     - -25 dBm
+     - 112.7 nH
+     - 0.0488 nA
+     - 0.052 nA
+     - +7 %
+     - 0.373, 0.371 V
+   * - ss_cold
+     - -20 dBm
+     - 112.7 nH
+     - 71.8 nA (75.2 nA at 1 ps)
+     - 104.8 nA
+     - +46 % (+39 % against 1 ps)
+     - 0.623, 0.639 V
+   * - ss_cold
+     - -25 dBm
+     - 104.6 nH
+     - 46.9 nA
+     - 46.1 nA
+     - -1.8 %
+     - 0.607, 0.611 V
+   * - ff_hot
+     - -25 dBm
+     - 112.7 nH
+     - 28.4 nA
+     - 34.7 nA
+     - +22 %
+     - 0.370, 0.381 V
+   * - ff_hot
+     - -20 dBm
+     - 112.7 nH
+     - 662.9 nA
+     - 679.2 nA
+     - +2.5 %
+     - 0.541, 0.525 V
+   * - ff_hot
+     - -25 dBm
+     - 121.8 nH
+     - 298.2 nA
+     - 304.8 nA
+     - +2.2 %
+     - 0.489, 0.486 V
+
+On resonance, at tt and with the inductor retuned at ss_cold and ff_hot, the script
+agrees with the bench within 2.2 %, which is the regime of the ceiling. Detuned, it
+reads high by up to 46 %, because the held current there moves by tens of percent for
+10 mV of Vin, and the bench's Ck grows with drive (40.27 fF at -25 dBm and 40.43 fF at
+-20 dBm at ss_cold) while the script holds it fixed. The one-inductor figures are
+therefore an upper bound on what the bench would show. The recorded attempts agree with
+this: attempt 3 (12 stages, 60 fF, 104.1 nH) gives 144.9, 0.084 and 46.2 nA in the
+script against 144.0, 0.088 and 32.6 nA on the bench, and attempt 1 gives 182.2, 0.027
+and 17.5 nA against 181.5, 0.030 and 12.9 nA.
+
+Time step
+---------
+
+The ss_cold point at -20 dBm was repeated at a 1 ps cap, through a copy of the deck
+whose tran line takes its step from a parameter. It read 75.2 nA against 71.8 nA at
+2 ps, a rise of 4.7 %, with Vin 0.625 V against 0.623 V and Ck 40.42 against
+40.43 fF. The 2 ps cap therefore does not hold the detuned ss_cold current within 2 %,
+and the held bench's 2 ps figures at that corner read about 5 % low. STEPNOTE
+
+Conclusion
+----------
+
+CONCLUSION
