@@ -4,19 +4,24 @@
 XMN_TAIL tail nbias gnd gnd sg13_hv_nmos w=1u l=5u              ; one Iref
 
 * input pair
-XMN_INP load_inp inp tail gnd sg13_hv_nmos w=6u l=3u         ; 18 um2 keeps the pair sigma near 2 mV
-XMN_INN load_inn inn tail gnd sg13_hv_nmos w=6u l=3u
+XMN_INP load_inp inp tail gnd sg13_hv_nmos w=3u l=1.5u         ; small, so the divider tap carries little gate load
+XMN_INN load_inn inn tail gnd sg13_hv_nmos w=3u l=1.5u
 
 * hysteresis
-* While pg is high five more input units join the inp side, so the pair trips at
-* inp = inn rising and about nVt ln 6 lower falling. They drain into the diode
+* While pg is high ten more input units join the inp side, so the pair trips at
+* inp = inn rising and about nVt ln 11 lower falling. They drain into the diode
 * load, which keeps their capacitance off the high-impedance decide node.
 XMN_HYST load_inp pg hyst gnd sg13_hv_nmos w=1u l=0.45u
-XMN_INP_H1 hyst inp tail gnd sg13_hv_nmos w=6u l=3u
-XMN_INP_H2 hyst inp tail gnd sg13_hv_nmos w=6u l=3u
-XMN_INP_H3 hyst inp tail gnd sg13_hv_nmos w=6u l=3u
-XMN_INP_H4 hyst inp tail gnd sg13_hv_nmos w=6u l=3u
-XMN_INP_H5 hyst inp tail gnd sg13_hv_nmos w=6u l=3u
+XMN_INP_H1 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP_H2 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP_H3 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP_H4 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP_H5 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP_H6 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP_H7 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP_H8 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP_H9 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP_H10 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
 
 * diode loads
 XMP_LOAD_INP load_inp load_inp vstore vstore sg13_hv_pmos w=2u l=2u

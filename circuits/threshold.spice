@@ -1,11 +1,22 @@
 .subckt threshold vstore gnd pbias nbias vsense vref ready
-* vsense is half of vstore, so hysteresis on vstore is twice the comparator's input hysteresis.
+* two thirds of vstore
+* Three equal lv PMOS diodes, each in its own well with bulk at source, so the
+* tap sits at exactly two thirds at every corner. Each sees at most 0.83 V at a
+* 2.5 V store, and the lv threshold keeps the stack in moderate inversion down
+* to 1.0 V, where a stack of hv diodes starves. A ratio above one half leaves
+* vref room for a PTAT term large enough to cancel the diode's drift.
+XMP_TOP vsense vsense vstore vstore sg13_lv_pmos w=0.15u l=40u      ; about 50 nA at 2.5 V, ff_hot
+XMP_MIDDLE lower lower vsense vsense sg13_lv_pmos w=0.15u l=40u
+XMP_BOTTOM gnd gnd lower lower sg13_lv_pmos w=0.15u l=40u
 
-* half of vstore
-* Each device sits in its own well with bulk at source, so both see the same
-* threshold and the tap stays at half of vstore at every corner.
-XMP_UPPER vsense vsense vstore vstore sg13_hv_pmos w=2u l=20u
-XMP_LOWER gnd gnd vsense vsense sg13_hv_pmos w=2u l=20u
+* divider compensation
+* Each element carries a MIM, so a fast ramp divides like the DC stack. The
+* tap also holds the comparator input and a well, and the lower node a well,
+* so each capacitor above a node is larger by twice the tap's or once the lower
+* node's own load, which keeps both at their DC ratio.
+XC_TOP vsense vstore cap_cmim w=11.6u l=11.6u
+XC_MIDDLE lower vsense cap_cmim w=5.7u l=5.7u
+XC_BOTTOM lower gnd cap_cmim w=5u l=5u                             ; 40 fF
 
 * reference level
 * The mirror is two series pairs of unit devices in parallel, as in the
@@ -14,15 +25,17 @@ XMP_REF1 ref1 pbias vstore vstore sg13_hv_pmos w=1u l=5u
 XMP_REF2 vref pbias ref1 vstore sg13_hv_pmos w=1u l=5u
 XMP_REF3 ref2 pbias vstore vstore sg13_hv_pmos w=1u l=5u
 XMP_REF4 vref pbias ref2 vstore sg13_hv_pmos w=1u l=5u
-XR_PTAT vref diode gnd rhigh w=0.5u l=100u b=52
+XR_PTAT_UPPER vref sense gnd rhigh w=0.5u l=100u b=77        ; PTAT term near 0.3 V, sets the centre
+XR_PTAT_LOWER sense diode gnd rhigh w=0.5u l=100u b=52
 XMN_DIODE diode diode gnd gnd sg13_hv_nmos w=4u l=20u
 
 * settled detector
-* The sink sees the full PTAT drop on its gate and outruns the unit source only
-* once that drop exceeds nVt ln 4, about a third of its settled value, so ready
-* tracks an absolute current and not a ratio of two starved ones.
+* The sink sees the drop across the lower PTAT section on its gate and outruns
+* the unit source only once that drop exceeds nVt ln 4, about a third of its
+* settled value, so ready tracks an absolute current and not a ratio of two
+* starved ones.
 XMP_SENSE starved pbias vstore vstore sg13_hv_pmos w=1u l=5u
-XMN_SENSE starved vref gnd gnd sg13_hv_nmos w=1u l=20u
+XMN_SENSE starved sense gnd gnd sg13_hv_nmos w=1u l=20u
 
 * ready driver
 * ready has no pull-up except a quarter-unit mirrored source, so it stays low
@@ -37,7 +50,8 @@ XMN_READY ready starved gnd gnd sg13_hv_nmos w=1u l=1u
 XMN_BLEED ready gnd gnd gnd sg13_hv_nmos w=2u l=0.45u
 
 * wire loads
-XC_VSENSE vsense gnd cparasitic c=2f
+XC_VSENSE vsense gnd cparasitic c=12f                    ; well of the middle diode
+XC_LOWER lower gnd cparasitic c=11f                      ; well of the bottom diode
 XC_VREF vref gnd cparasitic c=2f
 XC_DIODE diode gnd cparasitic c=1f
 XC_STARVED starved gnd cparasitic c=1f

@@ -1,0 +1,72 @@
+detector draw against the storage level
+.include ../circuits/reference.spice
+.include ../circuits/threshold.spice
+.include ../circuits/comparator.spice
+.include ../circuits/switch.spice
+
+.param vhold=2.5
+.csparam hold={vhold}
+
+* storage ramp from 0 V in 1 ms, then held
+* The draw is read 2 ms after the ramp from a transient, since a self-biased
+* block can land in a wrong DC solution.
+VSUPPLY supply 0 pwl(0 0 1m {vhold})
+RSUPPLY supply vstore 1k
+CSTORE vstore 0 1n
+
+* one ammeter for each block supply
+VREFERENCE vstore vstore_reference 0
+VTHRESHOLD vstore vstore_threshold 0
+VCOMPARATOR vstore vstore_comparator 0
+
+* detector
+xreference vstore_reference 0 pbias nbias reference
+xthreshold vstore_threshold 0 pbias nbias vsense vref ready threshold
+xcomparator vstore_comparator 0 nbias vsense vref ready pg comparator
+xswitch vstore vload pg 0 switch
+
+* tag load
+RLOAD vload 0 10Meg
+CLOAD vload 0 0.1p
+
+* reference current, read through a unit mirror device
+VMETER vstore meter 0
+XMIRROR meter nbias 0 0 sg13_hv_nmos w=1u l=5u
+
+.control
+save i(vreference) i(vthreshold) i(vcomparator) i(vmeter) v(pg)
+tran 1u 3m
+
+* averages over the last 100 us
+let reference_current = -1
+let threshold_current = -1
+let comparator_current = -1
+let mirror_current = -1
+let pg_late = -1
+meas tran reference_current avg i(vreference) from=2.9m to=3m
+meas tran threshold_current avg i(vthreshold) from=2.9m to=3m
+meas tran comparator_current avg i(vcomparator) from=2.9m to=3m
+meas tran mirror_current avg i(vmeter) from=2.9m to=3m
+meas tran pg_late max v(pg) from=2.9m to=3m
+
+* report, with the draw only while the reference runs
+if mirror_current > -1
+  let iref = 1e9 * mirror_current
+  echo "iref_na = $&iref"
+end
+if pg_late > -1
+  let pg_fraction = pg_late / hold
+  echo "pg_fraction = $&pg_fraction"
+end
+if mirror_current > 1e-9
+  let total = 1e9 * (reference_current + threshold_current + comparator_current)
+  let reference_share = 1e9 * reference_current
+  let threshold_share = 1e9 * threshold_current
+  let comparator_share = 1e9 * comparator_current
+  echo "draw_na = $&total"
+  echo "draw_reference_na = $&reference_share"
+  echo "draw_threshold_na = $&threshold_share"
+  echo "draw_comparator_na = $&comparator_share"
+end
+.endc
+.end
