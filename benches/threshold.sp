@@ -35,21 +35,31 @@ CLOAD vload 0 0.1p
 * half of the storage level, for the crossings
 BHALF half 0 v=0.5*v(vstore)
 
+* falling half of the triangle, for the stop below
+VFALLING falling 0 pwl(0 0 {310u+t_window*1u} 0 {311u+t_window*1u} 1)
+
 .control
-save v(vstore) v(pg) v(half)
+save v(vstore) v(pg) v(half) v(falling)
+
+* The run stops where pg first falls after the top of the triangle, since
+* nothing after it is measured. A comparator without hysteresis oscillates
+* below that point, and ngspice would stop there on a time step too small.
+stop when v(falling) > 0.5 when v(pg) < v(half)
 tran 0.5u $&t_stop
 
 let vrise_at = 0
 let vfall_at = 0
 
 * crossings, looked for only where they exist
+* The falling crossing is the first one after the top of the triangle.
 let excess = v(pg) - v(half)
 let excess_top = vecmax(excess)
 let last = length(excess) - 1
 if excess_top > 0
   meas tran vrise_at find v(vstore) when v(pg)=v(half) rise=1
   if excess[last] < 0
-    meas tran vfall_at find v(vstore) when v(pg)=v(half) fall=last
+    meas tran t_top when v(falling)=0.5 rise=1
+    meas tran vfall_at find v(vstore) when v(pg)=v(half) fall=1 td=$&t_top
   end
 end
 
