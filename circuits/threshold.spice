@@ -1,11 +1,14 @@
 .subckt threshold vstore gnd pbias nbias vsense vref ready
+* vsense is two thirds of vstore, so hysteresis on vstore is one and a half
+* times the comparator's input hysteresis.
+
 * two thirds of vstore
 * Three equal lv PMOS diodes, each in its own well with bulk at source, so the
 * tap sits at exactly two thirds at every corner. Each sees at most 0.83 V at a
-* 2.5 V store, and the lv threshold keeps the stack in moderate inversion down
-* to 1.0 V, where a stack of hv diodes starves. A ratio above one half leaves
+* 2.5 V store, and the lv threshold keeps the stack conducting down to 1.0 V,
+* where a stack of hv diodes starves. A ratio above one half leaves
 * vref room for a PTAT term large enough to cancel the diode's drift.
-XMP_TOP vsense vsense vstore vstore sg13_lv_pmos w=0.15u l=40u      ; about 50 nA at 2.5 V, ff_hot
+XMP_TOP vsense vsense vstore vstore sg13_lv_pmos w=0.15u l=40u      ; about 55 nA at 2.5 V, ff_hot
 XMP_MIDDLE lower lower vsense vsense sg13_lv_pmos w=0.15u l=40u
 XMP_BOTTOM gnd gnd lower lower sg13_lv_pmos w=0.15u l=40u
 
@@ -14,9 +17,9 @@ XMP_BOTTOM gnd gnd lower lower sg13_lv_pmos w=0.15u l=40u
 * tap also holds the comparator input and a well, and the lower node a well,
 * so each capacitor above a node is larger by twice the tap's or once the lower
 * node's own load, which keeps both at their DC ratio.
-XC_TOP vsense vstore cap_cmim w=11.6u l=11.6u
-XC_MIDDLE lower vsense cap_cmim w=5.7u l=5.7u
-XC_BOTTOM lower gnd cap_cmim w=5u l=5u                             ; 40 fF
+XC_TOP vsense vstore cap_cmim w=11.6u l=11.6u                      ; 204 fF, set on the tap bench at all corners
+XC_MIDDLE lower vsense cap_cmim w=5.7u l=5.7u                      ; 50 fF, the bottom one plus a well
+XC_BOTTOM lower gnd cap_cmim w=5u l=5u                             ; 38 fF
 
 * reference level
 * The mirror is two series pairs of unit devices in parallel, as in the
