@@ -4,13 +4,22 @@
 XMN_TAIL tail nbias gnd gnd sg13_hv_nmos w=1u l=5u              ; one Iref
 
 * input pair
-XMN_INP load_inp inp tail gnd sg13_hv_nmos w=3u l=1.5u         ; small, so the divider tap carries little gate load
-XMN_INN load_inn inn tail gnd sg13_hv_nmos w=3u l=1.5u
+* Each side is two series pairs of unit devices in parallel, one unit of
+* W/L with four of area for a low offset.
+XMN_INP1 load_inp inp inp_series1 gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP2 inp_series1 inp tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP3 load_inp inp inp_series2 gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INP4 inp_series2 inp tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INN1 load_inn inn inn_series1 gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INN2 inn_series1 inn tail gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INN3 load_inn inn inn_series2 gnd sg13_hv_nmos w=3u l=1.5u
+XMN_INN4 inn_series2 inn tail gnd sg13_hv_nmos w=3u l=1.5u
 
 * hysteresis
 * While pg is high ten more input units join the inp side, so the pair trips at
-* inp = inn rising and about nVt ln 11 lower falling. They drain into the diode
-* load, which keeps their capacitance off the high-impedance decide node.
+* inp = inn rising and about nVt ln 11 lower falling. They are single units, to
+* keep the tap's load small, and they drain into the diode load, which keeps
+* their capacitance off the high-impedance decide node.
 XMN_HYST load_inp pg hyst gnd sg13_hv_nmos w=1u l=0.45u
 XMN_INP_H1 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
 XMN_INP_H2 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
@@ -24,14 +33,14 @@ XMN_INP_H9 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
 XMN_INP_H10 hyst inp tail gnd sg13_hv_nmos w=3u l=1.5u
 
 * diode loads
-XMP_LOAD_INP load_inp load_inp vstore vstore sg13_hv_pmos w=2u l=2u
-XMP_LOAD_INN load_inn load_inn vstore vstore sg13_hv_pmos w=2u l=2u
+XMP_LOAD_INP load_inp load_inp vstore vstore sg13_hv_pmos w=4u l=4u
+XMP_LOAD_INN load_inn load_inn vstore vstore sg13_hv_pmos w=4u l=4u
 
 * second stage
-XMP_SOURCE decide load_inp vstore vstore sg13_hv_pmos w=2u l=2u
-XMP_TURN turn load_inn vstore vstore sg13_hv_pmos w=2u l=2u
-XMN_TURN turn turn gnd gnd sg13_hv_nmos w=2u l=2u
-XMN_SINK decide turn gnd gnd sg13_hv_nmos w=2u l=2u
+XMP_SOURCE decide load_inp vstore vstore sg13_hv_pmos w=4u l=4u
+XMP_TURN turn load_inn vstore vstore sg13_hv_pmos w=4u l=4u
+XMN_TURN turn turn gnd gnd sg13_hv_nmos w=4u l=4u
+XMN_SINK decide turn gnd gnd sg13_hv_nmos w=4u l=4u
 
 * ready gate
 * The ready input is skewed so that a ready level halfway up still holds pg low.

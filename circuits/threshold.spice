@@ -17,7 +17,7 @@ XMP_BOTTOM gnd gnd lower lower sg13_lv_pmos w=0.15u l=40u
 * tap also holds the comparator input and a well, and the lower node a well,
 * so each capacitor above a node is larger by twice the tap's or once the lower
 * node's own load, which keeps both at their DC ratio.
-XC_TOP vsense vstore cap_cmim w=11.6u l=11.6u                      ; 204 fF, set on the tap bench at all corners
+XC_TOP vsense vstore cap_cmim w=12.4u l=12.4u                      ; 233 fF, set on the tap bench at all corners
 XC_MIDDLE lower vsense cap_cmim w=5.7u l=5.7u                      ; 50 fF, the bottom one plus a well
 XC_BOTTOM lower gnd cap_cmim w=5u l=5u                             ; 38 fF
 
