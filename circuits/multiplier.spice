@@ -41,17 +41,4 @@ XCL10 vstore gnd cap_cmim w=7.25u l=7.25u
 * shunt capacitor
 XCM rf gnd cap_cmim w=1.14u l=1.14u                           ; smallest MIM, 2.1 fF from the sizing script
 
-* estimated loads
-XW1 node1 gnd cparasitic c=1.5f                               ; node wire
-XW2 node2 gnd cparasitic c=15.3f                              ; two lv n-wells of 2.9 fF, a clamp n-well of 7.9 fF, wire
-XW3 node3 gnd cparasitic c=1.5f
-XW4 node4 gnd cparasitic c=15.3f
-XW5 node5 gnd cparasitic c=1.5f
-XW6 node6 gnd cparasitic c=15.3f
-XW7 node7 gnd cparasitic c=1.5f
-XW8 node8 gnd cparasitic c=15.3f
-XW9 node9 gnd cparasitic c=1.5f
-XW10 vstore gnd cparasitic c=12.3f                            ; one lv and one clamp n-well and the node wire
-XWRF rf gnd cparasitic c=9.2f                                 ; five Metal5 bottom plates of 1.44 fF and the rf wire 2 fF
-
 .ends multiplier
