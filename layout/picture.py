@@ -1,0 +1,21 @@
+import os
+
+import klayout.lay as lay
+
+source = globals().get("source", "build/multiplier.gds")
+output = globals().get("output", "doc/multiplier_layout.png")
+properties = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
+
+view = lay.LayoutView()
+view.load_layout(source, True)
+view.load_layer_props(properties)
+view.max_hier()
+view.zoom_fit()
+
+# no text, cell frames or grid, so the drawing reads at this size
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.set_config("cell-box-visible", "false")
+
+view.save_image(output, 900, 400)
