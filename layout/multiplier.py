@@ -21,6 +21,7 @@ DIODE_Y = 13.6      # lv diodes, their wells 1.8 um above the clamp wells (NW.b1
 COUPLING_Y = 18.5   # coupling capacitors, bottom plates on the rf trunk
 GROUND_X = -4.5     # gnd bar of Metal5 at the left end
 BUS = 0.4           # node buses of Metal2 run this far below each device row
+RISER_Y = 16.9      # coupled node up to TopMetal1 just under its capacitor, 0.6 um off the rf plate
 
 
 def um(value):
@@ -116,8 +117,10 @@ for stage in range(STAGES):
 
     # coupled node, diode to diode and up to its capacitor
     box("Metal2", x + 1.66 - 0.145, DIODE_Y - BUS - 0.1, x + 6.15 + 0.145, DIODE_Y - BUS + 0.1)
-    via("Metal2", "TopMetal1", x + 4.6, DIODE_Y - BUS, 2)
-    box("TopMetal1", x + 3.78, DIODE_Y - BUS - 0.82, x + 5.42, COUPLING_Y + 1.5)
+    via("Metal2", "Metal3", x + 4.6, DIODE_Y - BUS)
+    box("Metal3", x + 4.5, DIODE_Y - BUS, x + 4.7, RISER_Y)
+    via("Metal3", "TopMetal1", x + 4.6, RISER_Y, 2)
+    box("TopMetal1", x + 3.78, RISER_Y - 0.82, x + 5.42, COUPLING_Y + 1.5)
     mim(x + 2.0, COUPLING_Y, 7.25)
 
     # hold node, diode row to clamp row to its capacitor and to the next stage
