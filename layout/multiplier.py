@@ -17,11 +17,12 @@ STAGES = 5
 PITCH = 12.0        # one stage, set by the lv wells and their buried-layer spacing (NBL.c 3.2 um)
 HOLD_Y = 0.0        # hold capacitors, bottom plates on the gnd strip
 CLAMP_Y = 9.5       # hv clamps
-DIODE_Y = 13.6      # lv diodes, their wells 1.8 um above the clamp wells (NW.b1)
-COUPLING_Y = 18.5   # coupling capacitors, bottom plates on the rf trunk
+DIODE_Y = 16.6      # lv diodes, their taps' buried layer 2.2 um above the clamp wells (NBL.d)
+COUPLING_Y = 19.6   # coupling capacitors, bottom plates on the rf trunk
 GROUND_X = -4.5     # gnd bar of Metal5 at the left end
-BUS = 0.4           # node buses of Metal2 run this far below each device row
-RISER_Y = 16.9      # coupled node up to TopMetal1 just under its capacitor, 0.6 um off the rf plate
+BUS = 0.4           # node buses of Metal2 run this far outside each device row
+DIODE_BUS = DIODE_Y + 1.0 + BUS    # above the diodes, so the coupled node is short
+CLAMP_BUS = CLAMP_Y - BUS
 
 
 def um(value):
@@ -47,27 +48,28 @@ def via(bottom, top_layer, x, y, columns=1):
 
 
 def lv_diode(x, y, well_on_source):
-    """A diode-connected lv PMOS with its own n-well and tap; drain and gate on the right."""
-    place("pmos", {"w": "1u", "l": "0.13u", "ng": "1"}, x, y)
-    place("ntap1", {"w": "1u", "l": "1u"}, x, y + 2.0)
-    box("NWell", x - 0.31, y - 0.31, x + 1.24, y + 3.24)
+    """A diode-connected lv PMOS turned upside down, terminals up and gate and n-well tap down; drain on the right."""
+    cell = layout.create_cell("pmos", "SG13_dev", {"w": "1u", "l": "0.13u", "ng": "1"})
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M0, um(x), um(y + 1.0))))
+    place("ntap1", {"w": "1u", "l": "1u"}, x, y - 3.0)
+    box("NWell", x - 0.31, y - 3.24, x + 1.24, y + 1.31)
 
     # gate to drain
-    box("GatPoly", x + 0.34, y + 1.18, x + 0.70, y + 1.52)
-    box("Cont", x + 0.47, y + 1.27, x + 0.63, y + 1.43)
-    box("Metal1", x + 0.42, y + 1.22, x + 0.74, y + 1.48)
-    box("Metal1", x + 0.58, y + 1.0, x + 0.74, y + 1.48)
+    box("GatPoly", x + 0.34, y - 0.52, x + 0.70, y - 0.18)
+    box("Cont", x + 0.47, y - 0.43, x + 0.63, y - 0.27)
+    box("Metal1", x + 0.42, y - 0.48, x + 0.74, y - 0.22)
+    box("Metal1", x + 0.58, y - 0.48, x + 0.74, y)
 
     # well to its terminal
     if well_on_source:
-        box("Metal1", x + 0.07, y + 1.0, x + 0.23, y + 2.1)
+        box("Metal1", x + 0.07, y - 2.1, x + 0.23, y)
     else:
-        box("Metal1", x + 0.58, y + 1.48, x + 0.74, y + 2.1)
+        box("Metal1", x + 0.58, y - 2.1, x + 0.74, y - 0.48)
 
-    # source and drain down to the bus
+    # source and drain up to the bus
     for strip in (0.07, 0.58):
-        box("Metal1", x + strip, y - BUS - 0.1, x + strip + 0.16, y)
-        via("Metal1", "Metal2", x + strip + 0.08, y - BUS)
+        box("Metal1", x + strip, y + 1.0, x + strip + 0.16, y + 1.0 + BUS + 0.1)
+        via("Metal1", "Metal2", x + strip + 0.08, y + 1.0 + BUS)
 
 
 def clamp(x, y):
@@ -110,28 +112,26 @@ for stage in range(STAGES):
     lv_diode(x + 1.0, DIODE_Y, well_on_source=True)
     lv_diode(x + 6.0, DIODE_Y, well_on_source=False)
     clamp(x + 1.5, CLAMP_Y)
-    substrate_tie(x + 3.2, DIODE_Y + 0.5)
+    substrate_tie(x + 3.2, DIODE_Y - 3.0)
     substrate_tie(x + 10.2, CLAMP_Y)
     if not last:
-        substrate_tie(x + 9.5, DIODE_Y + 0.5)
+        substrate_tie(x + 9.5, DIODE_Y - 3.0)
 
     # coupled node, diode to diode and up to its capacitor
-    box("Metal2", x + 1.66 - 0.145, DIODE_Y - BUS - 0.1, x + 6.15 + 0.145, DIODE_Y - BUS + 0.1)
-    via("Metal2", "Metal3", x + 4.6, DIODE_Y - BUS)
-    box("Metal3", x + 4.5, DIODE_Y - BUS, x + 4.7, RISER_Y)
-    via("Metal3", "TopMetal1", x + 4.6, RISER_Y, 2)
-    box("TopMetal1", x + 3.78, RISER_Y - 0.82, x + 5.42, COUPLING_Y + 1.5)
+    box("Metal2", x + 1.66 - 0.145, DIODE_BUS - 0.1, x + 6.15 + 0.145, DIODE_BUS + 0.1)
+    via("Metal2", "TopMetal1", x + 4.6, DIODE_BUS, 2)
+    box("TopMetal1", x + 3.78, DIODE_BUS - 0.82, x + 5.42, COUPLING_Y + 1.5)
     mim(x + 2.0, COUPLING_Y, 7.25)
 
     # hold node, diode row to clamp row to its capacitor and to the next stage
     spine = x + 11.8
     end = spine + 0.145 if last else x + PITCH + 1.15 + 0.145
-    box("Metal2", x + 6.66 - 0.145, DIODE_Y - BUS - 0.1, end, DIODE_Y - BUS + 0.1)
+    box("Metal2", x + 6.66 - 0.145, DIODE_BUS - 0.1, end, DIODE_BUS + 0.1)
     end = spine + 0.145 if last else x + PITCH + 1.65 + 0.145
-    box("Metal2", x + 7.03 - 0.145, CLAMP_Y - BUS - 0.1, end, CLAMP_Y - BUS + 0.1)
-    via("Metal2", "Metal3", spine, DIODE_Y - BUS)
-    via("Metal2", "Metal3", spine, CLAMP_Y - BUS)
-    box("Metal3", spine - 0.145, 4.0, spine + 0.145, DIODE_Y - BUS + 0.1)
+    box("Metal2", x + 7.03 - 0.145, CLAMP_BUS - 0.1, end, CLAMP_BUS + 0.1)
+    via("Metal2", "Metal3", spine, DIODE_BUS)
+    via("Metal2", "Metal3", spine, CLAMP_BUS)
+    box("Metal3", spine - 0.145, 4.0, spine + 0.145, DIODE_BUS + 0.1)
     via("Metal3", "TopMetal1", spine, 4.0, 2)
     box("TopMetal1", x + 7.5, 3.1, spine + 0.82, 4.9)
     mim(x + 2.0, HOLD_Y, 7.25)
@@ -155,15 +155,15 @@ box("Metal5", GROUND_X - 0.5, COUPLING_Y + 1.4, -3.0, COUPLING_Y + 2.4)
 label("Metal5", "gnd", GROUND_X, HOLD_Y + 0.4)
 
 # first stage's lower node is gnd
-box("Metal2", GROUND_X, DIODE_Y - BUS - 0.1, 1.15 + 0.145, DIODE_Y - BUS + 0.1)
-box("Metal2", GROUND_X, CLAMP_Y - BUS - 0.1, 1.65 + 0.145, CLAMP_Y - BUS + 0.1)
-via("Metal2", "Metal5", GROUND_X, DIODE_Y - BUS, 2)
-via("Metal2", "Metal5", GROUND_X, CLAMP_Y - BUS, 2)
-substrate_tie(-1.0, DIODE_Y + 0.5)
+box("Metal2", GROUND_X, DIODE_BUS - 0.1, 1.15 + 0.145, DIODE_BUS + 0.1)
+box("Metal2", GROUND_X, CLAMP_BUS - 0.1, 1.65 + 0.145, CLAMP_BUS + 0.1)
+via("Metal2", "Metal5", GROUND_X, DIODE_BUS, 2)
+via("Metal2", "Metal5", GROUND_X, CLAMP_BUS, 2)
+substrate_tie(-1.0, DIODE_Y - 3.0)
 substrate_tie(-0.7, CLAMP_Y)
 
 # substrate ties to gnd on Metal4
-for y in (DIODE_Y + 1.0, CLAMP_Y + 0.5):
+for y in (DIODE_Y - 2.5, CLAMP_Y + 0.5):
     box("Metal4", GROUND_X, y - 0.3, (STAGES - 1) * PITCH + 10.8, y + 0.3)
     via("Metal4", "Metal5", GROUND_X, y, 2)
 
