@@ -1,17 +1,33 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sizing function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings clean
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-all: sizing function
+.PHONY: all layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings clean
+
+all: layout sizing function
+
+layout: build/multiplier.gds
+
+build/multiplier.gds: layout/multiplier.py
+	mkdir -p build
+	klayout -zz -r layout/multiplier.py -rd output=$@
+
+# the layout picture in doc/, drawn from the built GDS
+picture: build/multiplier.gds
+	klayout -zz -r layout/picture.py -rd source=$< -rd output=doc/multiplier_layout.png
 
 sizing:
 	$(PYTHON) -m analysis.rectenna
 
+held-ceiling:
+	$(PYTHON) -m analysis.rectenna --ceiling
+
 function:
 	signoff sim -j 2 signoff/lesrec.toml function --corner tt
 
-check: test signoff pending
+check: layout test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
