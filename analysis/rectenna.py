@@ -433,6 +433,7 @@ CHECK_POINTS = (("tt", -25.0, 112.7e-9), ("ss_cold", -25.0, 112.7e-9), ("ss_cold
 class Tuning:
     inductance: float
     currents: dict
+    key: float = None
 
 
 def corner_currents(design, inductance, va, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q):
@@ -441,17 +442,17 @@ def corner_currents(design, inductance, va, corners=CORNERS, ra=SOURCE_RESISTANC
 
 def refined(design, va, rank, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q,
             coarse=COARSE_STEPS, fine=FINE_STEPS):
-    # The best tuning by rank, a key on the corner currents that is None where a tuning is barred.
-    # A later step replaces an earlier one only when it ranks strictly higher, so ties keep the first.
+    # The best tuning by rank, a key on the inductance and corner currents that is None where a
+    # tuning is barred. A later step replaces an earlier one only when it ranks strictly higher.
     resonance = resonant_inductance(network(design, corners[0]).ck)
 
     def best_of(steps, best):
         for step in steps:
             inductance = step * resonance
-            tuning = Tuning(inductance, corner_currents(design, inductance, va, corners, ra, q))
-            key = rank(tuning.currents)
-            if key is not None and (best is None or key > rank(best.currents)):
-                best = tuning
+            currents = corner_currents(design, inductance, va, corners, ra, q)
+            key = rank(inductance, currents)
+            if key is not None and (best is None or key > best.key):
+                best = Tuning(inductance, currents, key)
         return best
 
     best = best_of(coarse, None)
@@ -461,16 +462,25 @@ def refined(design, va, rank, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_
     return best_of((centre + step for step in fine if step != 0), best)
 
 
+def weakest_power(design, inductance, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q,
+                  required=REQUIRED_CURRENT):
+    return max(required_power(design, corner, inductance, ra, q, required) for corner in corners)
+
+
 def one_inductor(design, va, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q, typical_floor=None,
                  coarse=COARSE_STEPS, fine=FINE_STEPS):
-    # one inductor for every corner, chosen for the best worst corner, and with typical_floor given
-    # only among inductors that keep the typical corner at or above it
+    # One inductor for every corner, chosen for the most held current at the worst corner. With
+    # typical_floor given, only inductors that keep the typical corner at or above it count, and
+    # they rank by the power that the weakest corner needs, because the worst held currents left
+    # are a few hundred picoamps and rank designs on noise.
     typical = corners[0].name
 
-    def rank(currents):
-        if typical_floor is not None and currents[typical] < typical_floor:
+    def rank(inductance, currents):
+        if typical_floor is None:
+            return worst_corner(currents)[1]
+        if currents[typical] < typical_floor:
             return None
-        return worst_corner(currents)[1]
+        return -weakest_power(design, inductance, corners, ra, q)
 
     return refined(design, va, rank, corners, ra, q, coarse, fine)
 
@@ -480,7 +490,8 @@ def retuned(design, va, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q,
     # each corner with the inductor that serves it best, which no product with one inductor can have
     tunings = {}
     for corner in corners:
-        tuning = refined(design, va, lambda currents: currents[corner.name], (corner,), ra, q, coarse, fine)
+        tuning = refined(design, va, lambda inductance, currents: currents[corner.name], (corner,), ra, q,
+                         coarse, fine)
         tunings[corner.name] = tuning
     return tunings
 
@@ -537,6 +548,8 @@ def sweep(va, present, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q, corners=CORNERS, cand
     best = {"single": None, "met": None, "ceiling": None}
     by_width = {}
 
+    met_key = None
+
     def better(case, held):
         return case is not None and (held is None or case.worst[1] > held.worst[1])
 
@@ -544,12 +557,13 @@ def sweep(va, present, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q, corners=CORNERS, cand
         tuning = one_inductor(design, va, corners, ra, q, None, coarse, fine)
         single = single_case("one inductor, best worst corner", design, tuning, corners)
         met_tuning = one_inductor(design, va, corners, ra, q, required, coarse, fine)
-        met = None
-        if met_tuning is not None:
-            met = single_case("one inductor, best worst corner with tt met", design, met_tuning, corners)
+        if met_tuning is not None and (met_key is None or met_tuning.key > met_key):
+            met_key = met_tuning.key
+            best["met"] = single_case("one inductor with tt met, least power at the weakest corner", design,
+                                      met_tuning, corners)
         ceiling = retuned_case("inductor retuned at each corner", design, retuned(design, va, corners, ra, q,
                                                                                   coarse, fine))
-        for key, case in (("single", single), ("met", met), ("ceiling", ceiling)):
+        for key, case in (("single", single), ("ceiling", ceiling)):
             if better(case, best[key]):
                 best[key] = case
         group = (design.tie, design.width)
@@ -593,7 +607,7 @@ def ceiling_report(result, dbm, corners=CORNERS, ra=SOURCE_RESISTANCE, q=INDUCTO
     header = f"{'corner':8}  {'L nH':>6}  {'held nA':>9}  {'dBm for 150 nA':>14}"
     for case in (result.present, result.single, result.single_typical_met, result.ceiling):
         if case is None:
-            lines += ["one inductor, best worst corner with tt met", "  no design meets tt", ""]
+            lines += ["one inductor with tt met", "  no design meets tt", ""]
             continue
         lines += [case.title, f"  {describe(case.design)}", "  " + header]
         for corner in corners:

@@ -359,6 +359,15 @@ def test_one_inductor_keeps_the_typical_floor():
     assert rectenna.one_inductor(rectenna.PRESENT, va, typical_floor=1e-6) is None
 
 
+def test_one_inductor_with_the_floor_ranks_by_the_weakest_power():
+    # The built design with tt kept at 150 nA needs -20.7 dBm at ss_cold, 1 dB less than at 112.7 nH.
+    kept = rectenna.one_inductor(rectenna.PRESENT, minus_25_dbm(), typical_floor=150e-9)
+    assert kept.key == pytest.approx(-rectenna.weakest_power(rectenna.PRESENT, kept.inductance), abs=1e-9)
+    assert kept.key == pytest.approx(20.66, abs=0.05)
+    assert kept.inductance == pytest.approx(111.3e-9, abs=0.3e-9)
+    assert rectenna.weakest_power(rectenna.PRESENT, 112.7e-9) == pytest.approx(-19.7, abs=0.05)
+
+
 def test_sweep_picks_the_best_worst_corner_in_both_orders():
     va = minus_25_dbm()
     eight = rectenna.Design(8, rectenna.drawn(80e-15), rectenna.drawn(0.0))
@@ -405,7 +414,7 @@ def test_ceiling_powers(present_ceiling):
 def test_ceiling_report_prints_every_case(present_ceiling):
     text = rectenna.ceiling_report(present_ceiling, -25.0)
     for title in ("present design, built inductor", "one inductor, best worst corner",
-                  "one inductor, best worst corner with tt met", "inductor retuned at each corner"):
+                  "one inductor with tt met, least power at the weakest corner", "inductor retuned at each corner"):
         assert title in text
     assert re.search(r"ss_cold\s+112\.7\s+0\.05\d\s+-19\.7", text)
     assert re.search(r"ss_cold\s+-20\.0\s+112\.7\s+104\.8\d\d\s+0\.639", text)

@@ -70,10 +70,12 @@ the script's held-current model, the same equations that size the built multipli
      - bisection to 0.01 dB between -60 and 0 dBm
 
 That is 1050 designs, each tuned three ways. With one inductor for all corners, the
-inductance is chosen for the largest held current at the worst corner. The same is done
-again among inductances that keep tt at 150 nA or more. With the inductor retuned, each
-corner gets the inductance that gives it the most current, which is the ceiling of the
-technique and no product with one off-chip inductor can have. The power that a corner
+inductance is chosen for the largest held current at the worst corner. Among inductances
+that keep tt at 150 nA or more, it is chosen instead for the least power that the weakest
+corner needs for 150 nA, because the worst held currents left there are a few hundred
+picoamps, too few to rank designs on. With the inductor retuned, each corner gets the
+inductance that gives it the most current, which is the ceiling of the technique and
+which no product with one off-chip inductor can have. The power that a corner
 needs for 150 nA is taken at the case's inductance, and for the ceiling at the best of
 21 inductances within plus or minus 2 % of the one tuned at -25 dBm. The run takes 4 to 7
 minutes on one core.
@@ -92,74 +94,95 @@ script does not model.
 Results at -25 dBm
 ------------------
 
-Each case is the best design of the grid by its worst corner. Held currents are at
--25 dBm and 1.2 V, and the power column is the available power that the corner needs
-for 150 nA.
+Apart from the built design, each case is the best design of the grid by its worst
+corner, in held current or, with tt met, in power.
 
 .. list-table::
    :header-rows: 1
 
-   * - Case and design
+   * - Case
+     - Tuning
+     - Design
+   * - built
+     - the built multiplier and its 112.7 nH inductor
+     - N 10, Cc 80 fF, W 1 um, well on source
+   * - one inductor
+     - one inductor for every corner, best worst corner
+     - N 10, Cc 80 fF, W 2 um, well on source
+   * - tt met
+     - one inductor for every corner, best worst corner with tt at 150 nA or more
+     - N 10, Cc 60 fF, W 1 um, well on source
+   * - retuned
+     - the inductor retuned at each corner, best worst corner (the ceiling)
+     - N 8, Cc 60 fF, W 0.3 um, well on gate
+
+Held currents are at -25 dBm and 1.2 V, and the power column is the available power that
+the corner needs for 150 nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
      - Corner
      - L
      - Held current
      - Power for 150 nA
-   * - built design, N 10, Cc 80 fF, W 1 um, well on source, built inductor
+   * - built
      - tt
      - 112.7 nH
-     - 164.1 nA
+     - 164.2 nA
      - -25.2 dBm
-   * -
+   * - built
      - ss_cold
      - 112.7 nH
      - 0.052 nA
      - -19.7 dBm
-   * -
+   * - built
      - ff_hot
      - 112.7 nH
      - 34.7 nA
      - -23.1 dBm
-   * - one inductor, best worst corner, N 10, Cc 80 fF, W 2 um, well on source
+   * - one inductor
      - tt
      - 88.0 nH
      - 27.0 nA
      - -23.3 dBm
-   * -
+   * - one inductor
      - ss_cold
      - 88.0 nH
      - 10.4 nA
      - -23.0 dBm
-   * -
+   * - one inductor
      - ff_hot
      - 88.0 nH
      - 10.5 nA
      - -21.5 dBm
-   * - one inductor with tt met, N 10, Cc 60 fF, W 1 um, well on source
+   * - tt met
      - tt
      - 115.2 nH
      - 151.6 nA
      - -25.0 dBm
-   * -
+   * - tt met
      - ss_cold
      - 115.2 nH
      - 0.215 nA
      - -20.7 dBm
-   * -
+   * - tt met
      - ff_hot
      - 115.2 nH
      - 15.5 nA
      - -22.2 dBm
-   * - inductor retuned at each corner (ceiling), N 8, Cc 60 fF, W 0.3 um, well on gate
+   * - retuned
      - tt
      - 139.6 nH
      - 187.0 nA
      - -25.4 dBm
-   * -
+   * - retuned
      - ss_cold
      - 129.1 nH
      - 75.1 nA
      - -24.2 dBm
-   * -
+   * - retuned
      - ff_hot
      - 152.1 nH
      - 305.0 nA
@@ -228,8 +251,8 @@ Held bench checks
 
 The held bench (schematic, gear, 2 ps step cap, 3000 cycles with the last 1000
 averaged) was run on the built multiplier at each point below. The rows at the built
-inductor are `signoff sim -j 1 signoff/lesrec.toml held --corner CORNER --at
-prf_dbm=LEVEL`. The rows with another inductor are the deck that signoff wrote for the
+inductor are ``signoff sim -j 1 signoff/lesrec.toml held --corner CORNER --at
+prf_dbm=LEVEL``. The rows with another inductor are the deck that signoff wrote for the
 -25 dBm run at that corner, with only the inductor's L and R (omega L / 40) changed and
 run by hand with ngspice on one thread. Vin is the peak at rf from the bench's mean
 square, and the script figures are from ``make held-ceiling``.
@@ -299,19 +322,38 @@ agrees with the bench within 2.2 %, which is the regime of the ceiling. Detuned,
 reads high by up to 46 %, because the held current there moves by tens of percent for
 10 mV of Vin, and the bench's Ck grows with drive (40.27 fF at -25 dBm and 40.43 fF at
 -20 dBm at ss_cold) while the script holds it fixed. The one-inductor figures are
-therefore an upper bound on what the bench would show. The recorded attempts agree with
-this: attempt 3 (12 stages, 60 fF, 104.1 nH) gives 144.9, 0.084 and 46.2 nA in the
+therefore likely to read high on the bench, as the recorded attempts also show. Attempt 3 (12 stages, 60 fF, 104.1 nH) gives 144.9, 0.084 and 46.2 nA in the
 script against 144.0, 0.088 and 32.6 nA on the bench, and attempt 1 gives 182.2, 0.027
 and 17.5 nA against 181.5, 0.030 and 12.9 nA.
 
 Time step
 ---------
 
-The ss_cold point at -20 dBm was repeated at a 1 ps cap, through a copy of the deck
-whose tran line takes its step from a parameter. It read 75.2 nA against 71.8 nA at
-2 ps, a rise of 4.7 %, with Vin 0.625 V against 0.623 V and Ck 40.42 against
-40.43 fF. The 2 ps cap therefore does not hold the detuned ss_cold current within 2 %,
-and the held bench's 2 ps figures at that corner read about 5 % low. STEPNOTE
+Two points were repeated at smaller step caps, through a copy of the signoff deck whose
+tran line takes its step from a parameter, run by hand with ngspice on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - 2 ps
+     - 1 ps
+     - 0.5 ps
+   * - ss_cold, -20 dBm, 112.7 nH
+     - 71.84 nA, Ck 40.43 fF
+     - 75.19 nA, Ck 40.42 fF
+     - 76.04 nA, Ck 40.42 fF
+   * - ff_hot, -25 dBm, 112.7 nH
+     - 28.36 nA, Ck 34.41 fF
+     - 27.55 nA, Ck 34.40 fF
+     -
+
+Halving the step from 2 to 1 ps moves the held current by +4.7 % at ss_cold and -2.8 %
+at ff_hot, more than the 2 % that a figure must hold still by, while 1 to 0.5 ps moves
+the ss_cold point by +1.1 %. The 2 ps figures at the detuned corners are therefore good
+to about 5 %, and 1 ps is the step at which they hold still. This changes no conclusion
+here, because the gaps to 150 nA are factors of 2 to 3000. Against the 1 ps figures the
+script reads +39 % at ss_cold, -20 dBm and +26 % at ff_hot, -25 dBm.
 
 Conclusion
 ----------
