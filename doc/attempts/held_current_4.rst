@@ -8,32 +8,41 @@ held_current, attempt 4
      - Value
    * - bench
      - held (schematic, -25 dBm, storage held at 1.2 V, 2 ps step), the deck that signoff
-       wrote at each corner with the multiplier's ten MIM cells at 6.27 um square, its rf
-       bottom-plate load at 8.1 fF and the inductor at 115.2 nH, run by hand with ngspice
+       wrote at each corner with the multiplier and inductor below, run by hand with
+       ngspice on one thread
    * - stages N
-     - 10
+     - 8
    * - coupling and hold capacitors
-     - 60 fF each (cap_cmim, 6.27 um square)
+     - 80 fF each (cap_cmim, 7.25 um square)
    * - shunt capacitor Cm
      - 2.1 fF (cap_cmim, 1.14 um square)
    * - inductor
-     - 115.2 nH with Q 40 (R 44.33 ohm), one value at every corner
+     - 119.7 nH with Q 40 (R 46.07 ohm), one value at every corner
    * - diodes
-     - sg13_lv_pmos w=1u l=0.13u, n-wells as built
+     - sg13_lv_pmos w=0.5u l=0.13u, every n-well on its diode's gate
+   * - estimated loads
+     - 2.95 fF on each coupled node (wire and a 1.45 fF n-well), 10.95 fF on each hold
+       node and 10.85 fF on vstore (one lv n-well, a clamp n-well, wire), 7.8 fF on rf
    * - iout_na at tt
-     - 150.44 (script 151.6)
+     - 126.4 (script 151.1)
    * - iout_na at ss_cold
-     - 0.189 (script 0.215)
+     - 0.021 (script 0.170)
    * - iout_na at ff_hot
-     - 10.25 (script 15.5)
+     - 1.10 (script 6.2)
 
-This is the design that the ceiling sweep of the sizing script found best at the worst
-corner among those that keep tt at 150 nA with one inductor (held_current at the detuned
-corners, analysis, section Results at -25 dBm). The smaller coupling capacitors lower Ck
-(36.10 fF at tt from the bench's rf current, against 37.45 fF built), and the inductor
-sits 1.4 % below this design's own tt value of 116.8 nH, toward the ss_cold resonance,
-until tt falls to the limit. The worst corner, ss_cold, rises from 0.049 to 0.189 nA and
-needs -20.7 dBm for 150 nA in the script instead of -19.7 dBm. ff_hot falls from 28.4 to
-10.3 nA, because the inductor moves away from its resonance. tt is met by 0.3 %, which
-is no more than halving the step moves it at tt. The row needs 150 nA at every corner,
-and ss_cold stays about three orders of magnitude short.
+This is the design that the ceiling sweep of the sizing script found best with one
+inductor among those that keep tt at 150 nA, ranked by the power that the weakest corner
+needs (held_current at the detuned corners, analysis, section Results at -25 dBm). The
+narrow diodes with their n-wells on the gate lower the drop, and the inductor sits 1.6 %
+below this design's own tt value of 121.7 nH, toward the ss_cold resonance, until tt
+falls to the limit. In the script the weakest corner, ss_cold, needs -21.0 dBm for 150 nA instead of the
+built design's -19.7 dBm, and ff_hot falls to 6.2 nA as the inductor moves away from its
+resonance.
+
+The bench does not bear this out. tt misses the row at 126.4 nA, and ss_cold falls to
+0.021 nA, below the built design's 0.049 nA. The rf current gives Ck 34.48 fF at tt and
+37.62 fF at ss_cold against 34.69 and 37.27 fF in the script, so the narrow diodes and
+the n-wells on the coupled nodes spread Ck over the corners more than the script's
+scaling with width allows, and the n-well of the first coupled node, which swings below
+ground, is not modelled at all. Retuned to 113.1 nH at ss_cold, the design read 39.3 nA
+against 53.3 nA in the script. The attempt is not kept.

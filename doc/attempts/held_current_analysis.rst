@@ -71,25 +71,25 @@ the script's held-current model, the same equations that size the built multipli
 
 That is 1050 designs, each tuned three ways. With one inductor for all corners, the
 inductance is chosen for the largest held current at the worst corner. Among inductances
-that keep tt at 150 nA or more, it is chosen instead for the least power that the weakest
-corner needs for 150 nA, because the worst held currents left there are a few hundred
-picoamps, too few to rank designs on. With the inductor retuned, each corner gets the
-inductance that gives it the most current, which is the ceiling of the technique and
-which no product with one off-chip inductor can have. The power that a corner
-needs for 150 nA is taken at the case's inductance, and for the ceiling at the best of
-21 inductances within plus or minus 2 % of the one tuned at -25 dBm. The run takes 4 to 7
-minutes on one core.
+that keep tt at 150 nA or more, it is chosen instead for the least power that the
+weakest corner needs for 150 nA, because the worst held currents left there are a few
+hundred picoamps, too few to rank designs on. With the inductor retuned, each corner
+gets the inductance that gives it the most current, which is the ceiling of the
+technique and which no product with one off-chip inductor can have. The power that a
+corner needs for 150 nA is taken at the case's inductance, and for the ceiling at the
+best of 21 inductances within plus or minus 2 % of the one tuned at -25 dBm. The run
+takes 4 to 7 minutes on one core.
 
 The diode width enters through two assumptions. The diodes run in weak inversion, so at
 a given current a wider diode drops n phiT ln(W / 1 um) less, with the excess drop per
 diode (12.1 mV, fitted at tt) held at its 1 um value. The diodes' junction, overlap and
 gate capacitance on a coupled node (1.86 fF at 1 um) grows in proportion to W. The diode
-into a hold node keeps its n-well on its gate, which gives the lower drop at no cost. The
-diode into a coupled node has its n-well either on its source, as built, or on its gate,
-where it lowers that diode's drop by 53 mV at tt but puts the n-well's 2.9 fF (at 1 um,
-also scaled with W) on the coupled node. The first stage's n-well would then swing below
-ground and forward-bias its junction to the substrate on every negative peak, which the
-script does not model.
+into a hold node keeps its n-well on its gate, which gives the lower drop at no cost.
+The diode into a coupled node has its n-well either on its source, as built, or on its
+gate, where it lowers that diode's drop by 53 mV at tt but puts the n-well's 2.9 fF (at
+1 um, also scaled with W) on the coupled node. The first stage's n-well would then swing
+below ground and forward-bias its junction to the substrate on every negative peak,
+which the script does not model.
 
 Results at -25 dBm
 ------------------
@@ -110,8 +110,9 @@ corner, in held current or, with tt met, in power.
      - one inductor for every corner, best worst corner
      - N 10, Cc 80 fF, W 2 um, well on source
    * - tt met
-     - one inductor for every corner, best worst corner with tt at 150 nA or more
-     - N 10, Cc 60 fF, W 1 um, well on source
+     - one inductor for every corner, least power at the weakest corner with tt at 150 nA
+       or more
+     - N 8, Cc 80 fF, W 0.5 um, well on gate
    * - retuned
      - the inductor retuned at each corner, best worst corner (the ceiling)
      - N 8, Cc 60 fF, W 0.3 um, well on gate
@@ -159,19 +160,19 @@ the corner needs for 150 nA.
      - -21.5 dBm
    * - tt met
      - tt
-     - 115.2 nH
-     - 151.6 nA
+     - 119.7 nH
+     - 151.1 nA
      - -25.0 dBm
    * - tt met
      - ss_cold
-     - 115.2 nH
-     - 0.215 nA
-     - -20.7 dBm
+     - 119.7 nH
+     - 0.170 nA
+     - -21.0 dBm
    * - tt met
      - ff_hot
-     - 115.2 nH
-     - 15.5 nA
-     - -22.2 dBm
+     - 119.7 nH
+     - 6.2 nA
+     - -21.7 dBm
    * - retuned
      - tt
      - 139.6 nH
@@ -246,16 +247,23 @@ needs -24.2 dBm for 150 nA, 0.8 dB more than the row gives. The gate tie gains o
 the narrowest diodes, where its n-well is smallest, and wide diodes lose more to
 capacitance than they gain in drop.
 
+With tt kept at 150 nA, the inductor can move only until tt reaches the limit, and the
+best design gains, in the script, 1.3 dB at its weakest corner over the built one, still 4 dB short. It
+is the fourth attempt (held_current, attempt 4), run on the held bench at every corner.
+Ranked by the worst held current instead, the same case is 10 stages of 60 fF at 115.2
+nH (151.6, 0.215 and 15.5 nA in the script), which the held bench, run by hand as below,
+read as 150.4, 0.189 and 10.3 nA at tt, ss_cold and ff_hot.
+
 Held bench checks
 -----------------
 
-The held bench (schematic, gear, 2 ps step cap, 3000 cycles with the last 1000
-averaged) was run on the built multiplier at each point below. The rows at the built
-inductor are ``signoff sim -j 1 signoff/lesrec.toml held --corner CORNER --at
-prf_dbm=LEVEL``. The rows with another inductor are the deck that signoff wrote for the
--25 dBm run at that corner, with only the inductor's L and R (omega L / 40) changed and
-run by hand with ngspice on one thread. Vin is the peak at rf from the bench's mean
-square, and the script figures are from ``make held-ceiling``.
+The held bench (schematic, gear, 2 ps step cap, 3000 cycles with the last 1000 averaged)
+was run on the built multiplier at each point below. The rows at the built inductor are
+``signoff sim -j 1 signoff/lesrec.toml held --corner CORNER --at prf_dbm=LEVEL``. The
+rows with another inductor are the deck that signoff wrote for the -25 dBm run at that
+corner, with only the inductor's L and R (omega L / 40) changed and run by hand with
+ngspice on one thread. Vin is the peak at rf from the bench's mean square, and the
+script figures are from ``make held-ceiling``.
 
 .. list-table::
    :header-rows: 1
@@ -322,9 +330,10 @@ agrees with the bench within 2.2 %, which is the regime of the ceiling. Detuned,
 reads high by up to 46 %, because the held current there moves by tens of percent for
 10 mV of Vin, and the bench's Ck grows with drive (40.27 fF at -25 dBm and 40.43 fF at
 -20 dBm at ss_cold) while the script holds it fixed. The one-inductor figures are
-therefore likely to read high on the bench, as the recorded attempts also show. Attempt 3 (12 stages, 60 fF, 104.1 nH) gives 144.9, 0.084 and 46.2 nA in the
-script against 144.0, 0.088 and 32.6 nA on the bench, and attempt 1 gives 182.2, 0.027
-and 17.5 nA against 181.5, 0.030 and 12.9 nA.
+therefore likely to read high on the bench, as the recorded attempts also show. Attempt
+3 (12 stages, 60 fF, 104.1 nH) gives 144.9, 0.084 and 46.2 nA in the script against
+144.0, 0.088 and 32.6 nA on the bench, and attempt 1 gives 182.2, 0.027 and 17.5 nA
+against 181.5, 0.030 and 12.9 nA.
 
 Time step
 ---------
@@ -346,16 +355,35 @@ tran line takes its step from a parameter, run by hand with ngspice on one threa
    * - ff_hot, -25 dBm, 112.7 nH
      - 28.36 nA, Ck 34.41 fF
      - 27.55 nA, Ck 34.40 fF
-     -
+     - not run
 
 Halving the step from 2 to 1 ps moves the held current by +4.7 % at ss_cold and -2.8 %
 at ff_hot, more than the 2 % that a figure must hold still by, while 1 to 0.5 ps moves
 the ss_cold point by +1.1 %. The 2 ps figures at the detuned corners are therefore good
-to about 5 %, and 1 ps is the step at which they hold still. This changes no conclusion
+to about 5 %, and at ss_cold 1 ps holds still within 2 %. This changes no conclusion
 here, because the gaps to 150 nA are factors of 2 to 3000. Against the 1 ps figures the
 script reads +39 % at ss_cold, -20 dBm and +26 % at ff_hot, -25 dBm.
 
 Conclusion
 ----------
 
-CONCLUSION
+held_current at ss_cold and ff_hot is out of reach with one off-chip inductor in this
+technique. With one inductor the best worst corner over the whole grid is 10.4 nA at
+-25 dBm in the script, which reads high off resonance, and tt falls to 27 nA there. With
+the inductor retuned at each corner, which no product can have, ss_cold reaches 75 nA in
+the script and needs -24.2 dBm for 150 nA, 0.8 dB more than the row gives. The built
+design retuned at ss_cold read 46.9 nA on the bench against 46.1 nA in the script.
+
+The width and well-tie assumptions did not hold on the one design that rests on them.
+Attempt 4 (8 stages, 0.5 um diodes with every n-well on the gate) read 126.4, 0.021 and
+1.10 nA at tt, ss_cold and ff_hot against 151.1, 0.170 and 6.2 nA in the script, and
+retuned to 113.1 nH at ss_cold it read 39.3 nA against 53.3 nA, with the bench's Ck at
+37.65 fF against the script's 37.27 fF. The ceiling's figures near 75 nA for narrow
+diodes are therefore an upper estimate. On the assumptions that the bench confirms (1 um
+diodes, n-well on the source) the ceiling is 61 nA at ss_cold.
+
+The built design keeps its 112.7 nH inductor. Attempt 4 misses tt. The design ranked by
+worst held current (10 stages of 60 fF at 115.2 nH) keeps tt by 0.3 %, no more than
+halving the step moves it, and raises ss_cold from 0.049 to 0.189 nA at the cost of
+ff_hot, which falls from 28.4 to 10.3 nA. Neither moves the row within three orders of
+magnitude of 150 nA at ss_cold.
