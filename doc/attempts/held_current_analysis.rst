@@ -248,11 +248,12 @@ the narrowest diodes, where its n-well is smallest, and wide diodes lose more to
 capacitance than they gain in drop.
 
 With tt kept at 150 nA, the inductor can move only until tt reaches the limit, and the
-best design gains, in the script, 1.3 dB at its weakest corner over the built one, still 4 dB short. It
-is the fourth attempt (held_current, attempt 4), run on the held bench at every corner.
-Ranked by the worst held current instead, the same case is 10 stages of 60 fF at 115.2
-nH (151.6, 0.215 and 15.5 nA in the script), which the held bench, run by hand as below,
-read as 150.4, 0.189 and 10.3 nA at tt, ss_cold and ff_hot.
+best design gains, in the script, 1.3 dB at its weakest corner over the built one, still
+4 dB short. It is the fourth attempt (held_current, attempt 4), run on the held bench at
+every corner, where it missed tt. Ranked by the worst held current instead, the same
+case is 10 stages of 60 fF at 115.2 nH (151.6, 0.215 and 15.5 nA in the script), which
+the held bench, run by hand as below, read as 150.4, 0.189 and 10.3 nA at tt, ss_cold
+and ff_hot.
 
 Held bench checks
 -----------------
