@@ -35,9 +35,9 @@ inductor among those that keep tt at 150 nA, ranked by the power that the weakes
 needs (held_current at the detuned corners, analysis, section Results at -25 dBm). The
 narrow diodes with their n-wells on the gate lower the drop, and the inductor sits 1.6 %
 below this design's own tt value of 121.7 nH, toward the ss_cold resonance, until tt
-falls to the limit. In the script the weakest corner, ss_cold, needs -21.0 dBm for 150 nA instead of the
-built design's -19.7 dBm, and ff_hot falls to 6.2 nA as the inductor moves away from its
-resonance.
+falls to the limit. In the script the weakest corner, ss_cold, needs -21.0 dBm for
+150 nA instead of the built design's -19.7 dBm, and ff_hot falls to 6.2 nA as the
+inductor moves away from its resonance.
 
 The bench does not bear this out. tt misses the row at 126.4 nA, and ss_cold falls to
 0.021 nA, below the built design's 0.049 nA. The rf current gives Ck 34.48 fF at tt and
