@@ -389,9 +389,15 @@ def drawn(capacitance):
     return mim_capacitance(side, side)
 
 
-# the multiplier and inductor as built, ten stages of 80 fF and the smallest MIM as shunt
+# the multiplier as built, ten stages of 80 fF and the smallest MIM as shunt
 PRESENT = Design(10, drawn(80e-15), drawn(0.0))
-PRESENT_INDUCTANCE = 112.7e-9
+
+# the inductor of the schematic build, which the analysis of the detuned corners uses
+SCHEMATIC_INDUCTANCE = 112.7e-9
+
+# Own simulation: ck_ff of the held bench on the extracted multiplier at tt, 5 ps step. The
+# built inductor resonates it, because the drawn multiplier replaced the estimated loads.
+EXTRACTED_CK = 38.12e-15
 
 
 def choose(va, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q):
@@ -537,7 +543,7 @@ class Sweep:
 
 
 def sweep(va, present, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q, corners=CORNERS, candidates=None,
-          required=REQUIRED_CURRENT, coarse=COARSE_STEPS, fine=FINE_STEPS, inductance=PRESENT_INDUCTANCE):
+          required=REQUIRED_CURRENT, coarse=COARSE_STEPS, fine=FINE_STEPS, inductance=SCHEMATIC_INDUCTANCE):
     # Every design is tuned three ways: one inductor for the best worst corner, the same with the
     # typical corner kept at the required current, and the inductor retuned at each corner.
     if candidates is None:

@@ -421,9 +421,10 @@ def test_ceiling_report_prints_every_case(present_ceiling):
     assert re.search(r"ff_hot\s+-25\.0\s+121\.8\s+304\.8\d\d\s+0\.486", text)
 
 
-def test_present_inductance_is_the_built_one():
+def test_built_inductance_resonates_the_extracted_ck():
     inductance = spice_value(instances(ROOT / "circuits" / "inductor.spice", "L")[0][0][3])
-    assert rectenna.PRESENT_INDUCTANCE == pytest.approx(inductance, rel=1e-9)
+    assert inductance == pytest.approx(rectenna.resonant_inductance(rectenna.EXTRACTED_CK), abs=0.1e-9)
+    assert inductance < rectenna.SCHEMATIC_INDUCTANCE
 
 
 # netlists against the script
@@ -460,7 +461,7 @@ def test_inductor_netlist_matches_the_script(design_point):
     path = ROOT / "circuits" / "inductor.spice"
     inductance = spice_value(instances(path, "L")[0][0][3])
     resistance = spice_value(instances(path, "R")[0][0][3])
-    assert inductance == pytest.approx(design_point.inductance, abs=0.1e-9)
+    assert design_point.inductance == pytest.approx(rectenna.SCHEMATIC_INDUCTANCE, abs=0.1e-9)
     assert resistance == pytest.approx(rectenna.OMEGA * inductance / 40, abs=0.1)
 
 
