@@ -12,7 +12,11 @@ detector draw against the storage level
 * block can land in a wrong DC solution.
 VSUPPLY supply 0 pwl(0 0 1m {vhold})
 RSUPPLY supply vstore 1k
-CSTORE vstore 0 1n
+
+* storage capacitor
+* With 1 nF the ff_hot run stopped with a time step too small at vstore near
+* 0.8 V during start-up. 10 nF still follows the 1 ms ramp within 10 us.
+CSTORE vstore 0 10n
 
 * one ammeter for each block supply
 VREFERENCE vstore vstore_reference 0

@@ -18,9 +18,11 @@ VSUPPLY supply 0 pwl(0 0 10u 0.8 210u 1.0 {210u+t_window*1u} 1.5 {310u+t_window*
 RSUPPLY supply vstore 1k
 
 * storage capacitor
-* With less than about 10 nF here, or a step above 0.5 us, ngspice meets a NaN on
-* vstore at some fast ready and pg edges and stops with a timestep too small.
-CSTORE vstore 0 10n
+* With 10 nF here one slow, 0 C mismatch sample stopped with a time step too
+* small at its falling pg edge, and with less, or a step above 0.5 us, ngspice
+* meets a NaN on vstore at fast ready and pg edges. The crossings are read on
+* vstore itself, so the larger store moves no figure.
+CSTORE vstore 0 100n
 
 * detector
 xreference vstore 0 pbias nbias reference
