@@ -2,7 +2,8 @@ loop gain of the self-biased reference
 .include ../circuits/reference.spice
 
 * storage ramp from 0 V so the start-up brings the core up, then held
-VSUPPLY supply 0 pwl(0 0 10u 1.2)
+.param vhold=1.2
+VSUPPLY supply 0 pwl(0 0 10u {vhold})
 RSUPPLY supply vstore 1k
 
 xreference vstore 0 pbias nbias reference

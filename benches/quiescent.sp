@@ -6,14 +6,15 @@ quiescent current of the detector at 1.2 V
 
 * storage ramp from 0 V, slow enough for the start-up, then held below the
 * rising threshold of the typical corner
-VSUPPLY supply 0 pwl(0 0 1m 1.2)
+.param vhold=1.2
+VSUPPLY supply 0 pwl(0 0 1m {vhold})
 RSUPPLY supply vstore 1k
 
 * pg start
 * pg_init=1 starts pg high instead, for the opposite-state run, which must give
 * the same figure.
 .param pg_init=0
-.ic v(pg)={1.2*pg_init}
+.ic v(pg)={vhold*pg_init}
 
 * storage capacitor
 * A small store, far below the application's, keeps the ramp shape and spares
