@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings clean
+.PHONY: all layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires clean
 
 all: layout sizing function
 
@@ -76,6 +76,14 @@ step-check:
 	  for step in $$steps; do \
 	    signoff sim -j 2 signoff/lesrec.toml $$bench --corner $$corner --at step=$$step || exit 1; \
 	  done; done; done
+
+# held on the extracted multiplier with its wire capacitors scaled by the capacitor corner
+scaled-wires: layout
+	signoff extract signoff/multiplier.toml multiplier
+	$(PYTHON) layout/scale_extracted.py build/extracted/multiplier.spice 1.1 build/extracted/multiplier_wires_1.1.spice
+	$(PYTHON) layout/scale_extracted.py build/extracted/multiplier.spice 0.9 build/extracted/multiplier_wires_0.9.spice
+	-signoff sim -j 2 -D factor=1.1 --out build/signoff/scaled_wires_ss_cold review/scaled_wires.toml held --corner ss_cold
+	-signoff sim -j 2 -D factor=0.9 --out build/signoff/scaled_wires_ff_hot review/scaled_wires.toml held --corner ff_hot
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 CROSSING_BENCHES ?= held loop startup quiescent threshold switchload

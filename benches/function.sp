@@ -56,6 +56,9 @@ BCLOSED closed 0 v=v(vload)-0.9*v(vstore)
 * pg_init=1 starts the comparator in spend instead, for the opposite-state run.
 .ic v(xlesrec.xcomparator.decide)={pg_init} v(xlesrec.xcomparator.pgb)={1-pg_init} v(pg)={pg_init}
 .ic v(xlesrec.xswitch.gate)={1-pg_init}
+* The divider taps start at their ratio, because its deep subthreshold diodes carry too
+* little current for the operating point to find them at ss_cold.
+.ic v(xlesrec.vsense)=0.667 v(xlesrec.xthreshold.lower)=0.333
 .nodeset v(xlesrec.pbias)=0.367 v(xlesrec.nbias)=0.520
 
 * trapezoidal, as in the held bench

@@ -91,8 +91,8 @@ while again > 0
     meas tran mirror_current avg meter from=$&t2 to=$&t3
     meas tran pg_first find v(pg) at=0
     meas tran pg_high max v(pg) from=$&t2 to=$&t3
-    meas tran level find v(vstore) at=$&t3
-    meas tran overdrive_end find overdrive at=$&t3
+    let level = v(vstore)[length(time) - 1]
+    let overdrive_end = overdrive[length(time) - 1]
   end
   if level > 0 and pg_first < 0.5*level and overdrive_end > 0 and attempt < 2
     alterparam pg_init=1

@@ -124,3 +124,102 @@ Second review
      - medium
      - The net bench also holds the storage node at 1.45 V, the highest rising threshold allowed, and the project row net_at_threshold needs a positive net current there. The detector model with its fitted supply current is not built yet.
      - Row net_at_threshold, net bench at 1.45 V: 82.0 nA at tt, -27.7 nA at ss_cold, -90.7 nA at ff_hot. The row is pending.
+
+Review of the first build
+-------------------------
+
+After the first build landed it was read again, and single runs were repeated at the
+corners. Figures below are from the extracted multiplier (trapezoidal integration at
+10 ps on the pre-warped carrier) and the schematic detector, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - BR-1
+     - With one inductor value an unloaded multiplier sees at most 0.372 V at rf at
+       ss_cold, where 150 nA at 1.2 V needs about 0.69 V, and ff_hot is bounded alike.
+     - high
+     - No fix within the technique. ``make held-ceiling`` sweeps N, Cc, diode width and
+       the well tie with one inductor and with the inductor retuned at each corner, and
+       doc/attempts/held_current_analysis.rst records it. A fourth attempt from the sweep
+       missed tt on the held bench and was not kept. The inductor was re-derived once
+       for the extracted multiplier (110.7 nH).
+     - Held bench, extracted: 155.6 nA at tt, 5.3 nA at ss_cold, 190.2 nA at ff_hot. The
+       ff_hot figure is optimistic (BR-7). Sweep (schematic model): about 10 nA at the
+       worst corner with one inductor, 61 to 75 nA at ss_cold retuned. Still open and
+       listed.
+   * - BR-2
+     - RF figures moved with the time step at the detuned corners (gear: 12.2, 50.8 and
+       71.8 nA at 10, 5 and 2 ps at ss_cold and -20 dBm).
+     - high
+     - The RF benches integrate with the trapezoidal rule, whose only error at a fixed
+       step on the carrier is a known frequency warp, and the source is set to the
+       frequency that the rule maps onto 2.45 GHz. The averaging windows count the
+       source's cycles. The step is 10 ps, and ``make step-check`` repeats each RF
+       bench at half of it.
+     - Held bench, schematic, 10 and 5 ps: 164.74 and 164.74 nA at tt, 76.52 and 76.43 nA
+       at ss_cold and -20 dBm (76.05 nA at 1 ps without the correction), 27.18 and 27.23 nA
+       at ff_hot. At ss_cold and -25 dBm the sub-nanoamp figure reads 0.144 and 0.098 nA,
+       which is not within 2 %. Extracted at tt: 155.54 and 155.56 nA. CPU time about 45 s
+       a run at 10 ps. Function, net and stress at half step were not rerun at every corner.
+   * - BR-3
+     - function at ss_cold stalled near 1.3 V below its 1.352 V rising threshold.
+     - high
+     - The detector draws 28.5 nA at 1.0 V at ss_cold, the rising threshold there is
+       1.257 V, and the inductor retuned to the extracted multiplier leaves ss_cold much
+       nearer resonance at -20 dBm (held 519 nA at 1.2 V, extracted).
+     - Function bench: 2.33 us at tt and 1.76 us at ff_hot; ss_cold in the sign-off run.
+   * - BR-4
+     - The vsense divider of two hv diodes drew microamps at 2.5 V at ff_hot and lagged
+       vstore by about 60 mV on the function ramp.
+     - high
+     - vsense is two thirds of vstore from three equal lv PMOS diodes, each in its own
+       well and seeing at most 0.83 V, with a MIM across each element sized from the node
+       loads so that a fast ramp divides like the DC stack. lv devices replace the plan's
+       hv ones here, because a stack of hv diodes starves near 1.0 V. Own rows
+       detector_draw, tap_error_fast and tap_error_slow.
+     - draw bench at 2.5 V: 84.8, 62.3 and 121.9 nA (tt, ss_cold, ff_hot). Tap error on the
+       0.3 V/us ramp: -5.9, +3.0 and -12.4 mV, and 0.32 mV at the end of the 1 ms ramp at
+       ss_cold.
+   * - BR-5
+     - The falling threshold reached 1.000 V at ff_hot.
+     - medium
+     - A PTAT term near 0.3 V against the two-thirds divider cancels the diode's drift,
+       so the rising threshold spreads 82 mV from ss_cold to ff_hot instead of 208 mV.
+     - Threshold bench: pg_fall 1.085, 1.142 and 1.033 V, pg_rise 1.210, 1.257 and
+       1.175 V. Mismatch at ss_cold in the sign-off run.
+   * - BR-6
+     - A coupling fault patched into the schematic alone would not move the extracted
+       figures or the model.
+     - high
+     - Not built yet. The patch must change the schematic and the layout script alike.
+     - Listed as fault-coupling-to-gnd.
+   * - BR-7
+     - Extracted wire capacitors do not follow the capacitor corner.
+     - medium
+     - A pending row whose reason starts with 'tool:'. ``make scaled-wires`` runs the held
+       bench on the extracted netlist with its wire capacitors scaled by 1.1 at ss_cold
+       and 0.9 at ff_hot. In build/extracted/multiplier.spice the rf node carries 7.7 fF
+       to the substrate, of which the five Metal5 bottom plates of the coupling capacitors
+       make about 7.2 fF by the kit's area and perimeter figures, so the bottom plates are
+       in the extraction.
+     - make scaled-wires: 0.165 nA at ss_cold against 5.3 nA unscaled, and 16.1 nA at
+       ff_hot against 190.2 nA unscaled. Still open and listed.
+   * - BR-8
+     - Model agreement at the detuned corners needs Ck within about 0.06 fF.
+     - medium
+     - Not built yet, with the model.
+     - Listed under model.
+   * - BR-9
+     - The planted hysteresis fault crashed the ss_cold threshold run.
+     - medium
+     - The threshold bench stops where pg first falls after the top of the triangle, on a
+       100 nF store. The good design's thresholds moved by under 0.1 mV.
+     - With the patch applied to a copy, hyst_mv 1.47, 2.09 and 0.52 mV at tt, ss_cold and
+       ff_hot, so pg_hysteresis fails at every corner, schematic.

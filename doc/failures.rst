@@ -82,6 +82,41 @@ Loop gain off by 1 dB
 Comparator, switch and their benches
 ------------------------------------
 
+Falling threshold below 1.02 V at ff_hot
+   The falling threshold read 1.000 V at ff_hot (rising 1.144 V, hysteresis 144 mV). The
+   divider by two doubled a diode Vgs that drifts by -1.1 mV/K, and the PTAT hysteresis
+   is largest at the same corner. The tap is now two thirds of vstore with a PTAT term
+   near 0.3 V, which leaves a spread of 82 mV. Shown by the threshold bench at ff_hot,
+   now 1.033 V.
+
+Divider drew microamps and lagged
+   The divider of two hv diodes drew 20 nA at 1.2 V and microamps at 2.5 V at ff_hot,
+   and lagged vstore by 60 mV on the function ramp. Its diodes are exponential, and the
+   comparator input loaded the tap without compensation. Three lv diodes now form the
+   divider, with MIMs sized from the node loads. Shown by the draw and tap benches.
+
+Threshold run stopped under the hysteresis fault
+   With the hysteresis fault applied, the threshold run stopped on a time step too small
+   at 25.5 ms at ss_cold, and itl4 and maxord did not help. Without hysteresis pg
+   oscillates on the falling ramp. The bench now stops at the first fall of pg after the
+   top of the triangle. Shown by the threshold bench at ss_cold with the patch.
+
+Mismatch sigma above 30 mV
+   A comparator with a w=3u l=1.5u pair and w=2u l=2u loads gave a threshold sigma of
+   30.8 mV at ss_cold, because the loads and the second stage refer one to one to the
+   input. The pair is now four units a side and the loads w=4u l=4u. Shown by the
+   threshold bench with 30 samples at ss_cold.
+
+Hysteresis units off the pair
+   Hysteresis units of w=3u l=1.5u against a w=6u l=3u pair gave 90 mV at ss_cold,
+   because short hv devices carry less per W/L. The units are now built from the pair's
+   own unit. Shown by the threshold bench at every corner.
+
+Store too small for two benches
+   A mismatch sample on a 10 nF store and the draw bench on 1 nF stopped with a time step
+   too small, from a NaN on the store at fast edges. The threshold bench now holds 100 nF
+   and the draw bench 10 nF. Shown by those runs.
+
 Time step too small in the threshold bench
    About 8 of 31 threshold runs stopped with a time step too small at fast ready and
    pg edges, where ngspice showed a NaN on vstore. A 10 nF store behind the 1 kOhm
@@ -145,8 +180,8 @@ Function bench too slow at a 2 ps step
    With the trapezoidal rule at 2 ps the function run at tt had not closed after its 30
    minute allowance, against about 4 minutes at 10 ps. The carrier is now set to the
    frequency that the trapezoidal rule maps onto 2.45 GHz at the step in use, which lets
-   the RF benches run at 10 ps (held at ss_cold and -20 dBm 76.0 nA at 10 ps, against
-   76.0 nA at 1 ps without the correction). Shown by the function bench at tt and the held
+   the RF benches run at 10 ps (held at ss_cold and -20 dBm 76.5 nA at 10 ps and 76.4 nA
+   at 5 ps, against 76.0 nA at 1 ps without the correction). Shown by the function bench at tt and the held
    bench at ss_cold.
 
 Averaging window off the carrier's cycles
@@ -154,6 +189,32 @@ Averaging window off the carrier's cycles
    of 2.45 GHz. At 5 ps that cut half a cycle of the diode current pulses and gave a drift
    of 3.1 nA between windows, so no figure was printed. The windows now count periods of
    the source. Shown by the held bench at ss_cold and -20 dBm.
+
+Net bench lost its end point
+   With the carrier period taken from the source, the stop time printed with six digits
+   fell short of the last window's end, and the net bench's find at that time failed at
+   every corner. The end level and overdrive are now read at the last time point. Shown by
+   the net bench at every corner.
+
+Function operating point lost with the new divider
+   At ss_cold the function bench's operating point failed and ngspice fell back to a
+   transient from zero, with the reference off. The divider's deep subthreshold diodes
+   carry too little current for the solver to find their taps. The taps now start at
+   their ratio by .ic. Shown by the function bench at ss_cold.
+
+Detuned held current moved with the step
+   At ss_cold and -20 dBm the held bench read 71.8 nA at a 2 ps cap with gear, 75.2 nA at
+   1 ps and 76.0 nA at 0.5 ps, and at ff_hot and -25 dBm 28.4 and 27.6 nA at 2 and 1 ps.
+   The detuned resonance is that sensitive to the integration error. The RF benches now
+   use the corrected trapezoidal rule above. Shown by held runs by hand with the step as a
+   parameter.
+
+Sizing script high off resonance
+   The sizing script agrees with the held bench within 2.2 % on resonance but reads 7 to
+   46 % high detuned, and 20 % high at tt for narrow diodes with their wells on the gate
+   (the fourth attempt). Its Ck does not follow the drive, and its width scaling does not
+   hold. No fix, and the analysis record says so. Shown by the held bench at ss_cold and
+   ff_hot.
 
 Net bench blind at ff_hot
    At ff_hot the rising threshold (1.144 V) lies below the held 1.2 V, so a start in

@@ -10,7 +10,10 @@ def scaled(line, factor):
     words = line.split()
     if not words or words[0][0] not in "cC":
         return line
-    number, suffix = VALUE.match(words[3]).groups()
+    match = VALUE.match(words[3]) if len(words) > 3 else None
+    if not match:
+        raise ValueError(f"unreadable capacitor: {line.strip()}")
+    number, suffix = match.groups()
     words[3] = f"{float(number) * factor:.6g}{suffix}"
     return " ".join(words) + "\n"
 
