@@ -45,6 +45,19 @@ Last lv diode overstressed by a storage ramp
    now bound each lv diode to one clamp drop and one forward drop. Shown by the stress
    bench at every corner.
 
+Shunt MIM under the area rule
+   The smallest square MIM of the schematic, 1.14 um on a side, failed MIM.f in DRC,
+   because 1.2996 um2 is under the 1.30 um2 minimum area. It is drawn 1.14 by 1.15 um,
+   which LVS matches within its 1 % size tolerance. Shown by the drc check of
+   signoff/multiplier.toml.
+
+Extracted Ck above the estimate
+   The first drawn multiplier read ck_ff 40.5 fF and 0.72 nA at tt, because each coupled
+   node carried 2.8 fF of wiring against the 1.5 fF estimate. The diodes were turned so
+   that each coupled node runs straight up to its capacitor, and the gnd rail was moved
+   away from the coupled nodes, which gave 38.1 fF. Shown by the held bench on the
+   extracted multiplier at tt.
+
 Reference and threshold generator
 ---------------------------------
 

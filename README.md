@@ -77,14 +77,22 @@ is from `make cputime` after that run.
 
 | Command | What it does |
 |---|---|
-| `make` | prints the sizing script's design point and runs the whole IP at typical (the function bench), with its figures |
-| `make check` | the test command: pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make` | builds the multiplier's GDS, prints the sizing script's design point and runs the whole IP at typical (the function bench), with its figures |
+| `make check` | the test command: builds the GDS, runs pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 `make check` ends in SIGNOFF OPEN at present, because the rows and parts in
-signoff/pending are not met or not built yet. Longer runs have their own targets, and their results are kept in doc/review_runs.rst.
+signoff/pending are not met or not built yet. Longer runs have their own targets, and
+their results are kept in doc/review_runs.rst, doc/crossings.rst,
+doc/design_review.rst and doc/attempts/.
 
 | Target | Run |
 |---|---|
+| `make layout` | the multiplier's GDS in build/multiplier.gds |
+| `make picture` | doc/multiplier_layout.png from the built GDS |
+| `make held-ceiling` | the sizing script's sweep of held current at every corner, with one inductor and with the inductor retuned |
+| `make step-check` | each RF bench at every corner at its own step and at half of it |
+| `make crossings` | each block's shortest bench at the crossings in review/crossings.toml |
+| `make scaled-wires` | held on the extracted multiplier with its wire capacitors scaled by 1.1 at ss_cold and 0.9 at ff_hot |
 | `make opposite-state` | function at ff_hot and quiescent at tt, each started with pg high |
 | `make dead-reference` | quiescent and loop on a copy whose reference has no start-up, where neither may print its figure |
 | `make creep` | the slow 0 to 1.1 V storage ramp at ff_hot |
@@ -97,19 +105,23 @@ signoff/pending are not met or not built yet. Longer runs have their own targets
 |---|---|
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending |
 | ngspice 45 with the kit's OSDI models | every bench |
-| IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | devices, corners and mismatch |
+| KLayout with its Python module | the layout script and its picture |
+| IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | devices, PCells, corners, mismatch, DRC and LVS |
 | Python 3 with numpy, scipy, pytest and matplotlib | the sizing script, its tests and the plots |
 | GNU make and patch | the targets above |
 
-.ci/run installs the Python packages, make and patch, and runs `make check`.
+.ci/run installs the Python packages, make, patch and rsync, checks that signoff,
+ngspice, KLayout and the kit are present, and runs `make check`.
 
 ## Tree
 
 | Folder | Holds |
 |---|---|
 | circuits/ | one block a file (multiplier, reference, threshold, comparator, switch), the top-level wiring lesrec.spice, and inductor.spice |
+| layout/ | the klayout.db script that draws the multiplier, its picture script, and the script that scales the extracted wire capacitors |
 | benches/ | ngspice decks, one a figure group |
 | analysis/ | the sizing script rectenna.py and the run-time summary cputime.py |
-| signoff/ | lesrec.toml, the locked lesrec.limits.toml, and pending |
+| signoff/ | lesrec.toml and multiplier.toml, their locked limits files, and pending |
+| review/ | configurations that CI does not run: the crossings and the scaled wire capacitors |
 | tests/ | pytest for the Python code, and faults/ for deliberate test patches |
-| doc/ | the design review, the failures met, the review runs, and the recorded sizing attempts of unmet rows (attempts/) |
+| doc/ | the design review, the failures met, the review runs, the crossings, the layout picture, and the recorded attempts and analysis of unmet rows (attempts/) |
