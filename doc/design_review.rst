@@ -167,14 +167,20 @@ corners. Figures below are from the extracted multiplier (trapezoidal integratio
        at ss_cold and -20 dBm (76.05 nA at 1 ps without the correction), 27.18 and 27.23 nA
        at ff_hot. At ss_cold and -25 dBm the sub-nanoamp figure reads 0.144 and 0.098 nA,
        which is not within 2 %. Extracted at tt: 155.54 and 155.56 nA. CPU time about 45 s
-       a run at 10 ps. Function, net and stress at half step were not rerun at every corner.
+       a run at 10 ps. Net, extracted, 10 and 5 ps: 111.91 and 111.91 nA at tt, -23.49 and
+       -23.31 nA at ss_cold, 122.44 and 122.33 nA at ff_hot at 1.2 V, and 83.63 and
+       83.64, -23.13 and -22.96, 78.38 and 78.26 nA at 1.45 V (about 500 s a run at 10 ps).
+       Stress at ss_cold, 10 and 5 ns: 1.2753 V on both steps on the 10 us ramp, and the
+       1 ms ramp at 5 ns did not finish in its 10 minutes. Function at half step was run at
+       tt only (below), and stress at tt and ff_hot not at all.
    * - BR-3
      - function at ss_cold stalled near 1.3 V below its 1.352 V rising threshold.
      - high
      - The detector draws 28.5 nA at 1.0 V at ss_cold, the rising threshold there is
        1.257 V, and the inductor retuned to the extracted multiplier leaves ss_cold much
        nearer resonance at -20 dBm (held 519 nA at 1.2 V, extracted).
-     - Function bench: 2.33 us at tt and 1.76 us at ff_hot; ss_cold in the sign-off run.
+     - Function bench, extracted multiplier: 2.33, 3.84 and 1.76 us at tt, ss_cold and
+       ff_hot. Fixed.
    * - BR-4
      - The vsense divider of two hv diodes drew microamps at 2.5 V at ff_hot and lagged
        vstore by about 60 mV on the function ramp.

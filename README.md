@@ -23,55 +23,72 @@ L and R for a Q of 40, with one value at every corner.
 
 ## Results
 
-Every figure below is from the schematic, in one `signoff run signoff/lesrec.toml` of
-this tree, at the corner named (tt 27 C, ss_cold ss 0 C, ff_hot ff 70 C). Rows that
-are not met are listed in signoff/pending with their reasons.
+Every figure below is from one `signoff run` of each configuration in signoff/ on a clean
+clone of this tree, at the corner named (tt 27 C, ss_cold ss 0 C, ff_hot ff 70 C). The
+multiplier is extracted from its layout in every bench that holds it (held, net,
+function, stress), and the detector blocks are schematic. RF benches integrate with the
+trapezoidal rule at 10 ps on a carrier pre-warped to the step. Rows that are not met are
+listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| held_current, held at 1.2 V, -25 dBm | at least 150 nA | 164.3 | 0.049 | 28.4 | met at tt only |
-| held_current_30dbm (stretch) | at least 40 nA | 1.38 | | | missed |
-| net_current (recorded), held at 1.2 V | | 120.6 | -28.6 | -45.4 (pg high) | recorded |
-| net_at_threshold, held at 1.45 V | above 0 nA | 82.0 | -27.7 | -90.7 | met at tt only |
+| held_current, held at 1.2 V, -25 dBm (extracted) | at least 150 nA | 155.6 | 5.3 | 190.2 | met at tt and ff_hot |
+| held_current_30dbm (stretch, extracted) | at least 40 nA | 1.13 | | | missed |
+| net_current (recorded), held at 1.2 V | | 111.9 | -23.5 | 122.4 (pg high) | recorded |
+| net_at_threshold, held at 1.45 V | above 0 nA | 83.6 | -23.1 | 78.4 | met at tt and ff_hot |
 | quiescent at 1.2 V | at most 100 nA | 43.8 | | | met |
-| pg_rise | 1.05 to 1.45 V | 1.253 | 1.352 | 1.144 | met |
-| pg_fall | at least 1.02 V | 1.127 | 1.237 | 1.000 | met at tt and ss_cold |
-| pg_hysteresis | at least 100 mV | 126.0 | 115.6 | 143.9 | met |
-| pg_rise_mismatch, 30 samples | 1.05 to 1.45 V | | 1.315 to 1.392 | | met |
-| pg_rise_sigma, 30 samples | at most 30 mV | | 21.1 | | met |
+| pg_rise | 1.05 to 1.45 V | 1.210 | 1.257 | 1.175 | met |
+| pg_fall | at least 1.02 V | 1.085 | 1.142 | 1.033 | met |
+| pg_hysteresis | at least 100 mV | 125.1 | 115.1 | 141.8 | met |
+| pg_rise_mismatch, 30 samples | 1.05 to 1.45 V | | 1.218 to 1.312 | | met |
+| pg_rise_sigma, 30 samples | at most 30 mV | | 23.2 | | met |
 | reference_starts, 10 us and 1 ms ramps | at least 1 nA | 7.62 | 5.17 | 13.07 | met |
-| pg_low_below_0v9, same ramps | at most 0.3 V | 0.149 | 0.188 | 0.091 | met |
-| pg_low_creep, 40 ms ramp to 1.1 V | at most 0.3 V | 0.036 | 0.073 | 0.027 | met |
+| pg_low_below_0v9, same ramps | at most 0.3 V | 0.160 | 0.202 | 0.097 | met |
+| pg_low_creep, 40 ms ramp to 1.1 V | at most 0.3 V | 0.038 | 0.078 | 0.027 | met |
 | reference_loop | at most -3 dB | -8.92 | -9.03 | -8.70 | met |
-| function_typical, -20 dBm, 2 pF from 1.0 V | at most 10 us | 2.30 | | | met |
-| function | at most 10 us | 2.30 | no closure | 1.64 | met at tt and ff_hot |
-| lv_diode_stress, 10 us and 1 ms ramps | at most 1.65 V | 1.093 | 1.281 | 0.870 | met |
+| function_typical, -20 dBm, 2 pF from 1.0 V | at most 10 us | 2.33 | | | met |
+| function | at most 10 us | 2.33 | 3.84 | 1.76 | met |
+| detector_draw at vstore 2.5 V | at most 150 nA | 84.8 | 62.3 | 121.9 | met |
+| tap_error_fast, 0.3 V/us | within 30 mV | -5.9 | 3.0 | -12.4 | met |
+| tap_error_slow, end of the 1 ms ramp | within 30 mV | | 0.32 | | met |
+| lv_diode_stress, 10 us and 1 ms ramps | at most 1.65 V | 1.088 | 1.275 | 0.865 | met |
 | switch_drop at 10 uA, vstore 1.05 V | at most 50 mV | 23.2 | 29.5 | 19.4 | met |
 | switch_leakage at vstore 2.5 V | at most 1 nA | 0.0006 | 0.00001 | 0.052 | met |
 | model_agreement | at most 15 % | | | | the model is not built |
 
-The held current at tt is the design's principal figure and its principal risk. At
-ss_cold the diode drop rises by about 90 mV and Ck moves against an inductor fixed at
-its tt value, and the held current collapses. At ff_hot Ck falls by about 8 % at a
-loaded Q near 16, which detunes the match. The extra figures of the held bench at tt
-are rin_kohm 187 and ck_ff 37.5.
+The held current at tt is the design's principal figure and its principal risk. The
+inductor has one value, 110.7 nH, tuned to the extracted multiplier at tt, and at
+ss_cold the diode drop rises by about 90 mV while Ck moves away from it, so the held
+current collapses there. The extracted wire capacitors do not follow the capacitor
+corner, so the ff_hot figure reads optimistic: `make scaled-wires` gives 16.1 nA at
+ff_hot and 0.165 nA at ss_cold with the wire capacitors scaled by 0.9 and 1.1.
+doc/attempts/held_current_analysis.rst gives the bound and the sweep behind these
+figures.
 
-The sign-off run that made these figures took 29 minutes on 8 cores from a clean
-clone, the faults check included. The run time of each bench, each run on one core,
-is from `make cputime` after that run.
+The drawn multiplier (layout/multiplier.py, picture in doc/multiplier_layout.png) is
+1840.6 um2 and carries 53.6 fF of extracted wiring capacitance. It passes the kit's DRC,
+LVS against circuits/multiplier.spice and extraction in signoff/multiplier.toml, whose
+held row reads the same figures as above. The planted missing via is caught by LVS, and
+the planted hysteresis fault by pg_hysteresis at every corner.
+
+The sign-off run that made these figures took 33 minutes on 8 cores from a clean clone,
+the faults checks included. The run time of each bench, each run on one core, is from
+`make cputime` after that run.
 
 | Bench | Runs | Total (s) | Longest (s) | Longest run |
 |---|---|---|---|---|
-| function | 3 | 1569 | 1110 | ss_cold, which runs its whole 10.5 us without closure |
-| net | 6 | 3214 | 951 | ff_hot, run twice because 1.2 V is above its rising threshold |
-| threshold | 33 | 1555 | 56 | ss_cold, with 30 mismatch samples |
-| stress | 6 | 723 | 168 | ss_cold, 1 ms ramp |
-| held | 4 | 606 | 154 | tt |
-| loop | 3 | 78 | 27 | ss_cold |
-| startup | 6 | 45 | 11 | ss_cold, 1 ms ramp |
-| creep | 3 | 41 | 14 | ss_cold |
-| quiescent | 1 | 3 | 3 | tt |
-| switchload | 3 | 1 | 1 | ss_cold |
+| threshold | 33 | 3597 | 125 | ss_cold, one of 30 mismatch samples |
+| function | 3 | 2211 | 1096 | ss_cold, closing at 3.84 us |
+| stress | 6 | 1778 | 404 | ss_cold, 1 ms ramp |
+| net | 6 | 1712 | 493 | ff_hot, run twice because 1.2 V is above its rising threshold |
+| held | 4 | 254 | 74 | tt |
+| loop | 3 | 172 | 62 | ss_cold |
+| tap | 4 | 123 | 33 | ss_cold, 1 ms ramp |
+| startup | 6 | 107 | 28 | ss_cold, 1 ms ramp |
+| creep | 3 | 92 | 36 | ss_cold |
+| draw | 3 | 19 | 7 | ss_cold |
+| quiescent | 1 | 6 | 6 | tt |
+| switchload | 3 | 3 | 1 | ss_cold |
 
 ## Use
 
