@@ -383,8 +383,21 @@ retuned to 113.1 nH at ss_cold it read 39.3 nA against 53.3 nA, with the bench's
 diodes are therefore an upper estimate. On the assumptions that the bench confirms (1 um
 diodes, n-well on the source) the ceiling is 61 nA at ss_cold.
 
-The built design keeps its 112.7 nH inductor. Attempt 4 misses tt. The design ranked by
+The built design keeps its sizes. Attempt 4 misses tt. The design ranked by
 worst held current (10 stages of 60 fF at 115.2 nH) keeps tt by 0.3 %, no more than
 halving the step moves it, and raises ss_cold from 0.049 to 0.189 nA at the cost of
 ff_hot, which falls from 28.4 to 10.3 nA. Neither moves the row within three orders of
 magnitude of 150 nA at ss_cold.
+
+Drawn multiplier
+----------------
+
+Everything above is for the schematic with its estimated loads and 112.7 nH. Once the
+multiplier was drawn, the inductor was re-derived once from the extracted multiplier's
+Ck at tt (38.12 fF on the held bench at 5 ps), which gives 110.7 nH, and the held bench
+on the extracted multiplier (trapezoidal at 10 ps on a pre-warped carrier) read 155.6,
+5.3 and 190.2 nA at tt, ss_cold and ff_hot. The extracted wire capacitors do not follow
+the capacitor corner, so Ck moves less than in the schematic between corners and the
+detuned figures read high. With the wire capacitors scaled by 1.1 and 0.9 (``make
+scaled-wires``) the same bench read 0.165 nA at ss_cold and 16.1 nA at ff_hot, in line
+with the bound above. The conclusion stands for the drawn multiplier.
