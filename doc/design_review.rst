@@ -170,9 +170,11 @@ corners. Figures below are from the extracted multiplier (trapezoidal integratio
        a run at 10 ps. Net, extracted, 10 and 5 ps: 111.91 and 111.91 nA at tt, -23.49 and
        -23.31 nA at ss_cold, 122.44 and 122.33 nA at ff_hot at 1.2 V, and 83.63 and
        83.64, -23.13 and -22.96, 78.38 and 78.26 nA at 1.45 V (about 500 s a run at 10 ps).
-       Stress at ss_cold, 10 and 5 ns: 1.2753 V on both steps on the 10 us ramp, and the
-       1 ms ramp at 5 ns did not finish in its 10 minutes. Function at half step was run at
-       tt only (below), and stress at tt and ff_hot not at all.
+       Stress, 10 and 5 ns, 10 us ramp: 1.0877, 1.2753 and 0.8650 V on both steps at tt,
+       ss_cold and ff_hot; 1 ms ramp: 0.6620, 0.8927 and 0.4377 V on both steps (the 5 ns
+       runs of the 1 ms ramp need more than the bench's 10 minutes and ran with 60).
+       Function, extracted, 10 and 5 ps: 2.3266 and 2.3266 us at tt, 1.7565 and 1.7563 us
+       at ff_hot, 3.8387 and 3.8391 us at ss_cold.
    * - BR-3
      - function at ss_cold stalled near 1.3 V below its 1.352 V rising threshold.
      - high
