@@ -70,12 +70,13 @@ half-slope:
 
 # Each RF bench at its own step and at half of it, at every corner.
 STEP_BENCHES ?= held net function stress
+# A row that misses makes signoff sim exit non-zero, so every run goes on and the target fails at the end.
 step-check:
-	@for bench in $(STEP_BENCHES); do for corner in tt ss_cold ff_hot; do \
+	@status=0; for bench in $(STEP_BENCHES); do for corner in tt ss_cold ff_hot; do \
 	  case $$bench in stress) steps="10n 5n";; *) steps="10p 5p";; esac; \
 	  for step in $$steps; do \
-	    signoff sim -j 2 signoff/lesrec.toml $$bench --corner $$corner --at step=$$step || exit 1; \
-	  done; done; done
+	    signoff sim -j 2 --out build/signoff/step_$$bench signoff/lesrec.toml $$bench --corner $$corner --at step=$$step || status=1; \
+	  done; done; done; exit $$status
 
 # held on the extracted multiplier with its wire capacitors scaled by the capacitor corner
 scaled-wires: layout
