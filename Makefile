@@ -4,11 +4,19 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires clean
+.PHONY: all model layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires clean
 
-all: layout sizing function
+all: layout model sizing function
 
 layout: build/multiplier.gds
+
+MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+model: $(MODELS)
+
+build/model/%.osdi: model/%.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 build/multiplier.gds: layout/multiplier.py
 	mkdir -p build
@@ -27,7 +35,7 @@ held-ceiling:
 function:
 	signoff sim -j 2 signoff/lesrec.toml function --corner tt
 
-check: layout test signoff pending
+check: layout model test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,7 @@ held output current of the multiplier at 1.2 V
 .include ../circuits/inductor.spice
 
 .param prf_dbm=-25
+.param vhold=1.2
 .param ra=50
 .param frf=2.45g
 .param level={prf_dbm}
@@ -31,12 +32,13 @@ XPAD rf gnd cparasitic c=10f
 XMULT rf vstore gnd multiplier
 
 * storage held
-VHOLD vstore gnd 1.2
+VHOLD vstore gnd {vhold}
 
-* Nodes start near their settled levels at tt, k 1.2 V / 10 with the coupled nodes 25 mV lower
+* Nodes start near their settled levels at tt, k vhold / 10 with the coupled nodes 28 mV lower
 * because their diodes keep the n-well on the source. The chain then settles in a few hundred cycles.
-.ic v(xmult.node1)=0.095 v(xmult.node2)=0.243 v(xmult.node3)=0.335 v(xmult.node4)=0.483 v(xmult.node5)=0.575
-.ic v(xmult.node6)=0.723 v(xmult.node7)=0.815 v(xmult.node8)=0.963 v(xmult.node9)=1.055
+.ic v(xmult.node1)={0.1*vhold-0.025} v(xmult.node2)={0.2*vhold+0.003} v(xmult.node3)={0.3*vhold-0.025}
+.ic v(xmult.node4)={0.4*vhold+0.003} v(xmult.node5)={0.5*vhold-0.025} v(xmult.node6)={0.6*vhold+0.003}
+.ic v(xmult.node7)={0.7*vhold-0.025} v(xmult.node8)={0.8*vhold+0.003} v(xmult.node9)={0.9*vhold-0.025}
 
 .options method=trap
 
@@ -96,6 +98,8 @@ if power_mean > 0 and square_mean > 0 and slope_mean > 0
   let ck = charge_mean/slope_mean*1e15
   echo "rin_kohm = $&rin"
   echo "ck_ff = $&ck"
+  let vin = sqrt(2*square_mean)
+  echo "vin_v = $&vin"
 end
 .endc
 

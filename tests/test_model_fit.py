@@ -1,0 +1,137 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import fit  # noqa: E402
+
+PHIT = fit.thermal_voltage(27.0)
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def synthetic(model, points):
+    # held points that obey the model exactly, each at its own rf amplitude
+    made = []
+    for level, vstore, amplitude in points:
+        current = fit.delivered_current(amplitude, vstore, model, PHIT)
+        conductance = fit.rectifier_conductance(fit.HeldPoint(level, vstore, current, amplitude, 1, 1),
+                                                model.ratio) + model.loss
+        made.append(fit.HeldPoint(level, vstore, current, amplitude, 1 / conductance, model.ck))
+    return made
+
+
+MODEL = fit.Multiplier(ratio=0.93, drop=0.31, slope=1.45, ck=38.2e-15, loss=2e-6)
+SWEEP = [(-25, 0.6, 0.52), (-25, 0.9, 0.545), (-25, 1.4, 0.585), (-25, 1.6, 0.60)]
+RF = [(-24, 1.2, 0.60), (-26, 1.2, 0.53)]
+
+
+def test_rectification_efficiency_at_one_thermal_voltage():
+    assert fit.rectification_efficiency(PHIT, PHIT) == pytest.approx(1 - (1 - math.exp(-1)) / (math.e - 1))
+    assert fit.rectification_efficiency(0.0, PHIT) == 0.0
+    assert fit.rectification_efficiency(0.5, PHIT) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_series_resistance_of_one_stage():
+    assert fit.series_resistance(82e-15, 2.45e9) == pytest.approx(2488.8, rel=1e-3)
+
+
+def test_delivered_current_falls_with_storage_voltage():
+    low = fit.delivered_current(0.55, 0.6, MODEL, PHIT)
+    high = fit.delivered_current(0.55, 1.2, MODEL, PHIT)
+    assert low > high > 0
+    # one diode drop per stage: 0.6 V more at the output is 60 mV a stage, about 1.6 decades
+    assert math.log10(low / high) == pytest.approx(0.06 / (MODEL.slope * PHIT * math.log(10)), rel=0.05)
+
+
+def test_output_fit_recovers_known_constants():
+    points = synthetic(MODEL, SWEEP + RF)
+    ratio, drop, slope = fit.fit_output(points, PHIT)
+    assert ratio == pytest.approx(MODEL.ratio, rel=1e-3)
+    assert drop == pytest.approx(MODEL.drop, abs=2e-3)
+    assert slope == pytest.approx(MODEL.slope, rel=1e-2)
+
+
+def test_output_fit_needs_forward_points():
+    points = synthetic(MODEL, SWEEP[:2])
+    with pytest.raises(ValueError):
+        fit.fit_output(points, PHIT)
+
+
+def test_input_fit_recovers_capacitance_and_loss():
+    points = synthetic(MODEL, RF)
+    ck, loss = fit.fit_input(points, MODEL.ratio)
+    assert ck == pytest.approx(MODEL.ck, rel=1e-9)
+    assert loss == pytest.approx(MODEL.loss, rel=1e-6)
+
+
+def test_whole_fit_predicts_the_judged_point():
+    model = fit.fit_multiplier(synthetic(MODEL, SWEEP), synthetic(MODEL, RF), PHIT)
+    judged = fit.delivered_current(0.565, 1.2, MODEL, PHIT)
+    assert fit.delivered_current(0.565, 1.2, model, PHIT) == pytest.approx(judged, rel=0.01)
+
+
+def test_error_is_relative_to_the_transistors_in_both_orders():
+    assert fit.error_pct(165e-9, 150e-9) == pytest.approx(10.0)
+    assert fit.error_pct(150e-9, 165e-9) == pytest.approx(100 * 15 / 165)
+    assert fit.error_pct(75e-9, 150e-9) == pytest.approx(50.0)
+    with pytest.raises(ValueError):
+        fit.error_pct(10e-9, 0.0)
+    with pytest.raises(ValueError):
+        fit.error_pct(10e-9, -1e-9)
+
+
+def test_held_point_reads_the_bench_output():
+    point = fit.held_point(-25, 1.2, (CASES / "held_tt.log").read_text())
+    assert point.current == pytest.approx(155.56e-9, rel=1e-4)
+    assert point.amplitude == pytest.approx(0.5661, rel=1e-3)
+    assert point.resistance == pytest.approx(199.7e3, rel=1e-3)
+    assert point.capacitance == pytest.approx(38.29e-15, rel=1e-3)
+
+
+def test_missing_or_garbled_output_fails():
+    text = (CASES / "held_tt.log").read_text()
+    with pytest.raises(fit.SimulationError):
+        fit.held_point(-25, 1.2, text.replace("iout_na", "iout_xx"))
+    with pytest.raises(fit.SimulationError):
+        fit.held_point(-25, 1.2, text.replace("ck_ff = 38.29", "ck_ff = 38..29"))
+    with pytest.raises(fit.SimulationError):
+        fit.read_figures("iout_na = nan\n", ("iout_na",))
+    with pytest.raises(fit.SimulationError):
+        fit.held_point(-25, 1.2, "")
+
+
+def test_detector_fit_reads_draws_and_thresholds():
+    detector = fit.detector_fit((CASES / "detector_tt.log").read_text())
+    assert detector.rise > detector.fall
+    assert detector.draws[0] == 0.0
+    assert len(detector.draws) == 9
+    assert detector.draws[6] == pytest.approx(43.8e-9, rel=0.2)
+
+
+def test_detector_fit_refuses_failed_measures_and_swapped_thresholds():
+    text = (CASES / "detector_tt.log").read_text()
+    lines = text.splitlines()
+    failed = "\n".join("draw3_na = -1000000000" if line.startswith("draw3_na") else line for line in lines)
+    with pytest.raises(fit.SimulationError):
+        fit.detector_fit(failed)
+    rise = next(line for line in lines if line.startswith("rise_v")).split("=")[1]
+    fall = next(line for line in lines if line.startswith("fall_v")).split("=")[1]
+    swapped = text.replace(f"rise_v ={rise}", "rise_v = 0").replace(f"fall_v ={fall}", f"fall_v ={rise}")
+    swapped = swapped.replace("rise_v = 0", f"rise_v ={fall}")
+    with pytest.raises(fit.SimulationError):
+        fit.detector_fit(swapped)
+
+
+def test_prepare_sets_parameters_in_place(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\n.include ../circuits/multiplier.spice\n.param level=-25 vhold=1.2\n"
+                        ".param pa={1e-3*pwr(10, level/10)}\nV1 a 0 {vhold}\n.end\n")
+    deck = fit.prepare(template, {"level": -24.0, "vhold": 0.6}, "header.spice", "cells.spice")
+    assert ".param level=-24.0 vhold=0.6" in deck
+    assert "multiplier.spice" not in deck
+    assert deck.splitlines()[1] == ".include header.spice"
+    with pytest.raises(ValueError):
+        fit.prepare(template, {"unknown": 1.0})
