@@ -5,7 +5,7 @@ charge of the storage capacitor from 0 V to power-good, envelope and detector mo
 .param cstore=10u
 
 * fitted constants, Ck with the rf pad
-.param ratio=0.95 drop=0.3 slope=1.4 ck=38f loss=0
+.param ratio=0.95 drop=0.3 slope=1.4 divider=1.1 ck=38f loss=0
 .param rise=1.2 fall=1.1
 .param draw0=0 draw1=0 draw2=0 draw3=0 draw4=0 draw5=0 draw6=0 draw7=0 draw8=0
 
@@ -13,7 +13,7 @@ charge of the storage capacitor from 0 V to power-good, envelope and detector mo
 .param inductance=110.7n quality=40
 
 NMULT vstore gnd multiplier
-.model multiplier multiplier_envelope stages=10 ratio={ratio} drop={drop} slope={slope} ck={ck} loss={loss}
+.model multiplier multiplier_envelope stages=10 ratio={ratio} drop={drop} slope={slope} divider={divider} ck={ck} loss={loss}
 + pa={pa} ra=50 l={inductance} q={quality}
 
 NDETECTOR vstore pg gnd detector
@@ -27,16 +27,53 @@ CSTORE vstore gnd {cstore}
 .control
 save v(vstore) v(pg)
 tran 10m 600 0 1
-let half = v(vstore)/2
-let charge = -1
-meas tran charge when v(pg)=half rise=1
+
+* A stalled node has no crossing, and a meas that finds none is an ngspice error, so each
+* crossing is measured only when the run reaches it.
+let ratio = v(pg)/(v(vstore) + 1e-6)
+meas tran ratio_peak max ratio
+meas tran vstore_peak max v(vstore)
 let last = v(vstore)[length(v(vstore)) - 1]
 echo "vstore_end_v = $&last"
-if charge > 0
+if ratio_peak > 0.5
+  meas tran charge when ratio=0.5 rise=1
   echo "charge_s = $&charge"
 else
-  meas tran stall max v(vstore)
-  echo "stall_v = $&stall"
+  echo "stall_v = $&vstore_peak"
+end
+
+* the charge curve, as times at 0.2 V steps
+if vstore_peak > 0.2
+  meas tran reach when v(vstore)=0.2 rise=1
+  echo "reach_200mv_s = $&reach"
+end
+if vstore_peak > 0.4
+  meas tran reach when v(vstore)=0.4 rise=1
+  echo "reach_400mv_s = $&reach"
+end
+if vstore_peak > 0.6
+  meas tran reach when v(vstore)=0.6 rise=1
+  echo "reach_600mv_s = $&reach"
+end
+if vstore_peak > 0.8
+  meas tran reach when v(vstore)=0.8 rise=1
+  echo "reach_800mv_s = $&reach"
+end
+if vstore_peak > 1.0
+  meas tran reach when v(vstore)=1.0 rise=1
+  echo "reach_1000mv_s = $&reach"
+end
+if vstore_peak > 1.2
+  meas tran reach when v(vstore)=1.2 rise=1
+  echo "reach_1200mv_s = $&reach"
+end
+if vstore_peak > 1.4
+  meas tran reach when v(vstore)=1.4 rise=1
+  echo "reach_1400mv_s = $&reach"
+end
+if vstore_peak > 1.6
+  meas tran reach when v(vstore)=1.6 rise=1
+  echo "reach_1600mv_s = $&reach"
 end
 .endc
 

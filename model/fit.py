@@ -3,7 +3,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -54,6 +54,7 @@ class Multiplier:
     ratio: float
     drop: float
     slope: float
+    divider: float
     ck: float
     loss: float
 
@@ -105,6 +106,22 @@ def delivered_current(amplitude, vstore, model, phit, stages=STAGES):
     return optimize.brentq(residual, -saturation, upper, xtol=1e-18)
 
 
+def envelope_current(model, phit, level, vstore, inductance, quality=40.0, ra=50.0, stages=STAGES):
+    """The envelope form in Python: the rf amplitude of (4) and (15) with the model's own load, and
+    the current of (16) at that amplitude. The Verilog-A envelope form solves the same two equations."""
+    omega = 2 * math.pi * FREQUENCY
+    va = math.sqrt(8 * ra * 1e-3 * 10 ** (level / 10))
+    series = complex(ra + omega * inductance / quality, omega * inductance)
+
+    def mismatch(vin):
+        current = delivered_current(vin, vstore, model, phit, stages)
+        admittance = complex(2 * stages * max(current, 1e-15) / (vin * model.divider) + model.loss, omega * model.ck)
+        return vin * abs(1 + admittance * series) - va
+
+    vin = optimize.brentq(mismatch, 1e-6, va * quality, xtol=1e-12)
+    return delivered_current(vin, vstore, model, phit, stages), vin
+
+
 def fit_output(points, phit, stages=STAGES):
     # (16) in its diode form: ratio Kr Vin - V/N - I Rs = n phiT ln(1 + I / Is), fitted in volts
     usable = [point for point in points if point.current > 0]
@@ -124,24 +141,64 @@ def fit_output(points, phit, stages=STAGES):
     return tuple(float(value) for value in result.x)
 
 
-def rectifier_conductance(point, ratio, stages=STAGES):
+def rectifier_conductance(point, divider=1.0, stages=STAGES):
     # (18) in its large-signal form, Rin = Vin / (2 N I) (1 + Cs/Cc)^2, as a conductance
-    return 2 * stages * point.current * ratio * ratio / point.amplitude
+    return 2 * stages * point.current / (point.amplitude * divider)
 
 
-def fit_input(points, ratio, stages=STAGES):
-    # Ck and the rf loss from the rf fundamental, which the rectifier conductance does not explain
+def fit_input(points, stages=STAGES):
+    # Ck from the rf fundamental, and the divider (1 + Cs/Cc)^2 of (18) with the rf loss from the
+    # conductance at two levels, which moves with the rectifier's current
     if len(points) < 2:
         raise ValueError("the input fit needs the rf current at two levels")
     ck = sum(point.capacitance for point in points) / len(points)
-    losses = [1 / point.resistance - rectifier_conductance(point, ratio, stages) for point in points]
-    return ck, max(sum(losses) / len(losses), 0.0)
+    slopes = [rectifier_conductance(point, 1.0, stages) for point in points]
+    conductances = [1 / point.resistance for point in points]
+    if max(slopes) - min(slopes) < 1e-3 * max(slopes):
+        raise ValueError("the rf levels give the same rectifier current")
+    gain, loss = np.polyfit(slopes, conductances, 1)
+    if not gain > 0:
+        raise ValueError(f"the rf conductance does not grow with the rectifier current (gain {gain})")
+    return 1 / gain, max(loss, 0.0), ck
 
 
-def fit_multiplier(sweep, rf_points, phit):
+def fit_match(model, rf_points, phit, inductance, quality):
+    """Ck and the rf loss that give the envelope form the transistors' current at each rf level,
+    with the bench's own inductor. Off resonance a fifth of a femtofarad moves the current by tens
+    of percent, so the Ck read from the fundamental alone is only the start."""
+    usable = [point for point in rf_points if point.current > 0]
+    if len(usable) < 2:
+        raise ValueError("the match fit needs forward current at two rf levels")
+
+    def residuals(values):
+        trial = replace(model, ck=values[0] * 1e-15, loss=values[1] * 1e-6)
+        return [math.log(max(envelope_current(trial, phit, point.level, point.vstore, inductance, quality)[0],
+                             1e-15) / point.current) for point in usable]
+
+    start = (model.ck * 1e15, model.loss * 1e6)
+    bounds = ((start[0] * 0.95, 0.0), (start[0] * 1.05, 10.0))
+    result = optimize.least_squares(residuals, start, bounds=bounds, x_scale=(0.1, 0.1))
+    if not result.success:
+        raise ValueError(f"the match fit did not converge: {result.message}")
+    return replace(model, ck=float(result.x[0]) * 1e-15, loss=float(result.x[1]) * 1e-6)
+
+
+def fit_multiplier(sweep, rf_points, phit, inductance, quality):
     ratio, drop, slope = fit_output(list(sweep) + list(rf_points), phit)
-    ck, loss = fit_input(rf_points, ratio)
-    return Multiplier(ratio, drop, slope, ck, loss)
+    divider, loss, ck = fit_input(rf_points)
+    first = Multiplier(ratio, drop, slope, float(divider), float(ck), float(loss))
+    return fit_match(first, rf_points, phit, inductance, quality)
+
+
+def bench_inductor(path):
+    # the off-core inductor as the benches hold it, L in series with its loss
+    text = Path(path).read_text()
+    inductance = re.search(r"^L\w*\s+\S+\s+\S+\s+([0-9.eE+-]+)n\b", text, re.MULTILINE)
+    resistance = re.search(r"^R\w*\s+\S+\s+\S+\s+([0-9.eE+-]+)\s", text, re.MULTILINE)
+    if not inductance or not resistance:
+        raise ValueError(f"no inductance and series resistance in {path}")
+    henry = float(inductance.group(1)) * 1e-9
+    return henry, 2 * math.pi * FREQUENCY * henry / float(resistance.group(1))
 
 
 def error_pct(model_current, transistor_current):
@@ -189,6 +246,22 @@ def detector_fit(text):
     return Detector(figures["rise_v"], figures["fall_v"], tuple(draws))
 
 
+def charge_result(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and (match.group(1) in ("charge_s", "stall_v") or match.group(1).startswith("reach_")):
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"unreadable figure in {line.strip()!r}") from None
+    charge = figures.pop("charge_s", None)
+    stall = figures.pop("stall_v", None)
+    if (charge is None) == (stall is None):
+        raise SimulationError("the charge run gives neither a charge time nor a stall level, or both")
+    return charge, stall, figures
+
+
 # simulation
 
 def set_parameters(line, parameters, found):
@@ -196,7 +269,7 @@ def set_parameters(line, parameters, found):
         return line
     for name, value in parameters.items():
         pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\{{[^}}]*\}}|\S+)")
-        line, count = pattern.subn(f"{name}={value!r}", line)
+        line, count = pattern.subn(f"{name}={float(value)!r}", line)
         if count:
             found.add(name)
     return line
@@ -233,11 +306,11 @@ def simulate(deck, folder, name, osdi=()):
         raise SimulationError("no ngspice start-up file from signoff (SPICE_USERINIT_DIR)")
     init = (Path(source) / ".spiceinit").read_text().splitlines()
     init += ["set num_threads=1"] + [f"osdi {path}" for path in osdi]
-    startup = folder / f"{name}.init"
+    startup = (folder / f"{name}.init").resolve()
     startup.mkdir(parents=True, exist_ok=True)
     (startup / ".spiceinit").write_text("\n".join(init) + "\n")
 
-    path = folder / f"{name}.sp"
+    path = (folder / f"{name}.sp").resolve()
     path.write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(startup))
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
@@ -256,8 +329,8 @@ def compiled(name):
     return path
 
 
-def model_parameters(model, prefix=""):
-    return {"ratio": model.ratio, "drop": model.drop, "slope": model.slope,
+def model_parameters(model):
+    return {"ratio": model.ratio, "drop": model.drop, "slope": model.slope, "divider": model.divider,
             "ck": model.ck, "loss": model.loss}
 
 
@@ -269,7 +342,7 @@ def main():
     phit = thermal_voltage(temperature)
     held = ROOT / "benches" / "held.sp"
     rf_model = compiled("multiplier_rf")
-    envelope = compiled("multiplier_envelope")
+    envelope_form = compiled("multiplier_envelope")
     detector_model = compiled("detector")
 
     # extracted multiplier, I-V sweep at -25 dBm and rf current at 1.2 V
@@ -285,44 +358,57 @@ def main():
     judged = transistors(HELD_LEVEL, HELD_VOLTAGE, "judged")
 
     # fit
-    model = fit_multiplier(sweep, rf_points, phit)
-    print(f"model.ratio = {model.ratio:.6g}")
-    print(f"model.drop_v = {model.drop:.6g}")
-    print(f"model.slope = {model.slope:.6g}")
-    print(f"model.ck_ff = {model.ck * 1e15:.6g}")
-    print(f"model.loss_us = {model.loss * 1e6:.6g}")
+    inductance, quality = bench_inductor(ROOT / "circuits" / "inductor.spice")
+    model = fit_multiplier(sweep, rf_points, phit, inductance, quality)
+    print(f"ratio = {model.ratio:.6g}")
+    print(f"drop_v = {model.drop:.6g}")
+    print(f"slope = {model.slope:.6g}")
+    print(f"divider = {model.divider:.6g}")
+    print(f"ck_ff = {model.ck * 1e15:.6g}")
+    print(f"loss_us = {model.loss * 1e6:.6g}")
 
     # fitted model with the carrier at the judged point
     parameters = dict(model_parameters(model), prf_dbm=HELD_LEVEL, vhold=HELD_VOLTAGE)
-    log = simulate(prepare(ROOT / "model" / "held.sp", parameters), folder, "model_held", (rf_model,))
+    log = simulate(prepare(ROOT / "model" / "held.sp", parameters, header), folder, "model_held", (rf_model,))
     model_current = read_figures(log, ("iout_na",))["iout_na"] * 1e-9
-    print(f"model.held_na = {model_current * 1e9:.6g}")
-    print(f"model.transistor_na = {judged.current * 1e9:.6g}")
-    print(f"model.error_pct = {error_pct(model_current, judged.current):.6g}")
+    print(f"held_na = {model_current * 1e9:.6g}")
+    print(f"transistor_na = {judged.current * 1e9:.6g}")
+    if judged.current > 0:
+        print(f"error_pct = {error_pct(model_current, judged.current):.6g}")
+    else:
+        print(f"model: no error_pct, the extracted multiplier delivers {judged.current * 1e9:.4g} nA "
+              f"at {HELD_VOLTAGE} V and {HELD_LEVEL} dBm", file=sys.stderr)
 
     # envelope form at the same point
-    log = simulate(prepare(ROOT / "model" / "envelope.sp", parameters), folder, "model_envelope", (envelope,))
-    envelope_current = read_figures(log, ("iout_na",))["iout_na"] * 1e-9
-    print(f"model.envelope_na = {envelope_current * 1e9:.6g}")
+    parameters.update(inductance=inductance, quality=quality)
+    log = simulate(prepare(ROOT / "model" / "envelope.sp", parameters, header), folder, "model_envelope",
+                   (envelope_form,))
+    envelope = read_figures(log, ("iout_na",))["iout_na"] * 1e-9
+    print(f"envelope_na = {envelope * 1e9:.6g}")
+    if model_current > 0:
+        print(f"forms_pct = {100 * abs(envelope - model_current) / model_current:.6g}")
 
     # detector
     log = simulate(prepare(ROOT / "model" / "detector.sp", {}, header), folder, "detector")
     detector = detector_fit(log)
-    print(f"model.rise_v = {detector.rise:.6g}")
-    print(f"model.fall_v = {detector.fall:.6g}")
+    print(f"rise_v = {detector.rise:.6g}")
+    print(f"fall_v = {detector.fall:.6g}")
 
     # 10 uF from 0 V at -25 dBm
     parameters = dict(model_parameters(model), prf_dbm=HELD_LEVEL, rise=detector.rise, fall=detector.fall,
-                      cstore=STORAGE_CAPACITANCE)
+                      cstore=STORAGE_CAPACITANCE, inductance=inductance, quality=quality)
     parameters.update({f"draw{index}": draw for index, draw in enumerate(detector.draws)})
-    log = simulate(prepare(ROOT / "model" / "charge.sp", parameters), folder, "charge",
-                   (envelope, detector_model))
-    charge = read_figures(log, ("vstore_end_v",))
-    for line in log.splitlines():
-        if FIGURE.match(line) and line.split("=")[0].strip() in ("charge_s", "stall_v"):
-            name, value = (part.strip() for part in line.split("="))
-            print(f"model.{name} = {float(value):.6g}")
-    print(f"model.vstore_end_v = {charge['vstore_end_v']:.6g}")
+    log = simulate(prepare(ROOT / "model" / "charge.sp", parameters, header), folder, "charge",
+                   (envelope_form, detector_model))
+    charge, stall, reached = charge_result(log)
+    for name, value in reached.items():
+        print(f"{name} = {value:.6g}")
+    if charge is not None:
+        print(f"charge_s = {charge:.6g}")
+    else:
+        print(f"stall_v = {stall:.6g}")
+        print(f"model: no charge_s, the storage node stalls at {stall:.4g} V, below the rising threshold "
+              f"of {detector.rise:.4g} V", file=sys.stderr)
     return 0
 
 

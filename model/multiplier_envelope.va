@@ -11,6 +11,7 @@ module multiplier_envelope(vstore, gnd);
     parameter real drop = 0.3;
     parameter real slope = 1.4 from (0:inf);
     parameter real reference = 150e-9 from (0:inf);
+    parameter real divider = 1.1 from (0:inf);
     parameter real capacitance = 82e-15 from (0:inf);
     parameter real frequency = 2.45e9 from (0:inf);
     parameter real ck = 38e-15 from [0:inf);
@@ -35,7 +36,7 @@ module multiplier_envelope(vstore, gnd);
 
         // (4) and (15): rf amplitude of a source Ra behind L with its loss omega L / Q,
         // loaded by the rectifier, the fitted rf loss and Ck, on or off resonance
-        conductance = 2 * stages * max(delivered, 1e-15) * ratio * ratio / vin + loss;
+        conductance = 2 * stages * max(delivered, 1e-15) / (vin * divider) + loss;
         susceptance = omega * ck;
         resistance = ra + omega * l / q;
         reactance = omega * l;

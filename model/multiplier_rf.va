@@ -4,27 +4,28 @@
 module multiplier_rf(rf, vstore, gnd);
     inout rf, vstore, gnd;
     electrical rf, vstore, gnd;
-    electrical square, current;
+    electrical quadrature, current;
 
     parameter integer stages = 10 from [1:inf);
     parameter real ratio = 0.95 from (0:1];
     parameter real drop = 0.3;
     parameter real slope = 1.4 from (0:inf);
     parameter real reference = 150e-9 from (0:inf);
+    parameter real divider = 1.1 from (0:inf);
     parameter real capacitance = 82e-15 from (0:inf);
     parameter real frequency = 2.45e9 from (0:inf);
     parameter real ck = 38e-15 from [0:inf);
     parameter real loss = 0 from [0:inf);
-    parameter real window = 10e-9 from (0:inf);
 
     real phit, vin, vout, kr, saturation, series, delivered, forward, rin;
 
     analog begin
         phit = $vt;
 
-        // rf amplitude from a running mean square, which has no events
-        I(square) <+ V(square) - 2 * V(rf, gnd) * V(rf, gnd) + window * ddt(V(square));
-        vin = sqrt(max(V(square), 1e-12));
+        // rf amplitude from the voltage and its quadrature, v^2 + (dv/dt / omega)^2, which needs
+        // no filter and no event
+        I(quadrature) <+ V(quadrature) - ddt(V(rf, gnd)) / (2 * `M_PI * frequency);
+        vin = sqrt(V(rf, gnd) * V(rf, gnd) + V(quadrature) * V(quadrature) + 1e-12);
         vout = V(vstore, gnd);
 
         // (16), rectification efficiency
@@ -38,8 +39,8 @@ module multiplier_rf(rf, vstore, gnd);
         I(current) <+ V(current) - 1e9 * saturation * (limexp(forward / (slope * phit)) - 1);
         I(vstore, gnd) <+ -delivered;
 
-        // (18) in its large-signal form, and (19) with the fitted rf loss
-        rin = vin / (2 * stages * max(delivered, 1e-15)) / (ratio * ratio);
+        // (18) in its large-signal form with a fitted divider, and Ck and the rf loss fitted
+        rin = vin / (2 * stages * max(delivered, 1e-15)) * divider;
         I(rf, gnd) <+ V(rf, gnd) * (1 / rin + loss) + ck * ddt(V(rf, gnd));
     end
 endmodule

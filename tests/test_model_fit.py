@@ -12,20 +12,23 @@ PHIT = fit.thermal_voltage(27.0)
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def synthetic(model, points):
-    # held points that obey the model exactly, each at its own rf amplitude
+INDUCTANCE = 110.7e-9
+
+
+def synthetic(model, points, inductance=INDUCTANCE):
+    # held points that obey the envelope form exactly, each at the amplitude that its load allows
     made = []
-    for level, vstore, amplitude in points:
-        current = fit.delivered_current(amplitude, vstore, model, PHIT)
+    for level, vstore in points:
+        current, amplitude = fit.envelope_current(model, PHIT, level, vstore, inductance)
         conductance = fit.rectifier_conductance(fit.HeldPoint(level, vstore, current, amplitude, 1, 1),
-                                                model.ratio) + model.loss
+                                                model.divider) + model.loss
         made.append(fit.HeldPoint(level, vstore, current, amplitude, 1 / conductance, model.ck))
     return made
 
 
-MODEL = fit.Multiplier(ratio=0.93, drop=0.31, slope=1.45, ck=38.2e-15, loss=2e-6)
-SWEEP = [(-25, 0.6, 0.52), (-25, 0.9, 0.545), (-25, 1.4, 0.585), (-25, 1.6, 0.60)]
-RF = [(-24, 1.2, 0.60), (-26, 1.2, 0.53)]
+MODEL = fit.Multiplier(ratio=0.89, drop=0.38, slope=1.65, divider=1.11, ck=38.1e-15, loss=1e-7)
+SWEEP = [(-25, 0.6), (-25, 0.9), (-25, 1.4), (-25, 1.6)]
+RF = [(-24, 1.2), (-26, 1.2)]
 
 
 def test_rectification_efficiency_at_one_thermal_voltage():
@@ -39,8 +42,8 @@ def test_series_resistance_of_one_stage():
 
 
 def test_delivered_current_falls_with_storage_voltage():
-    low = fit.delivered_current(0.55, 0.6, MODEL, PHIT)
-    high = fit.delivered_current(0.55, 1.2, MODEL, PHIT)
+    low = fit.delivered_current(0.50, 0.6, MODEL, PHIT)
+    high = fit.delivered_current(0.50, 1.2, MODEL, PHIT)
     assert low > high > 0
     # one diode drop per stage: 0.6 V more at the output is 60 mV a stage, about 1.6 decades
     assert math.log10(low / high) == pytest.approx(0.06 / (MODEL.slope * PHIT * math.log(10)), rel=0.05)
@@ -60,17 +63,54 @@ def test_output_fit_needs_forward_points():
         fit.fit_output(points, PHIT)
 
 
-def test_input_fit_recovers_capacitance_and_loss():
+def test_input_fit_recovers_divider_capacitance_and_loss():
     points = synthetic(MODEL, RF)
-    ck, loss = fit.fit_input(points, MODEL.ratio)
+    divider, loss, ck = fit.fit_input(points)
+    assert divider == pytest.approx(MODEL.divider, rel=1e-6)
+    assert loss == pytest.approx(MODEL.loss, rel=1e-4)
     assert ck == pytest.approx(MODEL.ck, rel=1e-9)
-    assert loss == pytest.approx(MODEL.loss, rel=1e-6)
+
+
+def test_input_fit_needs_two_distinct_levels():
+    points = synthetic(MODEL, RF)
+    with pytest.raises(ValueError):
+        fit.fit_input(points[:1])
+    with pytest.raises(ValueError):
+        fit.fit_input([points[0], points[0]])
+
+
+def test_inductor_is_read_from_the_bench_netlist(tmp_path):
+    inductance, quality = fit.bench_inductor(Path(__file__).resolve().parent.parent / "circuits" / "inductor.spice")
+    assert inductance == pytest.approx(110.7e-9)
+    assert quality == pytest.approx(40.0, rel=0.01)
+    broken = tmp_path / "inductor.spice"
+    broken.write_text(".subckt inductor a b\nR1 a b 42.6 \n.ends\n")
+    with pytest.raises(ValueError):
+        fit.bench_inductor(broken)
+
+
+def test_charge_result_gives_time_or_stall():
+    charge, stall, reached = fit.charge_result("reach_200mv_s = 1.5\ncharge_s = 61.1\nvstore_end_v = 2.0\n")
+    assert (charge, stall, reached) == (61.1, None, {"reach_200mv_s": 1.5})
+    charge, stall, reached = fit.charge_result("stall_v = 0.83\n")
+    assert (charge, stall) == (None, 0.83)
+    with pytest.raises(fit.SimulationError):
+        fit.charge_result("vstore_end_v = 2.0\n")
+    with pytest.raises(fit.SimulationError):
+        fit.charge_result("charge_s = 61.1\nstall_v = 0.83\n")
+    with pytest.raises(fit.SimulationError):
+        fit.charge_result("charge_s = 6l.1\n")
 
 
 def test_whole_fit_predicts_the_judged_point():
-    model = fit.fit_multiplier(synthetic(MODEL, SWEEP), synthetic(MODEL, RF), PHIT)
-    judged = fit.delivered_current(0.565, 1.2, MODEL, PHIT)
-    assert fit.delivered_current(0.565, 1.2, model, PHIT) == pytest.approx(judged, rel=0.01)
+    # a Ck read 0.3 fF high from the fundamental, as the transistors give it, is corrected by the match fit
+    sweep = synthetic(MODEL, SWEEP)
+    rf = [fit.HeldPoint(point.level, point.vstore, point.current, point.amplitude, point.resistance,
+                        point.capacitance + 0.3e-15) for point in synthetic(MODEL, RF)]
+    model = fit.fit_multiplier(sweep, rf, PHIT, INDUCTANCE, 40.0)
+    assert model.ck == pytest.approx(MODEL.ck, abs=0.02e-15)
+    judged = fit.envelope_current(MODEL, PHIT, -25, 1.2, INDUCTANCE)[0]
+    assert fit.envelope_current(model, PHIT, -25, 1.2, INDUCTANCE)[0] == pytest.approx(judged, rel=0.01)
 
 
 def test_error_is_relative_to_the_transistors_in_both_orders():
@@ -86,9 +126,9 @@ def test_error_is_relative_to_the_transistors_in_both_orders():
 def test_held_point_reads_the_bench_output():
     point = fit.held_point(-25, 1.2, (CASES / "held_tt.log").read_text())
     assert point.current == pytest.approx(155.56e-9, rel=1e-4)
-    assert point.amplitude == pytest.approx(0.5661, rel=1e-3)
-    assert point.resistance == pytest.approx(199.7e3, rel=1e-3)
-    assert point.capacitance == pytest.approx(38.29e-15, rel=1e-3)
+    assert point.amplitude == pytest.approx(0.566058, rel=1e-5)
+    assert point.resistance == pytest.approx(199.704e3, rel=1e-5)
+    assert point.capacitance == pytest.approx(38.289e-15, rel=1e-4)
 
 
 def test_missing_or_garbled_output_fails():
@@ -96,7 +136,7 @@ def test_missing_or_garbled_output_fails():
     with pytest.raises(fit.SimulationError):
         fit.held_point(-25, 1.2, text.replace("iout_na", "iout_xx"))
     with pytest.raises(fit.SimulationError):
-        fit.held_point(-25, 1.2, text.replace("ck_ff = 38.29", "ck_ff = 38..29"))
+        fit.held_point(-25, 1.2, text.replace("ck_ff = 38.289", "ck_ff = 38..289"))
     with pytest.raises(fit.SimulationError):
         fit.read_figures("iout_na = nan\n", ("iout_na",))
     with pytest.raises(fit.SimulationError):
@@ -135,3 +175,24 @@ def test_prepare_sets_parameters_in_place(tmp_path):
     assert deck.splitlines()[1] == ".include header.spice"
     with pytest.raises(ValueError):
         fit.prepare(template, {"unknown": 1.0})
+
+
+def test_envelope_current_meets_the_rf_load_it_assumes():
+    inductance = 1 / ((2 * math.pi * fit.FREQUENCY) ** 2 * MODEL.ck)
+    current, vin = fit.envelope_current(MODEL, PHIT, -25, 1.2, inductance)
+    assert current == pytest.approx(fit.delivered_current(vin, 1.2, MODEL, PHIT))
+    # more power, more current
+    assert fit.envelope_current(MODEL, PHIT, -24, 1.2, inductance)[0] > current > 0
+
+
+def test_envelope_current_is_steep_in_ck_off_resonance():
+    # Off resonance a fifth of a femtofarad of Ck moves the current by tens of percent, so Ck is
+    # fitted from the rf current and not taken from (19).
+    tuned = 1 / ((2 * math.pi * fit.FREQUENCY) ** 2 * MODEL.ck)
+    detuned = tuned * 0.93
+    base = fit.envelope_current(MODEL, PHIT, -25, 1.2, detuned)[0]
+    shifted = fit.Multiplier(MODEL.ratio, MODEL.drop, MODEL.slope, MODEL.divider, MODEL.ck + 0.2e-15, MODEL.loss)
+    moved = fit.envelope_current(shifted, PHIT, -25, 1.2, detuned)[0]
+    assert abs(moved / base - 1) > 0.2
+    at_resonance = fit.envelope_current(shifted, PHIT, -25, 1.2, tuned)[0]
+    assert abs(at_resonance / fit.envelope_current(MODEL, PHIT, -25, 1.2, tuned)[0] - 1) < 0.05
