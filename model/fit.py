@@ -123,19 +123,19 @@ def envelope_current(model, phit, level, vstore, inductance, quality=40.0, ra=50
 
 
 def fit_output(points, phit, stages=STAGES):
-    # (16) in its diode form: ratio Kr Vin - V/N - I Rs = n phiT ln(1 + I / Is), fitted in volts
-    usable = [point for point in points if point.current > 0]
-    if len(usable) < 3:
-        raise ValueError(f"the output fit needs three points with forward current, not {len(usable)}")
+    """(16) in its diode form, I = Is (exp((ratio Kr Vin - V/N - I Rs) / (n phiT)) - 1), fitted to the
+    currents relative to their size, so a multiplier that only leaks is fitted as well as a working one."""
+    if len(points) < 3:
+        raise ValueError(f"the output fit needs three points, not {len(points)}")
 
     def residuals(values):
-        ratio, drop, slope = values
-        saturation = saturation_current(drop, slope, phit)
-        return [forward_voltage(point, ratio, phit, stages)
-                - slope * phit * math.log1p(point.current / saturation) for point in usable]
+        trial = Multiplier(values[0], values[1], values[2], 1.0, 0.0, 0.0)
+        return [(delivered_current(point.amplitude, point.vstore, trial, phit, stages) - point.current)
+                / (abs(point.current) + 1e-12) for point in points]
 
-    start = (0.95, 0.3, 1.4)
-    result = optimize.least_squares(residuals, start, bounds=((0.5, 0.0, 1.0), (1.0, 0.8, 3.0)))
+    start = (0.9, 0.35, 1.5)
+    result = optimize.least_squares(residuals, start, bounds=((0.5, 0.0, 1.0), (1.0, 0.8, 3.0)),
+                                    x_scale=(0.05, 0.05, 0.1))
     if not result.success:
         raise ValueError(f"the output fit did not converge: {result.message}")
     return tuple(float(value) for value in result.x)
@@ -163,31 +163,43 @@ def fit_input(points, stages=STAGES):
 
 
 def fit_match(model, rf_points, phit, inductance, quality):
-    """Ck and the rf loss that give the envelope form the transistors' current at each rf level,
-    with the bench's own inductor. Off resonance a fifth of a femtofarad moves the current by tens
-    of percent, so the Ck read from the fundamental alone is only the start."""
+    """Ck that gives the envelope form the transistors' current at each rf level, with the bench's own
+    inductor. Off resonance a fifth of a femtofarad moves the current by tens of percent, so the Ck
+    read from the fundamental alone is only the start. The loss stays as the conductance gives it,
+    because at a detuned corner the rectifier hardly loads rf and a lower Ck with more loss would
+    give the same two currents."""
     usable = [point for point in rf_points if point.current > 0]
     if len(usable) < 2:
         raise ValueError("the match fit needs forward current at two rf levels")
 
     def residuals(values):
-        trial = replace(model, ck=values[0] * 1e-15, loss=values[1] * 1e-6)
+        trial = replace(model, ck=values[0] * 1e-15)
         return [math.log(max(envelope_current(trial, phit, point.level, point.vstore, inductance, quality)[0],
                              1e-15) / point.current) for point in usable]
 
-    start = (model.ck * 1e15, model.loss * 1e6)
-    bounds = ((start[0] * 0.95, 0.0), (start[0] * 1.05, 10.0))
-    result = optimize.least_squares(residuals, start, bounds=bounds, x_scale=(0.1, 0.1))
+    start = model.ck * 1e15
+    result = optimize.least_squares(residuals, (start,), bounds=((start * 0.98,), (start * 1.02,)),
+                                    x_scale=(0.1,))
     if not result.success:
         raise ValueError(f"the match fit did not converge: {result.message}")
-    return replace(model, ck=float(result.x[0]) * 1e-15, loss=float(result.x[1]) * 1e-6)
+    return replace(model, ck=float(result.x[0]) * 1e-15)
 
 
 def fit_multiplier(sweep, rf_points, phit, inductance, quality):
     ratio, drop, slope = fit_output(list(sweep) + list(rf_points), phit)
-    divider, loss, ck = fit_input(rf_points)
-    first = Multiplier(ratio, drop, slope, float(divider), float(ck), float(loss))
-    return fit_match(first, rf_points, phit, inductance, quality)
+    if len(rf_points) >= 2 and all(point.current > 0 for point in rf_points):
+        divider, loss, ck = fit_input(rf_points)
+        first = Multiplier(ratio, drop, slope, float(divider), float(ck), float(loss))
+        return fit_match(first, rf_points, phit, inductance, quality)
+
+    # With no forward current at an rf level, (18) has nothing to fit: the divider follows the
+    # coupling ratio, (1 + Cs/Cc)^2 = 1 / ratio^2, and Ck and the loss are read from the fundamental.
+    if not rf_points:
+        raise ValueError("the input fit needs the rf current")
+    divider = 1 / ratio ** 2
+    ck = sum(point.capacitance for point in rf_points) / len(rf_points)
+    losses = [1 / point.resistance - rectifier_conductance(point, divider) for point in rf_points]
+    return Multiplier(ratio, drop, slope, divider, ck, max(sum(losses) / len(losses), 0.0))
 
 
 def bench_inductor(path):

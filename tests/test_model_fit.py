@@ -196,3 +196,17 @@ def test_envelope_current_is_steep_in_ck_off_resonance():
     assert abs(moved / base - 1) > 0.2
     at_resonance = fit.envelope_current(shifted, PHIT, -25, 1.2, tuned)[0]
     assert abs(at_resonance / fit.envelope_current(MODEL, PHIT, -25, 1.2, tuned)[0] - 1) < 0.05
+
+
+def test_a_multiplier_that_only_leaks_is_fitted_as_one():
+    # A coupling capacitor on gnd leaves the storage node with reverse current alone. The points
+    # are those of the extracted multiplier with that slip, at tt.
+    points = [fit.HeldPoint(level, vstore, current * 1e-9, amplitude, resistance * 1e3, 33.23e-15)
+              for level, vstore, current, amplitude, resistance in (
+                  (-25, 0.6, -0.004922, 0.2512, 1.407e4), (-25, 0.9, -0.01926, 0.2511, 1.702e4),
+                  (-25, 1.4, -0.02705, 0.2512, 1.974e4), (-25, 1.6, -0.02991, 0.2514, 2.037e4),
+                  (-24, 1.2, -0.02183, 0.2821, 1.773e4), (-26, 1.2, -0.02532, 0.2236, 1.953e4))]
+    model = fit.fit_multiplier(points[:4], points[4:], PHIT, INDUCTANCE, 40.0)
+    assert model.ck == pytest.approx(33.23e-15)
+    assert model.divider == pytest.approx(1 / model.ratio ** 2)
+    assert fit.envelope_current(model, PHIT, -25, 1.2, INDUCTANCE)[0] < 1e-9
