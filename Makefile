@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires clean
+.PHONY: all layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires datasheet-runs plots clean
 
 all: layout sizing function
 
@@ -94,6 +94,15 @@ crossings:
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim -j 2 review/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 || status=1; \
 	done; done; cat build/crossings.log; exit $$status
+
+# Held current against input power at each corner and against the inductor value at tt, each
+# point its own signoff sim on one core, two at a time, written to doc/data/.
+datasheet-runs: layout
+	$(PYTHON) -m analysis.datasheet_runs
+
+# the datasheet's PNGs in doc/, from the CSVs in doc/data/
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
