@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all model layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires datasheet-runs plots clean
+.PHONY: all model layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires datasheet-runs datasheet-data plots clean
 
 all: layout model sizing function
 
@@ -107,6 +107,10 @@ crossings:
 # point its own signoff sim on one core, two at a time, written to doc/data/.
 datasheet-runs: layout
 	$(PYTHON) -m analysis.datasheet_runs
+
+# the datasheet's tables of the model bench and the thresholds, from the last make check
+datasheet-data:
+	$(PYTHON) -m analysis.datasheet_data build/signoff/lesrec/spec
 
 # the datasheet's PNGs in doc/, from the CSVs in doc/data/
 plots:

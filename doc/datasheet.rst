@@ -1,0 +1,553 @@
+Lesrec datasheet
+================
+
+Lesrec is a 2.45 GHz RF energy-harvesting front end for a battery-free sensor tag on IHP
+SG13G2. An off-core series inductor and the core's input capacitance form an L-type match
+that boosts the antenna voltage about sixteen times at resonance. A ten-stage Dickson
+multiplier of diode-connected sg13_lv_pmos devices, running in weak inversion, rectifies the
+boosted carrier into an external storage capacitor. A nanopower detector on sg13_hv devices
+runs from the storage node alone: a beta-multiplier reference, a threshold generator that
+compares two thirds of the storage voltage with a reference level, a two-stage hysteretic
+comparator that raises power-good, and a PMOS load switch that hands the storage node to the
+tag while power-good is high.
+
+The IP needs no supply, bias or clock of its own. It holds 150 nA into a storage node held at
+1.2 V from -25 dBm of available power at the typical corner, and charges 10 uF from 0 V to
+power-good in about a minute there.
+
+Design
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Devices
+     - Design
+   * - multiplier
+     - sg13_lv_pmos w 1 um l 0.13 um, cap_cmim, sg13_hv_pmos clamps
+     - Ten diodes in five doubler stages. Five coupling capacitors of 80 fF (7.25 by 7.25 um)
+       face the rf trunk with their bottom plates, and five hold capacitors of the same cell
+       go to ground. The diode into each hold node has its n-well on its gate, which lowers
+       its drop by about 55 mV. An hv PMOS clamp across each pair of stages keeps every lv
+       diode below its rating while the storage node is pulled up from outside. The shunt
+       capacitor Cm is the smallest MIM, 2.1 fF.
+   * - reference
+     - sg13_hv, rhigh
+     - Self-biased subthreshold beta multiplier with a start-up branch, about 7 nA at tt.
+   * - threshold
+     - sg13_hv, three sg13_lv_pmos diodes, rhigh, cap_cmim
+     - Drives the reference current into one Vgs and a PTAT resistor term (vref), divides
+       the storage node by three lv diodes to two thirds (vsense) with compensating MIMs, and
+       raises ready once its reference branch carries half its mirrored current.
+   * - comparator
+     - sg13_hv
+     - Two stages with hysteresis from ten units of positive feedback in the first stage. An
+       always-on pull-down holds pg low until ready.
+   * - switch
+     - sg13_hv
+     - PMOS pass device with an hv inverter driver, gate held at vstore unless pg is high.
+
+The multiplier is drawn (doc/multiplier_layout.png) and is 1840.6 um2. Its layout adds
+53.6 fF of wiring capacitance, most of it on the hold nodes, and 7.7 fF from rf to the
+substrate. The detector blocks are schematic.
+
+.. image:: multiplier_layout.png
+   :width: 640
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - rf
+     - input
+     - RF input after the off-core inductor. Cm and the multiplier's input capacitance are
+       inside the core.
+   * - vstore
+     - inout
+     - Storage node, 0 to 2.5 V, to the external storage capacitor. It is the IP's only supply.
+   * - vload
+     - output
+     - Switched storage node for the tag, live while pg is high.
+   * - pg
+     - output
+     - Power-good, at the vstore level when asserted.
+   * - gnd
+     - ground
+     - Ground and substrate.
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Condition
+     - pg
+     - Load switch
+   * - cold start
+     - ready low: the threshold generator's reference branch carries less than half its
+       mirrored current, which covers the storage node below about 0.6 V
+     - held low by the always-on pull-down
+     - open
+   * - accumulate
+     - ready, and vstore below the rising threshold, or below the falling threshold after spend
+     - low
+     - open
+   * - spend
+     - ready, and vstore above the rising threshold until it falls below the falling threshold
+     - high
+     - closed
+
+A storage node that rises from 0 V passes through cold start and accumulate to spend. The
+tag then discharges it through the switch until pg falls, and the multiplier charges it
+again.
+
+Application circuit
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+     - Note
+   * - antenna
+     - 50 ohm at 2.45 GHz
+     - The available power Pa sets the antenna voltage, sqrt(8 Ra Pa), 35.6 mV at -25 dBm.
+   * - matching inductor
+     - 110.7 nH, Q 40 (42.6 ohm series loss at 2.45 GHz)
+     - In series from the antenna to rf, off the core. It resonates the extracted input
+       capacitance of 38.1 fF at tt with the rf pad. The held current falls by half for
+       about 3 % of inductance either side (held current against inductor value, below).
+   * - rf pad
+     - about 10 fF
+     - A small TopMetal2-only pad. The kit's bondpad model is empty, so every bench adds
+       the pad as 10 fF, and the inductor value includes it.
+   * - storage capacitor
+     - 10 uF on vstore
+     - Charge time from the model below.
+   * - tag
+     - on vload and gnd, pg as its enable
+     - The switch drops at most 50 mV at 10 uA.
+
+Specification
+-------------
+
+The figures are from one ``make check`` on a clean clone of this tree: the sign-off
+command's run of signoff/lesrec.toml and signoff/multiplier.toml at tt (27 C), ss_cold
+(slow, 0 C) and ff_hot (fast, 70 C). The source column says what was simulated. Extracted
+means the multiplier from its layout with the detector as schematic, and model means the
+Verilog-A model fitted at that corner. The margin is to the limit at the worst corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Margin
+     - Source
+   * - held_current, 1.2 V, -25 dBm
+     - at least 150 nA
+     - 155.6
+     - 5.3
+     - 190.2
+     - -144.7 nA at ss_cold, unmet
+     - extracted
+   * - held_current_30dbm (stretch), tt
+     - at least 40 nA
+     - 1.13
+     -
+     -
+     - -38.9 nA, unmet
+     - extracted
+   * - net_current (recorded), 1.2 V
+     - none
+     - 111.9
+     - -23.5
+     - 122.4
+     -
+     - extracted
+   * - net_at_threshold, 1.45 V
+     - above 0 nA
+     - 83.6
+     - -23.1
+     - 78.4
+     - -23.1 nA at ss_cold, unmet
+     - extracted
+   * - quiescent, 1.2 V, tt
+     - at most 100 nA
+     - 43.8
+     -
+     -
+     - 56.2 nA
+     - schematic
+   * - pg_rise
+     - 1.05 to 1.45 V
+     - 1.210
+     - 1.257
+     - 1.175
+     - 125 mV at ff_hot
+     - schematic
+   * - pg_fall
+     - at least 1.02 V
+     - 1.085
+     - 1.142
+     - 1.033
+     - 13 mV at ff_hot
+     - schematic
+   * - pg_hysteresis
+     - at least 100 mV
+     - 125.1
+     - 115.1
+     - 141.8
+     - 15.1 mV at ss_cold
+     - schematic
+   * - pg_rise_mismatch, 30 samples, ss_cold
+     - 1.05 to 1.45 V
+     -
+     - 1.218 to 1.312
+     -
+     - 138 mV
+     - schematic
+   * - pg_rise_sigma, 30 samples, ss_cold
+     - at most 30 mV
+     -
+     - 23.2
+     -
+     - 6.8 mV
+     - schematic
+   * - reference_starts, 10 us and 1 ms ramps
+     - at least 1 nA
+     - 7.62
+     - 5.17
+     - 13.07
+     - 4.17 nA
+     - schematic
+   * - pg_low_below_0v9, same ramps
+     - at most 0.3 V
+     - 0.160
+     - 0.202
+     - 0.097
+     - 98 mV
+     - schematic
+   * - pg_low_creep, 40 ms ramp
+     - at most 0.3 V
+     - 0.038
+     - 0.078
+     - 0.027
+     - 222 mV
+     - schematic
+   * - reference_loop
+     - at most -3 dB
+     - -8.92
+     - -9.03
+     - -8.70
+     - 5.7 dB
+     - schematic
+   * - function_typical and function, -20 dBm, 2 pF from 1.0 V
+     - at most 10 us
+     - 2.33
+     - 3.84
+     - 1.76
+     - 6.16 us
+     - extracted
+   * - detector_draw, vstore 2.5 V
+     - at most 150 nA
+     - 84.8
+     - 62.3
+     - 121.9
+     - 28.1 nA
+     - schematic
+   * - tap_error_fast, 0.3 V/us
+     - within 30 mV
+     - -5.9
+     - 3.0
+     - -12.4
+     - 17.6 mV
+     - schematic
+   * - tap_error_slow, 1 ms ramp, ss_cold
+     - within 30 mV
+     -
+     - 0.32
+     -
+     - 29.7 mV
+     - schematic
+   * - lv_diode_stress, 10 us and 1 ms ramps
+     - at most 1.65 V
+     - 1.088
+     - 1.275
+     - 0.865
+     - 375 mV
+     - extracted
+   * - switch_drop, 10 uA, vstore 1.05 V
+     - at most 50 mV
+     - 23.2
+     - 29.5
+     - 19.4
+     - 20.5 mV
+     - schematic
+   * - switch_leakage, vstore 2.5 V
+     - at most 1 nA
+     - 0.0006
+     - 0.00001
+     - 0.052
+     - 0.95 nA
+     - schematic
+   * - model_agreement, 1.2 V, -25 dBm
+     - at most 15 %
+     - 0.76
+     - 0.40
+     - 1.56
+     - 13.4 %
+     - model against extracted
+   * - model_held_current, tt
+     - at least 150 nA
+     - 154.4
+     -
+     -
+     - 4.4 nA
+     - model
+   * - charge_time (recorded), 10 uF from 0 V, -25 dBm
+     - none
+     - 61.2 s
+     - never reaches pg
+     - 50.7 s
+     -
+     - model
+
+Rows that stand unmet
+---------------------
+
+held_current misses at ss_cold. The inductor has one value, chosen for tt, and the kit's
+capacitor corners move the core's input capacitance by several percent, while the loaded Q of
+about 16 leaves a half-power bandwidth of about 6 % in capacitance. At ss_cold the input
+capacitance rises to 39.7 fF against the 38.1 fF that the inductor resonates, and the lv
+diode drop rises by about 90 mV, so the rf amplitude stays near 0.53 V where 150 nA at 1.2 V
+would need about 0.65 V. doc/attempts/held_current_analysis.rst gives the bound and the
+sizing sweep, and four recorded attempts stand. At ff_hot the row is met on the extracted
+netlist, but the extracted wire capacitors do not follow the capacitor corner, and with them
+scaled by 0.9 the held current reads 16.1 nA (``make scaled-wires``).
+
+The available power that each corner needs for 150 nA at 1.2 V, interpolated on a
+logarithmic current scale between the held runs of doc/data/held_power.csv, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Power for 150 nA
+     - Runs between
+   * - tt
+     - -25.0 dBm
+     - -27.5 and -25 dBm
+   * - ss_cold
+     - -22.2 dBm
+     - -22.5 and -20 dBm
+   * - ff_hot
+     - -25.4 dBm
+     - -27.5 and -25 dBm
+
+net_at_threshold misses at ss_cold for the same reason: the multiplier gives a few nanoamps
+at 1.45 V and -25 dBm there, below the detector's draw of about 40 nA. The model's charge run
+shows the consequence. At ss_cold and -25 dBm a 10 uF storage node stalls at 0.74 V, where the
+multiplier's current meets the detector's draw, and never reaches power-good.
+
+The stretch row held_current_30dbm misses at tt (1.13 nA), because at -30 dBm the rf
+amplitude stays near 0.4 V and the ten stages cannot reach 1.2 V with current to spare.
+
+Curves
+------
+
+Held current against available power, storage node held at 1.2 V, extracted multiplier at
+each corner (``make datasheet-runs``):
+
+.. image:: held_power.png
+   :width: 640
+
+Held current against the inductor value at tt, -25 dBm, 1.2 V, extracted multiplier, with
+the series loss following Q 40:
+
+.. image:: held_inductance.png
+   :width: 640
+
+Held current against the storage voltage at -25 dBm, extracted multiplier at each corner
+(the model bench's I-V sweep, with the 1.2 V point from its judged run):
+
+.. image:: held_voltage.png
+   :width: 640
+
+Power-good thresholds at each corner and over the 30 mismatch samples at ss_cold,
+schematic detector (threshold bench of the sign-off run):
+
+.. image:: thresholds.png
+   :width: 640
+
+Charge of 10 uF from 0 V at -25 dBm, envelope model with the detector model, fitted at each
+corner (model bench of the sign-off run):
+
+.. image:: charge.png
+   :width: 640
+
+Model
+-----
+
+model/ holds three Verilog-A modules, compiled by OpenVAF (``make model``). They use
+continuous-time code only, because OpenVAF compiles cross, timer, transition, idtmod and
+absdelay but computes them wrongly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Ports
+     - Use
+   * - multiplier_rf
+     - rf vstore gnd
+     - The multiplier at rf: the large-signal input resistance of equation (18), Rin =
+       Vin/(2 N I) (1 + Cs/Cc)^2, with a fitted divider, a fitted Ck and rf loss in
+       parallel, and the output current of equation (16) in its diode form. The amplitude
+       is read without a filter from the voltage and its quadrature, v^2 + (dv/dt / omega)^2.
+       It runs with the carrier, the bench's inductor and the source.
+   * - multiplier_envelope
+     - vstore gnd
+     - The same multiplier with the source, the inductor and the match inside: it solves the
+       match of equations (4) and (15), on or off resonance, together with equation (16),
+       so a storage node can be charged for minutes without a carrier. Pa, Ra, L and Q are
+       parameters.
+   * - detector
+     - vstore pg gnd
+     - Continuous hysteresis with no events: a state node relaxes to a steep logistic of
+       vstore about a threshold that moves from the rising to the falling level as the
+       state rises. It draws the detector's supply current against vstore, piecewise
+       linear between 0.2 V steps, so a storage node that stalls below the rising threshold
+       shows in the charge time.
+
+The model bench (``python3 model/fit.py``, bench model of signoff/lesrec.toml) fits the
+model at each corner from the extracted multiplier and the schematic detector:
+
+1. The held bench runs the extracted multiplier at -25 dBm with the storage node held at
+   0.6, 0.9, 1.4 and 1.6 V, and at -24 and -26 dBm with it at 1.2 V, always with the bench's
+   own inductor and pad. The fit never uses the judged point, 1.2 V at -25 dBm.
+2. Equation (16) is fitted to the seven currents against the rf amplitude of each run: the
+   coupling ratio, the diode drop at 150 nA and the slope factor.
+3. The divider of equation (18) and the rf loss come from the rf conductance at -24 and
+   -26 dBm. Ck then starts at the value read from the rf fundamental and is fitted, within
+   2 %, so that the envelope form gives the transistors' current at both levels. Off
+   resonance a fifth of a femtofarad moves the current by tens of percent, and the
+   fundamental reads Ck about 0.5 % high because of the rectifier's harmonic currents.
+4. The rf form with the carrier and the envelope form both run at 1.2 V and -25 dBm, and the
+   rf form's current is compared with the extracted transistors' (error_pct). The two forms
+   agree within 0.002 %.
+5. The detector runs on a slow storage staircase and ramp, which gives its supply current
+   at each 0.2 V step and its rising and falling thresholds.
+6. The envelope form and the detector model charge 10 uF from 0 V at -25 dBm, and the bench
+   prints the time at which pg reaches half of vstore, or the level at which the storage
+   node stalls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fitted constant
+     - tt
+     - ss_cold
+     - ff_hot
+   * - coupling ratio
+     - 0.8885
+     - 0.9039
+     - 0.8534
+   * - diode drop at 150 nA
+     - 0.382 V
+     - 0.470 V
+     - 0.269 V
+   * - slope factor
+     - 1.646
+     - 1.367
+     - 1.595
+   * - divider (1 + Cs/Cc)^2
+     - 1.114
+     - 1.105
+     - 1.124
+   * - Ck with the pad
+     - 38.12 fF
+     - 39.46 fF
+     - 36.65 fF
+   * - rf loss
+     - 0.068 uS
+     - 0.024 uS
+     - 0.322 uS
+   * - model held current
+     - 154.4 nA
+     - 5.33 nA
+     - 187.2 nA
+   * - extracted held current
+     - 155.6 nA
+     - 5.31 nA
+     - 190.1 nA
+   * - rising and falling threshold
+     - 1.212 and 1.083 V
+     - 1.260 and 1.140 V
+     - 1.176 and 1.032 V
+   * - 10 uF to power-good
+     - 61.2 s
+     - stalls at 0.74 V
+     - 50.7 s
+
+Changes from the 90 nm original
+-------------------------------
+
+The rectenna paper ('A rectenna model based on MOSFETs for microwave energy harvesting at
+ultra-low power levels') models the technique in a typical 90 nm CMOS process. Lesrec keeps
+its equations and changes what SG13G2 and the product need.
+
+Threshold. The paper's PMOS has a threshold of -0.26 V and a slope factor of 1.1. The
+SG13G2 lv PMOS drops 0.347 V at 150 nA when diode-connected with its n-well on its source
+(tt, own DC sweep of w 1 um l 0.13 um), 0.449 V at ss_cold and 0.230 V at ff_hot, with a
+slope factor near 1.5. Ten stages are needed where the paper's device would need fewer,
+and the detuned corners lose most of their current because the drop moves by about
+100 mV across them. Tying the n-well of the diode into each hold node to its gate
+recovers 53 mV of drop at tt (0.294 V). The diode into each coupled node keeps its n-well
+on its source, because a well on the coupled node would add 2.9 fF to Ck and forward-bias
+to the substrate on every negative peak.
+
+Input resistance. The paper's equation (18) is a small-signal result and gives 24 to
+32 kOhm for this multiplier. The diodes conduct only near the crest, so the sizing script
+and the model use the large-signal form Rin = Vin/(2 N I)(1 + Cs/Cc)^2, which gives
+about 200 kOhm at the held point and agrees with the rf current of the held bench.
+
+MIM bottom-plate parasitics. The kit's cap_cmim model has no bottom plate. The coupling
+capacitors' Metal5 bottom plates face rf and add about 7.2 fF to the substrate there, about
+a fifth of Ck, which lowers the inductor value and, through the capacitor corner, detunes
+the match. The schematic carried them as estimated loads until the multiplier was drawn,
+and the extraction now carries them. The extraction writes them as fixed values that do not
+follow the capacitor corner, which is listed as open in signoff/pending.
+
+Device limits. The multiplier's lv diodes are rated 1.65 V and the hv devices 3.3 V, and
+the storage node spans 0 to 2.5 V. The hv clamps across each stage pair divide a storage
+node pulled up from outside over the hold column, so no lv diode sees more than 1.28 V on
+the sign-off storage ramps (lv_diode_stress). A strong field is outside the rows: with a
+light load the multiplier's own output rises with the input power, and the strong-field
+sweep below gives the power at which the lv rating is reached. The input limiter is later
+work.
+
+Strong fields and the shunt capacitor
+-------------------------------------
+
+STRONGFIELD
+
+No logic
+--------
+
+Lesrec has no synthesised logic, so no OpenROAD flow, timing view or logic fault applies.
+Standard cells are 1.2 V thin-oxide devices and cannot sit on a storage node that spans
+2.5 V, and the comparator's hysteresis already gives the state that a controller would
+hold.

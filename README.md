@@ -54,7 +54,9 @@ listed in signoff/pending with their reasons.
 | lv_diode_stress, 10 us and 1 ms ramps | at most 1.65 V | 1.088 | 1.275 | 0.865 | met |
 | switch_drop at 10 uA, vstore 1.05 V | at most 50 mV | 23.2 | 29.5 | 19.4 | met |
 | switch_leakage at vstore 2.5 V | at most 1 nA | 0.0006 | 0.00001 | 0.052 | met |
-| model_agreement | at most 15 % | | | | the model is not built |
+| model_agreement, model against extracted at 1.2 V, -25 dBm | at most 15 % | 0.76 | 0.40 | 1.56 | met |
+| model_held_current, model at 1.2 V, -25 dBm | at least 150 nA | 154.4 | | | met |
+| charge_time (recorded), model, 10 uF from 0 V at -25 dBm | | 61.2 s | stalls at 0.74 V | 50.7 s | recorded |
 
 The held current at tt is the design's principal figure and its principal risk. The
 inductor has one value, 110.7 nH, tuned to the extracted multiplier at tt, and at
@@ -65,11 +67,24 @@ ff_hot and 0.165 nA at ss_cold with the wire capacitors scaled by 0.9 and 1.1.
 doc/attempts/held_current_analysis.rst gives the bound and the sweep behind these
 figures.
 
+The model (model/, Verilog-A compiled by OpenVAF) is fitted at each corner by the model
+bench from the extracted multiplier's held runs at other storage levels and input powers,
+never at the judged point, and from a slow run of the schematic detector. Its rf form,
+run with the carrier and the bench's inductor, and its envelope form agree within 0.002 %.
+The envelope form and the detector model charge 10 uF from 0 V at -25 dBm in 61.2 s at tt
+and 50.7 s at ff_hot. At ss_cold the storage node stalls at 0.74 V, where the multiplier's
+current meets the detector's draw, so no charge time is printed there.
+doc/datasheet.rst is the integrator's reference, with the model's constants and the main
+curves.
+
 The drawn multiplier (layout/multiplier.py, picture in doc/multiplier_layout.png) is
 1840.6 um2 and carries 53.6 fF of extracted wiring capacitance. It passes the kit's DRC,
 LVS against circuits/multiplier.spice and extraction in signoff/multiplier.toml, whose
-held row reads the same figures as above. The planted missing via is caught by LVS, and
-the planted hysteresis fault by pg_hysteresis at every corner.
+held row reads the same figures as above. The planted missing via is caught by LVS, the
+planted hysteresis fault by pg_hysteresis at every corner, and the planted coupling
+capacitor on gnd (in the schematic and the layout script alike, so LVS still matches) by
+held_current at every corner and by model_held_current at tt, since the model is refitted
+from the faulted multiplier.
 
 The sign-off run that made these figures took 33 minutes on 8 cores from a clean clone,
 the faults checks included. The run time of each bench, each run on one core, is from
@@ -105,6 +120,7 @@ doc/design_review.rst and doc/attempts/.
 | Target | Run |
 |---|---|
 | `make layout` | the multiplier's GDS in build/multiplier.gds |
+| `make model` | the Verilog-A models compiled by OpenVAF into build/model/ |
 | `make picture` | doc/multiplier_layout.png from the built GDS |
 | `make held-ceiling` | the sizing script's sweep of held current at every corner, with one inductor and with the inductor retuned |
 | `make step-check` | each RF bench at every corner at its own step and at half of it |
@@ -115,6 +131,11 @@ doc/design_review.rst and doc/attempts/.
 | `make creep` | the slow 0 to 1.1 V storage ramp at ff_hot |
 | `make half-slope` | the threshold bench at tt at its own slope and at half of it |
 | `make cputime` | the run time of each bench from the last `signoff run` |
+| `make datasheet-runs` | held current against input power at each corner and against the inductor value at tt, into doc/data/ |
+| `make datasheet-data` | the model bench's I-V sweeps and charge curves and the threshold runs of the last `make check`, into doc/data/ |
+| `make plots` | the datasheet's PNGs in doc/ from doc/data/ |
+| `make strong-field` | open-circuit storage voltage and the largest lv diode voltage against input power, recorded in doc/strong_field.rst |
+| `make cm-sweep` | held current at tt with Cm moved by plus and minus 10 %, recorded in doc/cm_sweep.rst |
 
 ## Tools
 
@@ -123,12 +144,13 @@ doc/design_review.rst and doc/attempts/.
 | signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending |
 | ngspice 45 with the kit's OSDI models | every bench |
 | KLayout with its Python module | the layout script and its picture |
+| OpenVAF | compiles the Verilog-A models for ngspice |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | devices, PCells, corners, mismatch, DRC and LVS |
 | Python 3 with numpy, scipy, pytest and matplotlib | the sizing script, its tests and the plots |
 | GNU make and patch | the targets above |
 
 .ci/run installs the Python packages, make, patch and rsync, checks that signoff,
-ngspice, KLayout and the kit are present, and runs `make check`.
+ngspice, KLayout, OpenVAF and the kit are present, and runs `make check`.
 
 ## Tree
 
@@ -137,8 +159,9 @@ ngspice, KLayout and the kit are present, and runs `make check`.
 | circuits/ | one block a file (multiplier, reference, threshold, comparator, switch), the top-level wiring lesrec.spice, and inductor.spice |
 | layout/ | the klayout.db script that draws the multiplier, its picture script, and the script that scales the extracted wire capacitors |
 | benches/ | ngspice decks, one a figure group |
-| analysis/ | the sizing script rectenna.py and the run-time summary cputime.py |
+| model/ | the Verilog-A models, their decks and fit.py, the model bench's command |
+| analysis/ | the sizing script rectenna.py, the run-time summary cputime.py and the datasheet's run and table scripts |
 | signoff/ | lesrec.toml and multiplier.toml, their locked limits files, and pending |
 | review/ | configurations that CI does not run: the crossings and the scaled wire capacitors |
 | tests/ | pytest for the Python code, and faults/ for deliberate test patches |
-| doc/ | the design review, the failures met, the review runs, the crossings, the layout picture, and the recorded attempts and analysis of unmet rows (attempts/) |
+| doc/ | the datasheet with its plots, plot script and tables (data/), the design review, the failures met, the review runs, the crossings, the layout picture, and the recorded attempts and analysis of unmet rows (attempts/) |
