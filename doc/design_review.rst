@@ -122,8 +122,8 @@ Second review
      - At -25 dBm the storage node can stall below the rising threshold while the net
        current at 1.2 V looks healthy.
      - medium
-     - The net bench also holds the storage node at 1.45 V, the highest rising threshold allowed, and the project row net_at_threshold needs a positive net current there. The detector model with its fitted supply current is not built yet.
-     - Row net_at_threshold, net bench at 1.45 V: 82.0 nA at tt, -27.7 nA at ss_cold, -90.7 nA at ff_hot. The row is pending.
+     - The net bench also holds the storage node at 1.45 V, the highest rising threshold allowed, and the project row net_at_threshold needs a positive net current there. The detector model draws the detector's supply current against vstore, fitted at each corner from a slow run of the schematic detector, so the model's 10 uF charge stalls where the multiplier's current meets that draw.
+     - Row net_at_threshold, net bench at 1.45 V, extracted multiplier: 83.6 nA at tt, -23.1 nA at ss_cold, 78.4 nA at ff_hot, pending at ss_cold. Model bench, charge_time: 61.2 s at tt, 50.7 s at ff_hot, and at ss_cold the storage node stalls at 0.74 V with no charge time printed.
 
 Review of the first build
 -------------------------
@@ -206,8 +206,8 @@ corners. Figures below are from the extracted multiplier (trapezoidal integratio
      - A coupling fault patched into the schematic alone would not move the extracted
        figures or the model.
      - high
-     - Not built yet. The patch must change the schematic and the layout script alike.
-     - Listed as fault-coupling-to-gnd.
+     - tests/faults/coupling_to_gnd.patch ties the last coupling capacitor (XCC9, node9) to gnd in circuits/multiplier.spice and layout/multiplier.py alike, so LVS still matches and the extracted netlist carries the slip. Two [[fault]] entries use it.
+     - In a patched copy, DRC clean and LVS matching, and the extracted held bench at tt gives -0.025 nA. signoff's faults check: held_current fails at every corner (-0.012 to -0.93 nA), and model_held_current fails at tt (the refitted model gives 6e-12 nA).
    * - BR-7
      - Extracted wire capacitors do not follow the capacitor corner.
      - medium
@@ -222,8 +222,8 @@ corners. Figures below are from the extracted multiplier (trapezoidal integratio
    * - BR-8
      - Model agreement at the detuned corners needs Ck within about 0.06 fF.
      - medium
-     - Not built yet, with the model.
-     - Listed under model.
+     - The model bench fits Ck from the extracted multiplier's rf current at -24 and -26 dBm at 1.2 V with the bench's inductor and pad, starting from the fundamental's value and moving it within 2 % until the envelope form gives both currents. Fitting the rf loss in the same step was tried and slid at ss_cold to Ck at resonance with a large loss, so the loss comes from the rf conductance instead.
+     - model_agreement, model bench: 0.76 % at tt, 0.40 % at ss_cold, 1.56 % at ff_hot. Fitted Ck 38.12, 39.46 and 36.65 fF against 38.29, 39.68 and 36.86 fF from the fundamental. A pytest shows 0.2 fF moving the envelope form's current by more than 20 % off resonance and under 5 % on it.
    * - BR-9
      - The planted hysteresis fault crashed the ss_cold threshold run.
      - medium

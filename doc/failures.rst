@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what was seen, its cause, the fix and the run that showed it. All runs
-are schematic runs of the first transistor-level build.
+Each entry gives what was seen, its cause, the fix and the run that showed it. Runs of
+the first transistor-level build are schematic, and later runs of benches that hold the
+multiplier are on its extracted netlist.
 
 Multiplier and held bench
 -------------------------
@@ -234,3 +235,59 @@ Net bench blind at ff_hot
    accumulate drifted toward spend for longer than the run, and the net current was not
    printed. A run that ends with vsense above vref and pg low is now repeated once from
    spend with alterparam. Shown by the net bench at ff_hot.
+
+Model
+-----
+
+Model runs without the kit's models
+   The model bench's own ngspice runs stopped with unknown model type psp103va. A
+   .spiceinit written into the run folder replaced the start-up file that signoff points
+   to with SPICE_USERINIT_DIR, and that file loads the kit's compiled models. The bench now
+   copies signoff's start-up file, adds its own models, and points its runs at the copy.
+   Shown by the model bench at tt.
+
+Deck parameters appended after the deck's own
+   A held run at 0.6 V gave the 1.2 V current, because a parameter written ahead of the
+   deck's own definition lost to it. The bench now sets each parameter in place in the
+   deck's .param line and fails when the deck has no such parameter. Shown by the model
+   bench at tt.
+
+Amplitude from a running mean square read low
+   The rf form first took its amplitude from a first-order filter of 2 v^2 with a 10 ns
+   time constant. With the trapezoidal rule at 10 ps the filter's mean sat 2.4 % below the
+   mean of 2 v^2 measured on the same run, so the rf form gave 6 % less current than the
+   envelope form. The cause was not traced. The amplitude is now read from the voltage and
+   its quadrature, v^2 + (dv/dt / omega)^2, with no filter, and the forms agree within
+   0.002 %. Shown by the model decks at tt.
+
+Harmonics in the rectifier's conductance
+   The rf loss read from the rf conductance grew with the current (0.40 uS at -26 dBm,
+   1.0 uS at -24 dBm at tt) when the divider of (18) was taken as the square of the
+   coupling ratio from the output fit. The divider is now fitted from the conductance at
+   the two levels, which leaves a loss near zero. Shown by the model bench at tt.
+
+Ck and loss fitted together slid off the corner
+   Fitting Ck and the rf loss to the currents at -24 and -26 dBm moved Ck at ss_cold from
+   39.68 fF to the 38.0 fF that the inductor resonates, with 7 uS of loss. The rectifier
+   hardly loads rf at a detuned corner, so both pairs give the same two currents. Ck is
+   now fitted alone, within 2 % of the fundamental's value, with the loss from the rf
+   conductance. Shown by the model bench at ss_cold.
+
+Model temperature
+   The model decks first ran at ngspice's default 27 C, so the model's thermal voltage
+   did not follow the corner and ss_cold read 7.1 nA against 5.3 nA on the transistors.
+   The decks now include the corner's header. Shown by the model bench at ss_cold.
+
+Fit of a multiplier that only leaks
+   With a coupling capacitor on gnd the extracted multiplier gives only reverse current,
+   and the output fit, then written in volts on the logarithm of the current, had no
+   point to use, so the bench stopped and the planted fault would have been a crash.
+   Equation (16) is now fitted to the currents relative to their size, which takes
+   reverse currents too, and the match fit falls back to the fundamental's Ck when no rf
+   level gives forward current. Shown by the model bench on the patched copy at tt.
+
+Stalled charge as an ngspice error
+   At ss_cold the storage node never reaches power-good, and a meas that finds no
+   crossing is an ngspice error, which stopped the bench. The charge deck measures each
+   crossing only when the run's peak passes it and prints the stall level otherwise.
+   Shown by the model bench at ss_cold.
