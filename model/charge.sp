@@ -43,69 +43,16 @@ else
 end
 
 * the charge curve, as times at 0.1 V steps
-if vstore_peak > 0.1
-  meas tran reach when v(vstore)=0.1 rise=1
-  echo "reach_100mv_s = $&reach"
-end
-if vstore_peak > 0.2
-  meas tran reach when v(vstore)=0.2 rise=1
-  echo "reach_200mv_s = $&reach"
-end
-if vstore_peak > 0.3
-  meas tran reach when v(vstore)=0.3 rise=1
-  echo "reach_300mv_s = $&reach"
-end
-if vstore_peak > 0.4
-  meas tran reach when v(vstore)=0.4 rise=1
-  echo "reach_400mv_s = $&reach"
-end
-if vstore_peak > 0.5
-  meas tran reach when v(vstore)=0.5 rise=1
-  echo "reach_500mv_s = $&reach"
-end
-if vstore_peak > 0.6
-  meas tran reach when v(vstore)=0.6 rise=1
-  echo "reach_600mv_s = $&reach"
-end
-if vstore_peak > 0.7
-  meas tran reach when v(vstore)=0.7 rise=1
-  echo "reach_700mv_s = $&reach"
-end
-if vstore_peak > 0.8
-  meas tran reach when v(vstore)=0.8 rise=1
-  echo "reach_800mv_s = $&reach"
-end
-if vstore_peak > 0.9
-  meas tran reach when v(vstore)=0.9 rise=1
-  echo "reach_900mv_s = $&reach"
-end
-if vstore_peak > 1.0
-  meas tran reach when v(vstore)=1.0 rise=1
-  echo "reach_1000mv_s = $&reach"
-end
-if vstore_peak > 1.1
-  meas tran reach when v(vstore)=1.1 rise=1
-  echo "reach_1100mv_s = $&reach"
-end
-if vstore_peak > 1.2
-  meas tran reach when v(vstore)=1.2 rise=1
-  echo "reach_1200mv_s = $&reach"
-end
-if vstore_peak > 1.3
-  meas tran reach when v(vstore)=1.3 rise=1
-  echo "reach_1300mv_s = $&reach"
-end
-if vstore_peak > 1.4
-  meas tran reach when v(vstore)=1.4 rise=1
-  echo "reach_1400mv_s = $&reach"
-end
-if vstore_peak > 1.5
-  meas tran reach when v(vstore)=1.5 rise=1
-  echo "reach_1500mv_s = $&reach"
-end
-if vstore_peak > 1.6
-  meas tran reach when v(vstore)=1.6 rise=1
-  echo "reach_1600mv_s = $&reach"
+set suffix = mv_s
+let level = 1
+while level <= 16
+  let volts = level/10
+  if vstore_peak > volts
+    meas tran reach when v(vstore)=$&volts rise=1
+    let millivolts = level*100
+    echo "reach_$&millivolts$suffix = $&reach"
+  end
+  let level = level + 1
 end
 .endc
 
