@@ -65,7 +65,7 @@ def thresholds(threshold_folder):
         rows.append((corner, int(sample.group(1)) if sample else "", figures["vrise_v"], figures["vfall_v"]))
     if not rows:
         raise ValueError(f"no threshold run in {threshold_folder}")
-    return rows
+    return sorted(rows, key=lambda row: (CORNERS.index(row[0]), row[1] if row[1] != "" else -1))
 
 
 def write(path, comment, header, rows):

@@ -180,7 +180,7 @@ def thresholds(rows, path):
     axes.plot([], [], "k--", linewidth=1, label=f"rising window {RISE_WINDOW_V[0]} to {RISE_WINDOW_V[1]} V")
     axes.plot([], [], ":", color="grey", linewidth=1, label=f"falling at least {FALL_MIN_V} V")
     axes.grid(True, axis="y", alpha=0.3)
-    axes.legend(fontsize="small", loc="best")
+    axes.legend(fontsize="small", loc="upper left")
     save(fig, path)
 
 

@@ -51,7 +51,7 @@ def test_thresholds_name_corner_and_sample(tmp_path):
     for name, rise, fall in (("tt", 1.21, 1.085), ("ss_cold_sample_3", 1.30, 1.18)):
         (tmp_path / name).mkdir()
         (tmp_path / name / "run.log").write_text(f"vrise_v = {rise}\nvfall_v = {fall}\nhyst_mv = 1\n")
-    assert datasheet_data.thresholds(tmp_path) == [("ss_cold", 3, 1.30, 1.18), ("tt", "", 1.21, 1.085)]
+    assert datasheet_data.thresholds(tmp_path) == [("tt", "", 1.21, 1.085), ("ss_cold", 3, 1.30, 1.18)]
 
 
 def test_thresholds_refuse_an_unknown_corner_or_a_garbled_log(tmp_path):
