@@ -207,7 +207,7 @@ corners. Figures below are from the extracted multiplier (trapezoidal integratio
        figures or the model.
      - high
      - tests/faults/coupling_to_gnd.patch ties the last coupling capacitor (XCC9, node9) to gnd in circuits/multiplier.spice and layout/multiplier.py alike, so LVS still matches and the extracted netlist carries the slip. Two [[fault]] entries use it.
-     - In a patched copy, DRC clean and LVS matching, and the extracted held bench at tt gives -0.025 nA. signoff's faults check: held_current fails at every corner (-0.012 to -0.93 nA), and model_held_current fails at tt (the refitted model gives 6e-12 nA).
+     - In a patched copy, DRC clean and LVS matching, and the extracted held bench at tt gives -0.025 nA. signoff's faults check: with the slip held_current reads -0.012 to -0.93 nA at the three corners, and model_held_current fails at tt (the refitted model gives 6e-12 nA). held_current misses at ss_cold without the slip too, so the check refused it as a catch, and the held entry now fails the project row held_current_typical, the same figure at tt alone.
    * - BR-7
      - Extracted wire capacitors do not follow the capacitor corner.
      - medium

@@ -33,6 +33,7 @@ listed in signoff/pending with their reasons.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | held_current, held at 1.2 V, -25 dBm (extracted) | at least 150 nA | 155.6 | 5.3 | 190.2 | met at tt and ff_hot |
+| held_current_typical (project row), tt alone | at least 150 nA | 155.6 | | | met |
 | held_current_30dbm (stretch, extracted) | at least 40 nA | 1.13 | | | missed |
 | net_current (recorded), held at 1.2 V | | 111.9 | -23.5 | 122.4 (pg high) | recorded |
 | net_at_threshold, held at 1.45 V | above 0 nA | 83.6 | -23.1 | 78.4 | met at tt and ff_hot |
@@ -83,7 +84,7 @@ LVS against circuits/multiplier.spice and extraction in signoff/multiplier.toml,
 held row reads the same figures as above. The planted missing via is caught by LVS, the
 planted hysteresis fault by pg_hysteresis at every corner, and the planted coupling
 capacitor on gnd (in the schematic and the layout script alike, so LVS still matches) by
-held_current at every corner and by model_held_current at tt, since the model is refitted
+held_current_typical and by model_held_current at tt, since the model is refitted
 from the faulted multiplier.
 
 The sign-off run that made these figures took 33 minutes on 8 cores from a clean clone,
