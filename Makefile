@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires clean
+.PHONY: all layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires strong-field cm-sweep clean
 
 all: layout sizing function
 
@@ -94,6 +94,50 @@ crossings:
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim -j 2 review/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 || status=1; \
 	done; done; cat build/crossings.log; exit $$status
+
+# Open-circuit vstore and the largest lv diode voltage against input power, recorded in
+# doc/strong_field.rst. The point at -30 dBm lies under the range and brackets vstore's 2.5 V.
+STRONG_FIELD_LEVELS ?= -30 -25 -20 -15 -10 -5
+STRONG_FIELD_CORNERS ?= tt
+# Each point runs twice, from under its level and from STRONG_FIELD_OFFSET volts higher, so that
+# the two ends bracket it. Every run is its own, two at a time. The summary fails on a run with no
+# figures and on a point whose two runs do not bracket the level.
+STRONG_FIELD_OFFSET ?= 0.2
+# Each run empties only its own folder, so a run of some levels keeps the others.
+strong-field: layout
+	mkdir -p build/sweeps/strong_field
+	-for corner in $(STRONG_FIELD_CORNERS); do for level in $(STRONG_FIELD_LEVELS); do for offset in 0 $(STRONG_FIELD_OFFSET); do \
+	  echo $$corner $$level $$offset; done; done; done | \
+	  xargs -n 3 -P 2 sh -c 'signoff sim -j 1 --out build/sweeps/strong_field/$$0_$$1_$$2 review/strongfield.toml strongfield \
+	    --corner $$0 --at prf_dbm=$$1 --at start_offset=$$2 > build/sweeps/strong_field/$$0_$$1_$$2.log 2>&1'
+	$(PYTHON) -m analysis.strong_field build/sweeps/strong_field --corners $(STRONG_FIELD_CORNERS) \
+	  --levels $(STRONG_FIELD_LEVELS) --offset $(STRONG_FIELD_OFFSET)
+
+# The held current at tt with the shunt MIM Cm drawn, drawn 10 % longer, and beside a bench
+# capacitor of plus and minus 10 % of Cm, each on a patched copy of the tree (doc/cm_sweep.rst).
+CM_BENCH_CAPACITORS ?= 0.215f -0.215f
+# A row that misses is a result here; the target fails only on a run without its figures.
+cm-sweep: layout
+	rm -rf build/sweeps/cm && mkdir -p build/sweeps/cm
+	-signoff sim -j 1 --out build/sweeps/cm/nominal review/cm_sweep.toml held --corner tt > build/sweeps/cm/nominal.log 2>&1
+	for copy in longer_plate bench_capacitor; do \
+	  mkdir -p build/sweeps/cm/$$copy && git ls-files | tar -cf - -T - | tar -xf - -C build/sweeps/cm/$$copy && \
+	  (cd build/sweeps/cm/$$copy && patch -p1 < review/shunt_$$copy.patch) || exit 1; \
+	done
+	$(MAKE) -C build/sweeps/cm/longer_plate layout
+	cd build/sweeps/cm/longer_plate && signoff run signoff/multiplier.toml --only drc
+	cd build/sweeps/cm/longer_plate && \
+	  { signoff sim -j 1 --out build/sweeps/cm review/cm_sweep.toml held --corner tt > ../longer_plate.log 2>&1; true; }
+	$(MAKE) -C build/sweeps/cm/bench_capacitor layout
+	cd build/sweeps/cm/bench_capacitor && \
+	  for capacitance in $(CM_BENCH_CAPACITORS); do \
+	    signoff sim -j 1 --out build/sweeps/cm_$$capacitance review/cm_sweep.toml held --corner tt --at cbench=$$capacitance \
+	      > ../bench_$$capacitance.log 2>&1; \
+	  done; true
+	@status=0; for log in build/sweeps/cm/*.log; do \
+	  echo "$$log"; grep -E '^held |^row ' $$log || true; \
+	  grep -q 'iout_na=' $$log && grep -q 'ck_ff=' $$log || { echo "$$log: no iout_na or ck_ff"; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build
