@@ -49,8 +49,7 @@ Design
      - PMOS pass device with an hv inverter driver, gate held at vstore unless pg is high.
 
 The multiplier is drawn (doc/multiplier_layout.png) and is 1840.6 um2. Its layout adds
-53.6 fF of wiring capacitance, most of it on the hold nodes, and 7.7 fF from rf to the
-substrate. The detector blocks are schematic.
+53.6 fF of wiring capacitance, 7.7 fF of it from rf to the substrate. The detector blocks are schematic.
 
 .. image:: multiplier_layout.png
    :width: 640
@@ -93,7 +92,7 @@ Modes
      - Load switch
    * - cold start
      - ready low: the threshold generator's reference branch carries less than half its
-       mirrored current, which covers the storage node below about 0.6 V
+       mirrored current
      - held low by the always-on pull-down
      - open
    * - accumulate
@@ -162,6 +161,13 @@ Verilog-A model fitted at that corner. The margin is to the limit at the worst c
      - 5.3
      - 190.2
      - -144.7 nA at ss_cold, unmet
+     - extracted
+   * - held_current_typical (project row), tt alone
+     - at least 150 nA
+     - 155.6
+     -
+     -
+     - 5.6 nA
      - extracted
    * - held_current_30dbm (stretch), tt
      - at least 40 nA
@@ -358,7 +364,7 @@ logarithmic current scale between the held runs of doc/data/held_power.csv, is:
      - -27.5 and -25 dBm
 
 net_at_threshold misses at ss_cold for the same reason: the multiplier gives a few nanoamps
-at 1.45 V and -25 dBm there, below the detector's draw of about 40 nA. The model's charge run
+at 1.45 V and -25 dBm there, below the detector's draw of about 27 nA. The model's charge run
 shows the consequence. At ss_cold and -25 dBm a 10 uF storage node stalls at 0.74 V, where the
 multiplier's current meets the detector's draw, and never reaches power-good.
 
@@ -444,7 +450,7 @@ model at each corner from the extracted multiplier and the schematic detector:
    -26 dBm. Ck then starts at the value read from the rf fundamental and is fitted, within
    2 %, so that the envelope form gives the transistors' current at both levels. Off
    resonance a fifth of a femtofarad moves the current by tens of percent, and the
-   fundamental reads Ck about 0.5 % high because of the rectifier's harmonic currents.
+   fundamental reads Ck about 0.5 % above the value that gives both currents.
 4. The rf form with the carrier and the envelope form both run at 1.2 V and -25 dBm, and the
    rf form's current is compared with the extracted transistors' (error_pct). The two forms
    agree within 0.002 %.
@@ -512,9 +518,8 @@ its equations and changes what SG13G2 and the product need.
 Threshold. The paper's PMOS has a threshold of -0.26 V and a slope factor of 1.1. The
 SG13G2 lv PMOS drops 0.347 V at 150 nA when diode-connected with its n-well on its source
 (tt, own DC sweep of w 1 um l 0.13 um), 0.449 V at ss_cold and 0.230 V at ff_hot, with a
-slope factor near 1.5. Ten stages are needed where the paper's device would need fewer,
-and the detuned corners lose most of their current because the drop moves by about
-100 mV across them. Tying the n-well of the diode into each hold node to its gate
+slope factor near 1.5. The detuned corners lose most of their current partly because the
+drop moves by about 100 mV from tt to either of them. Tying the n-well of the diode into each hold node to its gate
 recovers 53 mV of drop at tt (0.294 V). The diode into each coupled node keeps its n-well
 on its source, because a well on the coupled node would add 2.9 fF to Ck and forward-bias
 to the substrate on every negative peak.
@@ -542,7 +547,67 @@ work.
 Strong fields and the shunt capacitor
 -------------------------------------
 
-STRONGFIELD
+``make strong-field`` holds the storage node on the multiplier's own hold capacitor and a
+1 GOhm leak, and reads the open-circuit storage level and the largest voltage across any
+lv diode against the available power, extracted multiplier at tt (doc/strong_field.rst).
+The open-circuit level settles slowly, so each point runs from under and from over its
+level, and the table gives both ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pa
+     - Open-circuit vstore
+     - Largest lv diode voltage
+   * - -30 dBm
+     - 1.550 to 1.725 V
+     - 0.552 to 0.583 V
+   * - -25 dBm
+     - 2.588 to 2.668 V
+     - 0.918 to 0.928 V
+   * - -20 dBm
+     - 2.938 to 2.991 V
+     - 1.132 to 1.137 V
+   * - -15 dBm
+     - 3.049 to 3.085 V
+     - 1.246 to 1.248 V
+   * - -10 dBm
+     - 3.131 to 3.159 V
+     - 1.356 to 1.357 V
+   * - -5 dBm
+     - 3.200 to 3.219 V
+     - 1.478 V
+
+The lv diodes stay below their 1.65 V rating up to -5 dBm at tt, so no input power at which
+the rating is reached can be given from these runs. An unloaded storage node passes its
+2.5 V span from about -25.9 to -25.4 dBm, interpolated between -30 and -25 dBm, and the hv
+clamps hold it near 3.2 V at -5 dBm, close to the hv devices' 3.3 V. The tag's own draw
+normally keeps the node lower. One run at ss_cold and -5 dBm did not settle within its
+windows; it bounds the level there under 3.110 V and the largest lv diode voltage at
+1.536 V. ff_hot was not run.
+
+``make cm-sweep`` moves the shunt MIM Cm by 10 % either way at tt, extracted
+(doc/cm_sweep.rst). A MIM 10 % smaller than the minimum plate cannot be drawn, so -10 % is
+the drawn multiplier beside a bench capacitor of -0.215 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cm
+     - Held current
+     - Ck from the rf fundamental
+   * - 2.150 fF, drawn
+     - 155.56 nA
+     - 38.289 fF
+   * - plus 10 %, drawn 1.14 by 1.27 um
+     - 150.48 nA
+     - 38.509 fF
+   * - minus 10 %, bench capacitor
+     - 154.51 nA
+     - 38.072 fF
+
+A Cm 10 % larger leaves the held current at tt 0.5 nA above its limit, which is the
+margin of the typical row against the MIM's own tolerance.
 
 No logic
 --------
