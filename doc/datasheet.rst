@@ -374,8 +374,14 @@ amplitude stays near 0.4 V and the ten stages cannot reach 1.2 V with current to
 Curves
 ------
 
+The first line of each table in doc/data/ names the runs that made it. The held current
+against input power and against the inductor value come from ``make datasheet-runs``, and
+the other three from the sign-off command's own run of signoff/lesrec.toml on this tree
+(the clean run of its faults check) through ``make datasheet-data``. ``make plots`` draws
+them.
+
 Held current against available power, storage node held at 1.2 V, extracted multiplier at
-each corner (``make datasheet-runs``):
+each corner:
 
 .. image:: held_power.png
    :width: 640
@@ -393,13 +399,14 @@ Held current against the storage voltage at -25 dBm, extracted multiplier at eac
    :width: 640
 
 Power-good thresholds at each corner and over the 30 mismatch samples at ss_cold,
-schematic detector (threshold bench of the sign-off run):
+schematic detector (threshold bench):
 
 .. image:: thresholds.png
    :width: 640
 
 Charge of 10 uF from 0 V at -25 dBm, envelope model with the detector model, fitted at each
-corner (model bench of the sign-off run):
+corner (model bench). The storage node goes on charging past power-good here, because the
+run has no tag load:
 
 .. image:: charge.png
    :width: 640
