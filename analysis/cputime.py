@@ -3,9 +3,9 @@ import pathlib
 import sys
 
 
-def run_seconds(run_folder):
-    deck = run_folder / "run.sp"
-    log = run_folder / "run.log"
+def run_seconds(run_folder, deck="run.sp", log="run.log"):
+    deck = run_folder / deck
+    log = run_folder / log
     for path in (deck, log):
         if not path.is_file():
             raise ValueError(f"{path} is missing")
@@ -23,6 +23,12 @@ def bench_times(spec_folder):
     for deck in sorted(spec_folder.glob("*/**/run.sp")):
         bench = deck.relative_to(spec_folder).parts[0]
         times.setdefault(bench, []).append((run_seconds(deck.parent), deck.parent.name))
+
+    # A command bench leaves its command line when it starts and its output when it ends.
+    for command in sorted(spec_folder.glob("*/**/command.log.cmd")):
+        bench = command.relative_to(spec_folder).parts[0]
+        seconds = run_seconds(command.parent, "command.log.cmd", "command.log")
+        times.setdefault(bench, []).append((seconds, command.parent.name))
     if not times:
         raise ValueError(f"{spec_folder} holds no runs")
     return times

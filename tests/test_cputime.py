@@ -51,3 +51,18 @@ def test_empty_or_missing_folder_fails(tmp_path):
     with pytest.raises(ValueError, match="no runs"):
         cputime.bench_times(tmp_path)
     assert cputime.main([str(tmp_path / "absent")]) == 1
+
+
+def test_command_bench_is_timed_from_its_command_line(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 model/fit.py\n")
+    (folder / "command.log").write_text("error_pct = 0.8\n")
+    os.utime(folder / "command.log.cmd", (1000, 1000))
+    os.utime(folder / "command.log", (1400, 1400))
+    make_run(tmp_path / "held" / "tt", 1000, 60)
+    rows = {row[0]: row for row in cputime.summary(cputime.bench_times(tmp_path))}
+    assert rows["model"][1:4] == (1, pytest.approx(400), pytest.approx(400))
+    (folder / "command.log").unlink()
+    with pytest.raises(ValueError, match="command.log is missing"):
+        cputime.bench_times(tmp_path)
