@@ -400,7 +400,8 @@ def main():
     if model_current > 0:
         print(f"forms_pct = {100 * abs(envelope - model_current) / model_current:.6g}")
 
-    # detector
+    # The detector blocks are schematic in this configuration and the command's netlist holds the
+    # multiplier alone, so the detector deck includes them from circuits/.
     log = simulate(prepare(ROOT / "model" / "detector.sp", {}, header), folder, "detector")
     detector = detector_fit(log)
     print(f"rise_v = {detector.rise:.6g}")
