@@ -26,7 +26,7 @@ Design
      - Design
    * - multiplier
      - sg13_lv_pmos w 1 um l 0.13 um, cap_cmim, sg13_hv_pmos clamps
-     - Ten diodes in five doubler stages. Five coupling capacitors of 80 fF (7.25 by 7.25 um)
+     - Ten diodes, N = 10 in equation (16). Five coupling capacitors of 80 fF (7.25 by 7.25 um)
        face the rf trunk with their bottom plates, and five hold capacitors of the same cell
        go to ground. The diode into each hold node has its n-well on its gate, which lowers
        its drop by about 55 mV. An hv PMOS clamp across each pair of stages keeps every lv
@@ -37,19 +37,21 @@ Design
      - Self-biased subthreshold beta multiplier with a start-up branch, about 7 nA at tt.
    * - threshold
      - sg13_hv, three sg13_lv_pmos diodes, rhigh, cap_cmim
-     - Drives the reference current into one Vgs and a PTAT resistor term (vref), divides
-       the storage node by three lv diodes to two thirds (vsense) with compensating MIMs, and
-       raises ready once its reference branch carries half its mirrored current.
+     - Drives the mirrored reference current into one diode and a PTAT rhigh term (vref),
+       divides the storage node by three lv diodes to two thirds (vsense) with compensating
+       MIMs, and raises ready once the drop across its PTAT section shows that the reference
+       runs.
    * - comparator
      - sg13_hv
-     - Two stages with hysteresis from ten units of positive feedback in the first stage. An
-       always-on pull-down holds pg low until ready.
+     - Two stages. While pg is high ten more input units join one side of the input pair,
+       which sets the hysteresis. An always-on pull-down holds pg low until ready.
    * - switch
      - sg13_hv
      - PMOS pass device with an hv inverter driver, gate held at vstore unless pg is high.
 
 The multiplier is drawn (doc/multiplier_layout.png) and is 1840.6 um2. Its layout adds
-53.6 fF of wiring capacitance, 7.7 fF of it from rf to the substrate. The detector blocks are schematic.
+53.6 fF of wiring capacitance, 7.7 fF of it from rf to the substrate. The detector blocks
+are schematic.
 
 .. image:: multiplier_layout.png
    :width: 640
@@ -91,8 +93,8 @@ Modes
      - pg
      - Load switch
    * - cold start
-     - ready low: the threshold generator's reference branch carries less than half its
-       mirrored current
+     - ready low: the reference is not yet running, read from the drop across the threshold
+       generator's PTAT section
      - held low by the always-on pull-down
      - open
    * - accumulate

@@ -87,24 +87,25 @@ capacitor on gnd (in the schematic and the layout script alike, so LVS still mat
 held_current_typical and by model_held_current at tt, since the model is refitted
 from the faulted multiplier.
 
-The sign-off run that made these figures took 33 minutes on 8 cores from a clean clone,
+The sign-off run that made these figures took 21 minutes on 8 cores from a clean clone,
 the faults checks included. The run time of each bench, each run on one core, is from
 `make cputime` after that run.
 
 | Bench | Runs | Total (s) | Longest (s) | Longest run |
 |---|---|---|---|---|
-| threshold | 33 | 3597 | 125 | ss_cold, one of 30 mismatch samples |
-| function | 3 | 2211 | 1096 | ss_cold, closing at 3.84 us |
-| stress | 6 | 1778 | 404 | ss_cold, 1 ms ramp |
-| net | 6 | 1712 | 493 | ff_hot, run twice because 1.2 V is above its rising threshold |
-| held | 4 | 254 | 74 | tt |
-| loop | 3 | 172 | 62 | ss_cold |
-| tap | 4 | 123 | 33 | ss_cold, 1 ms ramp |
-| startup | 6 | 107 | 28 | ss_cold, 1 ms ramp |
-| creep | 3 | 92 | 36 | ss_cold |
-| draw | 3 | 19 | 7 | ss_cold |
-| quiescent | 1 | 6 | 6 | tt |
-| switchload | 3 | 3 | 1 | ss_cold |
+| threshold | 33 | 1913 | 68 | ss_cold, one of 30 mismatch samples |
+| function | 3 | 1221 | 570 | ss_cold, closing at 3.84 us |
+| stress | 6 | 975 | 224 | ss_cold, 1 ms ramp |
+| net | 6 | 907 | 262 | ff_hot, run twice because 1.2 V is above its rising threshold |
+| model | 3 | 759 | 268 | ss_cold, seven held runs, the detector run and the model runs |
+| held | 4 | 131 | 34 | tt, -30 dBm |
+| loop | 3 | 103 | 37 | ss_cold |
+| tap | 4 | 69 | 19 | ss_cold, 1 ms ramp |
+| startup | 6 | 65 | 18 | ss_cold, 1 ms ramp |
+| creep | 3 | 53 | 19 | ss_cold |
+| draw | 3 | 10 | 4 | tt |
+| quiescent | 1 | 5 | 5 | tt |
+| switchload | 3 | 1 | 1 | ss_cold |
 
 ## Use
 
@@ -163,6 +164,6 @@ ngspice, KLayout, OpenVAF and the kit are present, and runs `make check`.
 | model/ | the Verilog-A models, their decks and fit.py, the model bench's command |
 | analysis/ | the sizing script rectenna.py, the run-time summary cputime.py and the datasheet's run and table scripts |
 | signoff/ | lesrec.toml and multiplier.toml, their locked limits files, and pending |
-| review/ | configurations that CI does not run: the crossings and the scaled wire capacitors |
-| tests/ | pytest for the Python code, and faults/ for deliberate test patches |
+| review/ | configurations and patches that CI does not run: the crossings, the scaled wire capacitors, the strong-field and Cm sweeps, and the inductor sweep |
+| tests/ | pytest for the Python code, cases/ for its inputs, and faults/ for deliberate test patches |
 | doc/ | the datasheet with its plots, plot script and tables (data/), the design review, the failures met, the review runs, the crossings, the layout picture, and the recorded attempts and analysis of unmet rows (attempts/) |
