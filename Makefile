@@ -97,11 +97,17 @@ scaled-wires: layout
 # Each block's shortest bench at the crossings of the specification's ranges.
 CROSSING_BENCHES ?= held loop startup quiescent threshold switchload
 CROSSING_CORNERS ?= ss_hot ff_cold ff_hot_floor ss_passives_fast ff_passives_slow
+# Where the rising threshold lies below 1.2 V, quiescent also holds 1.1 V, so that it reads the
+# detector in accumulate.
+CROSSING_ACCUMULATE ?= ff_cold ff_passives_slow
 crossings:
 	@mkdir -p build && rm -f build/crossings.log
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim -j 2 review/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 || status=1; \
-	done; done; cat build/crossings.log; exit $$status
+	done; done; \
+	for corner in $(CROSSING_ACCUMULATE); do \
+	  signoff sim -j 2 review/crossings.toml quiescent --corner $$corner --at vhold=1.1 >> build/crossings.log 2>&1 || status=1; \
+	done; cat build/crossings.log; exit $$status
 
 # Held current against input power at each corner and against the inductor value at tt, each
 # point its own signoff sim on one core, two at a time, written to doc/data/.

@@ -146,5 +146,11 @@ holds 1.2 V above the rising threshold, so pg is high there and the figure inclu
 comparator in spend.
 
 The quiescent run at ff_cold stopped with a time step too small on vstore at 0.98 ms, on
-the ramp, and gave no figure. The same bench finished at every other corner. The case
-stands in signoff/pending.
+the ramp, and gave no figure. The storage node is then at 1.175 V, just past the rising
+threshold of that crossing (1.162 V), so the run stopped on the pg edge with its 1 nF store,
+and it would have read the detector in spend had it gone on. ``make crossings`` therefore
+also holds the storage node at 1.1 V, below the rising threshold, at ff_cold and at
+ff_passives_slow. There the quiescent bench reads 51.9 nA at ff_cold and 46.0 nA at
+ff_passives_slow, with pg low, schematic (one signoff sim of each at vhold=1.1). The
+threshold bench passes the same pg edge at ff_cold on its 100 nF store (vrise_v 1.162 V,
+vfall_v 1.049 V).

@@ -291,3 +291,14 @@ Stalled charge as an ngspice error
    crossing is an ngspice error, which stopped the bench. The charge deck measures each
    crossing only when the run's peak passes it and prints the stall level otherwise.
    Shown by the model bench at ss_cold.
+
+Crossings
+---------
+
+Quiescent bench through a pg edge
+   At ff, 0 C the quiescent bench stopped with a time step too small on vstore at
+   0.98 ms. Its ramp to 1.2 V passes that crossing's rising threshold of 1.162 V, and the
+   fast pg edge on the bench's 1 nF store stopped ngspice. A run past the edge would have
+   read the detector in spend. make crossings now also holds 1.1 V where the rising
+   threshold lies below 1.2 V. Shown by the quiescent bench in review/crossings.toml at
+   ff_cold.

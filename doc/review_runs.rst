@@ -64,3 +64,30 @@ Slow storage creep
 
 ``make creep`` runs the creep bench at ff_hot, a 0 to 1.1 V ramp over 40 ms. The
 same bench runs at every corner in CI as the row pg_low_creep. It gave pg_max_v 0.027 V at ff_hot, 0.036 V at tt and 0.073 V at ss_cold, and ready_v_at_0v9 read 0.90 V at each corner, so ready is high once vstore reaches 0.9 V while pg stays low.
+
+Comparator input common mode
+----------------------------
+
+The first comparator read a 30 to 42 mV offset at 0.35 V input common mode at ss_cold in
+hand runs, when its inputs sat at half of vstore. No run of the rebuilt comparator at that
+common mode was made, because it never decides there. Its inputs sit at two thirds of
+vstore, so the lowest common mode at which pg changes state is at the falling threshold
+at ff_hot, 0.689 V (1.033 V on vstore), and the highest rising threshold of the mismatch
+samples puts it at 0.875 V. The threshold bench measures the whole chain at exactly these
+levels at every corner and in the 30 samples at ss_cold, so the comparator's offset there
+is inside pg_rise, pg_fall, pg_rise_mismatch and pg_rise_sigma. Below them, ready rises
+between 0.82 and 0.90 V of vstore (common mode 0.55 to 0.60 V), and from there pg must
+stay low, which the rows pg_low_below_0v9 (at most 0.202 V) and pg_low_creep (at most
+0.078 V) hold at every corner on the 10 us, 1 ms and 40 ms ramps.
+
+rhigh warning at high storage voltage
+-------------------------------------
+
+The first build's stress runs printed the kit's OSDI warning that V(i1,c) of the rhigh
+resistors exceeded the model's vmax. With the rebuilt threshold generator the warning does
+not appear. The decks of one clean-clone sign-off run were run again by hand with ngspice's
+error output kept: stress at every corner on both ramps, startup on both ramps, draw at
+2.5 V, switchload, creep and the nominal threshold runs, all at tt, ss_cold and ff_hot.
+None printed the warning, and their figures equalled the sign-off run's. A lone rhigh of
+the reference's size with 0 to 5 V from its terminal to its body, at tt, printed none
+either, so the bound lies above anything the storage span can put across these resistors.
