@@ -18,13 +18,17 @@ build/model/%.osdi: model/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
+# The kit's PCell library writes its preprocessed code under a fixed name in the temporary
+# folder, so two KLayout runs that start together, as in two fault copies, can read each
+# other's half-written file. Each tree's runs therefore keep their own temporary folder.
 build/multiplier.gds: layout/multiplier.py
-	mkdir -p build
-	klayout -zz -r layout/multiplier.py -rd output=$@
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/multiplier.py -rd output=$@
 
 # the layout picture in doc/, drawn from the built GDS
 picture: build/multiplier.gds
-	klayout -zz -r layout/picture.py -rd source=$< -rd output=doc/multiplier_layout.png
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/picture.py -rd source=$< -rd output=doc/multiplier_layout.png
 
 sizing:
 	$(PYTHON) -m analysis.rectenna

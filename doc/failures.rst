@@ -302,3 +302,15 @@ Quiescent bench through a pg edge
    read the detector in spend. make crossings now also holds 1.1 V where the rising
    threshold lies below 1.2 V. Shown by the quiescent bench in review/crossings.toml at
    ff_cold.
+
+Build
+-----
+
+Two fault builds in one temporary file
+   In one clean-clone run the build of the coupling fault's model entry stopped in the
+   kit's PCell library with no file /tmp/via_stack_code_pre.py, while the build of its
+   held entry ran beside it. The library writes its preprocessed PCell code under that
+   fixed name in the temporary folder and removes it after loading, so two KLayout runs
+   that start together can remove each other's file. The fault entries now build with
+   make, and every KLayout run of the Makefile keeps its temporary folder in its own
+   tree's build/tmp. Shown by .ci/run on a clean clone.
