@@ -8,9 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import fit  # noqa: E402
+from analysis.figures import printed  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-REACH = re.compile(r"^\s*reach_(\d+)mv_s\s*=\s*(\S+)\s*$")
+REACH = re.compile(r"^reach_(\d+)mv_s$")
 THRESHOLD_FIGURES = ("vrise_v", "vfall_v")
 
 
@@ -33,15 +34,9 @@ def charge_curve(model_folder, corner):
     log = Path(model_folder) / corner / "command.log"
     if not log.is_file():
         raise FileNotFoundError(f"no model bench output {log}")
+    reached = printed(log.read_text(), lambda name: bool(REACH.match(name)), str(log))
     rows = [(corner, 0.0, 0.0)]
-    for line in log.read_text().splitlines():
-        match = REACH.match(line)
-        if match:
-            try:
-                time = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"unreadable crossing time in {line.strip()!r}") from None
-            rows.append((corner, time, int(match.group(1)) / 1000))
+    rows += [(corner, time, int(REACH.match(name).group(1)) / 1000) for name, time in reached.items()]
     if len(rows) == 1:
         raise ValueError(f"{log} gives no crossing time")
     times = [row[1] for row in rows]

@@ -7,6 +7,8 @@ import re
 import subprocess
 import sys
 
+from analysis.figures import printed
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 HELD = pathlib.Path("benches/held.sp")
 SWEPT_DECK = pathlib.Path("build/datasheet/held_inductance.sp")
@@ -24,7 +26,6 @@ CARRIER_HZ = 2.45e9
 INDUCTOR_Q = 40
 
 FIGURES = ("iout_na", "drift_na", "rin_kohm", "ck_ff")
-ECHO = re.compile(r"^(\w+) = (\S+)$")
 INDUCTOR_INCLUDE = re.compile(r"(?m)^\.include \.\./circuits/inductor\.spice$")
 PARENT_INCLUDE = re.compile(r"(?m)^\.include \.\./")
 
@@ -44,18 +45,7 @@ INDUCTANCE_COLUMNS = ("corner", "prf_dbm", "inductance_nh", "resistance_ohm", "i
 
 
 def figures(log_text):
-    values = {}
-    for line in log_text.splitlines():
-        match = ECHO.match(line.strip())
-        if not match or match[1] not in FIGURES:
-            continue
-        try:
-            values[match[1]] = float(match[2])
-        except ValueError:
-            raise ValueError(f"unreadable figure: {line.strip()}") from None
-        if not math.isfinite(values[match[1]]):
-            raise ValueError(f"figure is not finite: {line.strip()}")
-    return values
+    return printed(log_text, FIGURES, "held run")
 
 
 def reason_without_current(values, printed):

@@ -1,10 +1,10 @@
 import argparse
-import math
 import pathlib
 import re
 import sys
 
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+from analysis.figures import printed
+
 NUMBER = r"-?[0-9]+(?:\.[0-9]*)?"
 RUN = re.compile(rf"^(?P<corner>[a-z0-9_]+?)_prf_dbm_(?P<level>{NUMBER})(?:_start_offset_(?P<offset>{NUMBER}))?$")
 DIODE_LIMIT = 1.65
@@ -15,20 +15,7 @@ def figures(log):
     log = pathlib.Path(log)
     if not log.is_file():
         raise ValueError(f"{log} is missing")
-    found = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{log}: unreadable figure: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{log}: figure not finite: {line.strip()}")
-        found[name] = value
-    return found
+    return printed(log.read_text(), source=str(log))
 
 
 def point(log):

@@ -93,17 +93,23 @@ def save(fig, path):
     plt.close(fig)
 
 
+def measured(points, axis, unit, where, logarithmic=False):
+    """The points with a held current to draw, in axis order, saying why any other is left out."""
+    drawn = []
+    for point in sorted(points, key=lambda point: point[axis]):
+        if point["iout_na"] is None:
+            print(f"plots: {where} at {point[axis]:g} {unit} not drawn, {point['missing']}")
+        elif logarithmic and point["iout_na"] <= 0:
+            print(f"plots: {where} at {point[axis]:g} {unit} not drawn on the log axis, {point['iout_na']:g} nA")
+        else:
+            drawn.append(point)
+    return drawn
+
+
 def held_power(rows, path):
     fig, axes = figure()
     for corner, points in by_corner(rows).items():
-        drawn = []
-        for point in sorted(points, key=lambda point: point["prf_dbm"]):
-            if point["iout_na"] is None:
-                print(f"plots: {path.name}, {corner} at {point['prf_dbm']:g} dBm not drawn, {point['missing']}")
-            elif point["iout_na"] <= 0:
-                print(f"plots: {path.name}, {corner} at {point['prf_dbm']:g} dBm not drawn on the log axis, {point['iout_na']:g} nA")
-            else:
-                drawn.append(point)
+        drawn = measured(points, "prf_dbm", "dBm", f"{path.name}, {corner}", logarithmic=True)
         axes.semilogy([point["prf_dbm"] for point in drawn], [point["iout_na"] for point in drawn], "o-",
                       color=COLOURS.get(corner), label=corner)
     axes.axhline(HELD_LIMIT_NA, color="black", linestyle="--", linewidth=1, label=f"{HELD_LIMIT_NA} nA")
@@ -119,12 +125,7 @@ def held_power(rows, path):
 def held_inductance(rows, path):
     fig, axes = figure()
     for corner, points in by_corner(rows).items():
-        drawn = []
-        for point in sorted(points, key=lambda point: point["inductance_nh"]):
-            if point["iout_na"] is None:
-                print(f"plots: {path.name}, {corner} at {point['inductance_nh']:g} nH not drawn, {point['missing']}")
-            else:
-                drawn.append(point)
+        drawn = measured(points, "inductance_nh", "nH", f"{path.name}, {corner}")
         axes.plot([point["inductance_nh"] for point in drawn], [point["iout_na"] for point in drawn], "o-",
                   color=COLOURS.get(corner), label=corner)
     axes.axhline(HELD_LIMIT_NA, color="black", linestyle="--", linewidth=1, label=f"{HELD_LIMIT_NA} nA")

@@ -12,6 +12,9 @@ from scipy import optimize
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = ROOT / "build" / "model"
 
+sys.path.insert(0, str(ROOT))
+from analysis.figures import printed  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
 ELEMENTARY_CHARGE = 1.602176634e-19
 FREQUENCY = 2.45e9
@@ -32,10 +35,7 @@ DRAW_VOLTAGES = tuple(0.2 * index for index in range(9))
 
 STORAGE_CAPACITANCE = 10e-6
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-class SimulationError(RuntimeError):
+class SimulationError(ValueError):
     pass
 
 
@@ -220,17 +220,10 @@ def error_pct(model_current, transistor_current):
 
 
 def read_figures(text, names):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise SimulationError(f"unreadable figure in {line.strip()!r}") from None
-            if not math.isfinite(value):
-                raise SimulationError(f"figure is not finite in {line.strip()!r}")
-            figures[match.group(1)] = value
+    try:
+        figures = printed(text, names, "simulation output")
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
     missing = [name for name in names if name not in figures]
     if missing:
         raise SimulationError(f"no {', '.join(missing)} in the simulation output")
@@ -259,14 +252,11 @@ def detector_fit(text):
 
 
 def charge_result(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and (match.group(1) in ("charge_s", "stall_v") or match.group(1).startswith("reach_")):
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SimulationError(f"unreadable figure in {line.strip()!r}") from None
+    try:
+        figures = printed(text, lambda name: name in ("charge_s", "stall_v") or name.startswith("reach_"),
+                          "charge run")
+    except ValueError as error:
+        raise SimulationError(str(error)) from None
     charge = figures.pop("charge_s", None)
     stall = figures.pop("stall_v", None)
     if (charge is None) == (stall is None):
