@@ -8,7 +8,11 @@ export KLAYOUT_PATH
 
 all: layout model sizing function
 
-layout: build/multiplier.gds
+# every block whose layout script exists
+BLOCKS := multiplier reference threshold comparator switch
+DRAWN := $(basename $(notdir $(wildcard $(BLOCKS:%=layout/%.py))))
+
+layout: $(DRAWN:%=build/%.gds)
 
 MODELS := $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
 
@@ -21,9 +25,9 @@ build/model/%.osdi: model/%.va
 # The kit's PCell library writes its preprocessed code under a fixed name in the temporary
 # folder, so two KLayout runs that start together, as in two fault copies, can read each
 # other's half-written file. Each tree's runs therefore keep their own temporary folder.
-build/multiplier.gds: layout/multiplier.py
-	mkdir -p build/tmp
-	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/multiplier.py -rd output=$@
+build/%.gds: layout/%.py layout/draw.py
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r $< -rd output=$@
 
 # the layout picture in doc/, drawn from the built GDS
 picture: build/multiplier.gds

@@ -36,7 +36,8 @@ XR_PTAT source gnd gnd rhigh w=0.5u l=100u b=24
 * low, so the pull-up feeds kick and MN_KICK pulls pbias down. A running core
 * pulls gate to vstore through MP_SENSE, which cuts the pull-up, so the start-up
 * draws no current once running.
-XMP_PULLUP pullup gnd vstore vstore sg13_hv_pmos w=0.5u l=20u
+XMP_PULLUP1 pullup1 gnd vstore vstore sg13_hv_pmos w=0.5u l=10u
+XMP_PULLUP2 pullup gnd pullup1 vstore sg13_hv_pmos w=0.5u l=10u
 XMP_CUT kick gate pullup vstore sg13_hv_pmos w=0.5u l=1u
 XMN_KICK pbias kick gnd gnd sg13_hv_nmos w=0.5u l=5u
 XMN_CLEAR1 kick nbias gnd gnd sg13_hv_nmos w=1u l=5u

@@ -8,9 +8,20 @@
 * 2.5 V store, and the lv threshold keeps the stack conducting down to 1.0 V,
 * where a stack of hv diodes starves. A ratio above one half leaves
 * vref room for a PTAT term large enough to cancel the diode's drift.
-XMP_TOP vsense vsense vstore vstore sg13_lv_pmos w=0.15u l=40u      ; about 55 nA at 2.5 V, ff_hot
-XMP_MIDDLE lower lower vsense vsense sg13_lv_pmos w=0.15u l=40u
-XMP_BOTTOM gnd gnd lower lower sg13_lv_pmos w=0.15u l=40u
+* Each diode is a series stack of four 10 um units, the longest that the kit's
+* model covers, in one well, so it acts as one device of 40 um.
+XMP_TOP1 top1 vsense vstore vstore sg13_lv_pmos w=0.15u l=10u      ; about 55 nA at 2.5 V, ff_hot
+XMP_TOP2 top2 vsense top1 vstore sg13_lv_pmos w=0.15u l=10u
+XMP_TOP3 top3 vsense top2 vstore sg13_lv_pmos w=0.15u l=10u
+XMP_TOP4 vsense vsense top3 vstore sg13_lv_pmos w=0.15u l=10u
+XMP_MIDDLE1 middle1 lower vsense vsense sg13_lv_pmos w=0.15u l=10u
+XMP_MIDDLE2 middle2 lower middle1 vsense sg13_lv_pmos w=0.15u l=10u
+XMP_MIDDLE3 middle3 lower middle2 vsense sg13_lv_pmos w=0.15u l=10u
+XMP_MIDDLE4 lower lower middle3 vsense sg13_lv_pmos w=0.15u l=10u
+XMP_BOTTOM1 bottom1 gnd lower lower sg13_lv_pmos w=0.15u l=10u
+XMP_BOTTOM2 bottom2 gnd bottom1 lower sg13_lv_pmos w=0.15u l=10u
+XMP_BOTTOM3 bottom3 gnd bottom2 lower sg13_lv_pmos w=0.15u l=10u
+XMP_BOTTOM4 gnd gnd bottom3 lower sg13_lv_pmos w=0.15u l=10u
 
 * divider compensation
 * Each element carries a MIM, so a fast ramp divides like the DC stack. The
@@ -30,7 +41,8 @@ XMP_REF3 ref2 pbias vstore vstore sg13_hv_pmos w=1u l=5u
 XMP_REF4 vref pbias ref2 vstore sg13_hv_pmos w=1u l=5u
 XR_PTAT_UPPER vref sense gnd rhigh w=0.5u l=100u b=77        ; PTAT term near 0.3 V, sets the centre
 XR_PTAT_LOWER sense diode gnd rhigh w=0.5u l=100u b=52
-XMN_DIODE diode diode gnd gnd sg13_hv_nmos w=4u l=20u
+XMN_DIODE1 diode1 diode gnd gnd sg13_hv_nmos w=4u l=10u          ; two 10 um units act as one of 20 um
+XMN_DIODE2 diode diode diode1 gnd sg13_hv_nmos w=4u l=10u
 
 * settled detector
 * The sink sees the drop across the lower PTAT section on its gate and outruns
@@ -38,7 +50,8 @@ XMN_DIODE diode diode gnd gnd sg13_hv_nmos w=4u l=20u
 * settled value, so ready tracks an absolute current and not a ratio of two
 * starved ones.
 XMP_SENSE starved pbias vstore vstore sg13_hv_pmos w=1u l=5u
-XMN_SENSE starved sense gnd gnd sg13_hv_nmos w=1u l=20u
+XMN_SENSE1 sense1 sense gnd gnd sg13_hv_nmos w=1u l=10u
+XMN_SENSE2 starved sense sense1 gnd sg13_hv_nmos w=1u l=10u
 
 * ready driver
 * ready has no pull-up except a quarter-unit mirrored source, so it stays low
