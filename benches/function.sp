@@ -42,6 +42,7 @@ XMIRROR meter xlesrec.nbias 0 0 sg13_hv_nmos w=1u l=5u
 
 * closure flag, positive once vload is above 90 % of vstore
 BCLOSED closed 0 v=v(vload)-0.9*v(vstore)
+BHALF half 0 v=0.5*v(vstore)
 
 * start in accumulate at 1.0 V
 * The storage node, the multiplier chain, the comparator's regenerative loop and
@@ -65,7 +66,7 @@ BCLOSED closed 0 v=v(vload)-0.9*v(vstore)
 .options method=trap
 
 .control
-save v(vstore) v(vload) v(pg) v(closed) i(vmeter)
+save v(vstore) v(vload) v(pg) v(closed) v(half) i(vmeter)
 stop when v(closed) > 0
 * The run ends at 10.5 us without closure, since the limit is 10 us.
 tran $&tstep 10.5u 0 $&tstep
@@ -97,6 +98,21 @@ if iref_at > -1
 end
 if peak_at > -1
   echo "vstore_peak_v = $&peak_at"
+end
+
+* storage level and its slope at the pg edge
+* On this fast ramp the edge comes after the comparator's decision delay, so the
+* level lies above the slow rising threshold by the slope times that delay.
+let pg_edge_at = -1
+if pg_at > -1 and pg_at < 0.5 * vstore_at
+  meas tran pg_edge_at when v(pg)=v(half) rise=1
+end
+if pg_edge_at > 0
+  meas tran vstore_edge find v(vstore) at=$&pg_edge_at
+  meas tran slope_edge deriv v(vstore) at=$&pg_edge_at
+  let slope_edge_v_us = 1e-6 * slope_edge
+  echo "vstore_at_pg_v = $&vstore_edge"
+  echo "slope_at_pg_v_us = $&slope_edge_v_us"
 end
 
 * closure time, only from a start in accumulate with the reference running

@@ -32,8 +32,17 @@ XMIRROR meter nbias 0 0 sg13_hv_nmos w=1u l=5u
 
 BHALF half 0 v=0.5*v(vstore)
 
+* settled reference, for the current that a started reference carries
+* A second reference sits at 2.5 V from the start with its bias nodes at their
+* running levels, so its current is the settled one at this corner.
+VSETTLED settled_store 0 2.5
+xsettled settled_store 0 settled_pbias settled_nbias reference
+VSETTLED_METER settled_store settled_meter 0
+XSETTLED_MIRROR settled_meter settled_nbias 0 0 sg13_hv_nmos w=1u l=5u
+.ic v(settled_pbias)=1.87 v(settled_nbias)=0.52
+
 .control
-save v(vstore) v(pg) v(ready) v(half) i(vmeter)
+save v(vstore) v(pg) v(ready) v(half) i(vmeter) i(vsettled_meter)
 let t_read = ramp + 500u
 let t_stop = ramp + 520u
 tran 0.1u $&t_stop
@@ -55,6 +64,16 @@ meas tran mirror_current find i(vmeter) at=$&t_read
 if mirror_current > -1
   let iref = 1e9 * mirror_current
   echo "iref_na = $&iref"
+end
+
+* share of the settled current at the same time
+let settled_current = -1
+meas tran settled_current find i(vsettled_meter) at=$&t_read
+if mirror_current > -1 and settled_current > 1e-10
+  let iref_settled = 1e9 * settled_current
+  let iref_share = mirror_current / settled_current
+  echo "iref_settled_na = $&iref_settled"
+  echo "iref_share = $&iref_share"
 end
 
 * ready delay from vstore = 1.0 V, negative when ready came first

@@ -15,7 +15,14 @@ divider tap against its share of the storage level on a storage ramp
 * 0.3 V/us, the storage slope of the whole IP at -20 dBm into 2 pF.
 VSUPPLY supply 0 pwl(0 0 200u {vstart} 1m {vstart} {1m+tramp} {vend} {2m+tramp} {vend})
 RSUPPLY supply vstore 1k
-CSTORE vstore 0 10p
+
+* storage capacitor
+* The fast ramp needs a small store to keep its slope. On the slow ramp a 10 pF
+* store stopped with a time step too small at the pg edge at tt, as the threshold
+* bench's did below 100 nF, so the slow row runs with 100 nF. The error is read
+* against vstore itself, so the store moves no figure.
+.param cstore=10p
+CSTORE vstore 0 {cstore}
 
 * detector
 xreference vstore 0 pbias nbias reference
@@ -62,6 +69,24 @@ if t_low > 0 and t_high > t_low
   end
   let error_mv = 1000 * error_worst
   echo "tap_error_mv = $&error_mv"
+end
+
+* worst error over the threshold window
+* On the slow ramp both thresholds are decided between 1.0 and 1.45 V, so the
+* whole window counts, pg edge included.
+let t_bottom = -1
+let t_top = -1
+meas tran t_bottom when v(vstore)=1.0 rise=last
+meas tran t_top when v(vstore)=1.45 rise=last
+if t_bottom > 0 and t_top > t_bottom
+  meas tran window_top max v(error) from=$&t_bottom to=$&t_top
+  meas tran window_bottom min v(error) from=$&t_bottom to=$&t_top
+  let window_worst = window_top
+  if abs(window_bottom) > abs(window_top)
+    let window_worst = window_bottom
+  end
+  let window_mv = 1000 * window_worst
+  echo "tap_window_error_mv = $&window_mv"
 end
 
 * error at the end of the ramp
