@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all model layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires datasheet-runs datasheet-data plots strong-field cm-sweep clean
+.PHONY: all model model-range layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires datasheet-runs datasheet-data plots strong-field cm-sweep clean
 
 all: layout model sizing function
 
@@ -116,6 +116,12 @@ crossings:
 	for corner in $(CROSSING_ACCUMULATE); do \
 	  signoff sim -j 2 review/crossings.toml quiescent --corner $$corner --at vhold=1.1 >> build/crossings.log 2>&1 || status=1; \
 	done; cat build/crossings.log; exit $$status
+
+# The model against the extracted transistors at points that its fit never uses, at every
+# corner, recorded in doc/model_range.rst. Each corner's points are in its command.log.
+model-range: layout model
+	signoff sim -j 3 --out build/signoff/model_range review/model_range.toml model_range --corner tt,ss_cold,ff_hot
+	grep -E '^range' build/signoff/model_range/spec/model_range/*/command.log
 
 # Held current against input power at each corner and against the inductor value at tt, each
 # point its own signoff sim on one core, two at a time, written to doc/data/.

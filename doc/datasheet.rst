@@ -545,8 +545,10 @@ the match. The schematic carried them as estimated loads until the multiplier wa
 and the extraction now carries them. The extraction writes them as fixed values that do not
 follow the capacitor corner, which is listed as open in signoff/pending.
 
-Device limits. The multiplier's lv diodes are rated 1.65 V and the hv devices 3.3 V, and
-the storage node spans 0 to 2.5 V. The hv clamps across each stage pair divide a storage
+Device limits. The kit rates sg13_lv devices at 1.5 V and sg13_hv devices at 3.3 V from
+drain to source (the headers of its MOS corner libraries), and the storage node spans 0 to
+2.5 V. Earlier builds of this datasheet gave 1.65 V for the lv diodes, which was wrong.
+The hv clamps across each stage pair divide a storage
 node pulled up from outside over the hold column, so no lv diode sees more than 1.28 V on
 the sign-off storage ramps (lv_diode_stress). A strong field is outside the rows: with a
 light load the multiplier's own output rises with the input power, and the strong-field
@@ -587,13 +589,15 @@ level, and the table gives both ends.
      - 3.200 to 3.219 V
      - 1.478 V
 
-The lv diodes stay below their 1.65 V rating up to -5 dBm at tt, so no input power at which
-the rating is reached can be given from these runs. An unloaded storage node passes its
+The lv diodes stay below their 1.5 V rating up to -5 dBm at tt (1.478 V there), so no
+input power at which the rating is reached at tt can be given from these runs. An unloaded storage node passes its
 2.5 V span from about -25.9 to -25.4 dBm, interpolated between -30 and -25 dBm, and the hv
 clamps hold it near 3.2 V at -5 dBm, close to the hv devices' 3.3 V. The tag's own draw
 normally keeps the node lower. One run at ss_cold and -5 dBm did not settle within its
 windows; it bounds the level there under 3.110 V and the largest lv diode voltage at
-1.536 V. ff_hot was not run.
+1.536 V, which is over the 1.5 V rating. Until the strong-field protection is built, the
+lesrec has no rated input power above which the lv rating holds at every corner, and the
+point is listed in signoff/pending. ff_hot was not run.
 
 ``make cm-sweep`` moves the shunt MIM Cm by 10 % either way at tt, extracted
 (doc/cm_sweep.rst). A MIM 10 % smaller than the minimum plate cannot be drawn, so -10 % is

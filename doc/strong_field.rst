@@ -1,7 +1,8 @@
 Strong field
 ============
 
-The multiplier's diodes are sg13_lv_pmos rated 1.65 V, and the storage node spans 0 to
+The multiplier's diodes are sg13_lv_pmos, which the kit rates at 1.5 V from drain to
+source, and the storage node spans 0 to
 2.5 V. With no load on the storage node, a strong carrier drives it above that span, and
 the hv clamps between hold nodes then carry the charge that the diodes pump. ``make
 strong-field`` measures the open-circuit storage level and the largest voltage across any
@@ -145,9 +146,10 @@ after its estimate was lowered (the deck is unchanged for -25 dBm and above). Th
      - from under
 
 Every point is bracketed. The diode column names the diode of the run from over. The
-largest lv diode voltage does not reach 1.65 V up to -5 dBm, where it is at most
-1.478 V, so no input power at which it reaches 1.65 V can be interpolated from the
-recorded points. It rises by 0.11 to 0.12 V for each 5 dB above -20 dBm.
+largest lv diode voltage does not reach the 1.5 V rating up to -5 dBm at tt, where it is
+at most 1.478 V, so no input power at which it reaches 1.5 V at tt can be interpolated
+from the recorded points. An earlier version of this record used 1.65 V for the rating,
+which was wrong. It rises by 0.11 to 0.12 V for each 5 dB above -20 dBm.
 
 vstore passes 2.5 V between the points at -30 and -25 dBm. Interpolated linearly in dBm
 between those two points, it does so at -25.89 dBm on the runs from over and at -25.42 dBm
@@ -162,7 +164,8 @@ Only one point was run away from tt, ``make strong-field STRONG_FIELD_CORNERS=ss
 STRONG_FIELD_LEVELS=-5``. Both of its runs fell, from 3.15 V to 3.110 V and from 3.35 V
 to 3.227 V in 20 windows, so the point is not bracketed and the target failed on it. The
 level at ss_cold and -5 dBm lies under 3.110 V, and the largest lv diode voltage there is
-at most 1.536 V (diode 2), 0.06 V above tt. ff_hot was not run, and the rest of the
+at most 1.536 V (diode 2), 0.06 V above tt and over the 1.5 V rating, which is listed in
+signoff/pending until the strong-field protection is built. ff_hot was not run, and the rest of the
 ss_cold sweep was not run, because each bracketed point costs about 5 CPU minutes and the
 tt sweep alone took 29.7.
 

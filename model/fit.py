@@ -26,9 +26,24 @@ HELD_LEVEL = -25.0
 # coupling plus node capacitance of one stage, for the series term of (16) and (20)
 STAGE_CAPACITANCE = 82e-15
 
-# The fit never uses the judged point, 1.2 V at -25 dBm.
-SWEEP_VOLTAGES = (0.6, 0.9, 1.4, 1.6)
-RF_LEVELS = (-24.0, -26.0)
+# The fit covers the range that the model is used for, the storage node from near 0 V to
+# past the rising threshold at -25 dBm and -30 to -20 dBm at 1.2 V, and never the judged
+# point, 1.2 V at -25 dBm.
+SWEEP_VOLTAGES = (0.2, 0.5, 0.8, 1.0, 1.4)
+RF_LEVELS = (-30.0, -27.0, -23.0, -20.0)
+
+# Points of make model-range, none of them a fit point or the judged point.
+RANGE_POINTS = (
+    (-25.0, 0.35), (-25.0, 0.65), (-25.0, 0.9), (-25.0, 1.1), (-25.0, 1.3),
+    (-29.0, 1.2), (-28.0, 1.2), (-24.0, 1.2), (-22.0, 1.2), (-21.0, 1.2),
+    (-28.0, 0.5), (-22.0, 0.5), (-20.0, 1.0),
+)
+
+# Below this the transistors' current is leakage, and the range error is read in nA.
+RANGE_FLOOR = 1e-9
+
+# block files that the command's netlist holds, dropped from the decks' own includes
+BLOCK_FILES = ("multiplier.spice", "reference.spice", "threshold.spice", "comparator.spice", "switch.spice")
 
 # the detector characterisation's steps, 0 to 1.6 V
 DRAW_VOLTAGES = tuple(0.2 * index for index in range(9))
@@ -331,12 +346,31 @@ def compiled(name):
     return path
 
 
+def range_error(model_current, transistor_current, floor=RANGE_FLOOR):
+    """The model's error at a range point: in percent of the transistors' current where that is
+    at least the floor, and in nA where it is leakage."""
+    difference = model_current - transistor_current
+    if transistor_current >= floor:
+        return 100 * difference / transistor_current, None
+    return None, difference * 1e9
+
+
+def worst_range(errors):
+    """The worst percent error and the worst nA error over the range points, by size, with sign."""
+    percents = [percent for percent, _ in errors if percent is not None]
+    nanoamps = [nanoamp for _, nanoamp in errors if nanoamp is not None]
+    worst_percent = max(percents, key=abs) if percents else None
+    worst_nanoamp = max(nanoamps, key=abs) if nanoamps else None
+    return worst_percent, worst_nanoamp
+
+
 def model_parameters(model):
     return {"ratio": model.ratio, "drop": model.drop, "slope": model.slope, "divider": model.divider,
             "ck": model.ck, "loss": model.loss}
 
 
-def main():
+def main(arguments=()):
+    check_range = "--range" in arguments
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -390,9 +424,11 @@ def main():
     if model_current > 0:
         print(f"forms_pct = {100 * abs(envelope - model_current) / model_current:.6g}")
 
-    # The detector blocks are schematic in this configuration and the command's netlist holds the
-    # multiplier alone, so the detector deck includes them from circuits/.
-    log = simulate(prepare(ROOT / "model" / "detector.sp", {}, header), folder, "detector")
+    if check_range:
+        return model_range(model, transistors, header, folder, envelope_form, inductance, quality)
+
+    # the command's netlist holds every block, drawn ones extracted
+    log = simulate(prepare(ROOT / "model" / "detector.sp", {}, header, netlist, BLOCK_FILES), folder, "detector")
     detector = detector_fit(log)
     print(f"rise_v = {detector.rise:.6g}")
     print(f"fall_v = {detector.fall:.6g}")
@@ -415,9 +451,33 @@ def main():
     return 0
 
 
+def model_range(model, transistors, header, folder, envelope_form, inductance, quality):
+    """The envelope form against the extracted transistors at points that the fit never uses."""
+    errors = []
+    for level, vstore in RANGE_POINTS:
+        name = f"range_{abs(level):.0f}dbm_{vstore:.2f}v"
+        point = transistors(level, vstore, name)
+        parameters = dict(model_parameters(model), prf_dbm=level, vhold=vstore, inductance=inductance,
+                          quality=quality)
+        log = simulate(prepare(ROOT / "model" / "envelope.sp", parameters, header), folder, f"{name}_model",
+                       (envelope_form,))
+        model_current = read_figures(log, ("iout_na",))["iout_na"] * 1e-9
+        percent, nanoamp = range_error(model_current, point.current)
+        errors.append((percent, nanoamp))
+        error = f"{percent:.3g} %" if percent is not None else f"{nanoamp:.3g} nA"
+        print(f"range {level:.0f} dBm {vstore:.2f} V: transistors {point.current * 1e9:.4g} nA, "
+              f"model {model_current * 1e9:.4g} nA, error {error}", flush=True)
+    worst_percent, worst_nanoamp = worst_range(errors)
+    if worst_percent is not None:
+        print(f"range_worst_pct = {worst_percent:.6g}")
+    if worst_nanoamp is not None:
+        print(f"range_worst_leak_na = {worst_nanoamp:.6g}")
+    return 0
+
+
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (SimulationError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

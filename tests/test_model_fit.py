@@ -210,3 +210,25 @@ def test_a_multiplier_that_only_leaks_is_fitted_as_one():
     assert model.ck == pytest.approx(33.23e-15)
     assert model.divider == pytest.approx(1 / model.ratio ** 2)
     assert fit.envelope_current(model, PHIT, -25, 1.2, INDUCTANCE)[0] < 1e-9
+
+
+def test_range_error_is_percent_above_the_floor_and_nanoamps_below():
+    assert fit.range_error(110e-9, 100e-9) == (pytest.approx(10.0), None)
+    assert fit.range_error(90e-9, 100e-9) == (pytest.approx(-10.0), None)
+    assert fit.range_error(0.6e-9, 0.2e-9) == (None, pytest.approx(0.4))
+    assert fit.range_error(-0.1e-9, 0.2e-9) == (None, pytest.approx(-0.3))
+
+
+def test_worst_range_takes_the_largest_size_in_either_order():
+    errors = [(5.0, None), (-12.0, None), (None, 0.3), (None, -0.05)]
+    assert fit.worst_range(errors) == (-12.0, 0.3)
+    assert fit.worst_range(list(reversed(errors))) == (-12.0, 0.3)
+    assert fit.worst_range([(None, 2.0)]) == (None, 2.0)
+
+
+def test_range_points_keep_off_the_fit_and_the_judged_point():
+    fitted = {(fit.HELD_LEVEL, vstore) for vstore in fit.SWEEP_VOLTAGES}
+    fitted |= {(level, fit.HELD_VOLTAGE) for level in fit.RF_LEVELS}
+    fitted.add((fit.HELD_LEVEL, fit.HELD_VOLTAGE))
+    assert len(fit.RANGE_POINTS) >= 12
+    assert not fitted & set(fit.RANGE_POINTS)
