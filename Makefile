@@ -67,15 +67,18 @@ opposite-state:
 	  ! grep -q 't_close_us=' build/opposite-function.log
 	signoff sim -j 2 signoff/lesrec.toml quiescent --corner tt --at pg_init=1
 
-# The copy holds a reference without its start-up, so both benches must print no figure.
+# The copy holds a reference without its start-up, in its schematic and its layout alike, so
+# both benches must run, read the dead reference and print no figure.
 dead-reference:
 	rm -rf build/dead-reference && mkdir -p build/dead-reference
 	git ls-files | tar -cf - -T - | tar -xf - -C build/dead-reference
 	cd build/dead-reference && patch -p1 < tests/faults/dead_reference.patch
+	$(MAKE) -C build/dead-reference layout
+	cd build/dead-reference && signoff run signoff/reference.toml --only lvs
 	cd build/dead-reference && signoff sim -j 2 signoff/lesrec.toml quiescent --corner tt > quiescent.log 2>&1; \
-	  cat quiescent.log; ! grep -q 'iq_na=' quiescent.log
+	  cat quiescent.log; grep -q 'iref_na=' quiescent.log && ! grep -q 'iq_na=' quiescent.log
 	cd build/dead-reference && signoff sim -j 2 signoff/lesrec.toml loop --corner tt > loop.log 2>&1; \
-	  cat loop.log; ! grep -q 'peak_gain_db=' loop.log
+	  cat loop.log; grep -q 'iref_na=' loop.log && ! grep -q 'peak_gain_db=' loop.log
 
 creep:
 	signoff sim -j 2 signoff/lesrec.toml creep --corner ff_hot
