@@ -107,12 +107,13 @@ let pg_edge_at = -1
 if pg_at > -1 and pg_at < 0.5 * vstore_at
   meas tran pg_edge_at when v(pg)=v(half) rise=1
 end
-if pg_edge_at > 0
+if pg_edge_at > 0.1u
+  let before_edge = pg_edge_at - 0.1u
   meas tran vstore_edge find v(vstore) at=$&pg_edge_at
-  meas tran slope_edge deriv v(vstore) at=$&pg_edge_at
-  let slope_edge_v_us = 1e-6 * slope_edge
+  meas tran vstore_before find v(vstore) at=$&before_edge
+  let slope_edge = (vstore_edge - vstore_before) / 0.1
   echo "vstore_at_pg_v = $&vstore_edge"
-  echo "slope_at_pg_v_us = $&slope_edge_v_us"
+  echo "slope_at_pg_v_us = $&slope_edge"
 end
 
 * closure time, only from a start in accumulate with the reference running

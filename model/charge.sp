@@ -5,7 +5,7 @@ charge of the storage capacitor from 0 V to power-good, envelope and detector mo
 .param cstore=10u
 
 * fitted constants, Ck with the rf pad
-.param ratio=0.95 drop=0.3 slope=1.4 divider=1.1 ck=38f loss=0
+.param ratio=0.95 drop=0.3 slope=1.4 divider=1.1 ck=38f loss=0 capacitance=82f
 .param rise=1.2 fall=1.1
 .param draw0=0 draw1=0 draw2=0 draw3=0 draw4=0 draw5=0 draw6=0 draw7=0 draw8=0
 
@@ -13,7 +13,7 @@ charge of the storage capacitor from 0 V to power-good, envelope and detector mo
 .param inductance=110.7n quality=40
 
 NMULT vstore gnd multiplier
-.model multiplier multiplier_envelope stages=10 ratio={ratio} drop={drop} slope={slope} divider={divider} ck={ck} loss={loss}
+.model multiplier multiplier_envelope stages=10 ratio={ratio} drop={drop} slope={slope} divider={divider} ck={ck} loss={loss} capacitance={capacitance}
 + pa={pa} ra=50 l={inductance} q={quality}
 
 NDETECTOR vstore pg gnd detector

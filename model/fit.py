@@ -23,7 +23,8 @@ REFERENCE_CURRENT = 150e-9
 HELD_VOLTAGE = 1.2
 HELD_LEVEL = -25.0
 
-# coupling plus node capacitance of one stage, for the series term of (16) and (20)
+# coupling plus node capacitance of one stage, for the series term of (16) and (20), and the
+# start of its fit
 STAGE_CAPACITANCE = 82e-15
 
 # The fit covers the range that the model is used for, the storage node from near 0 V to
@@ -72,6 +73,10 @@ class Multiplier:
     divider: float
     ck: float
     loss: float
+    # The series term of (16) is fitted as the stage's effective transfer capacitance. Over the
+    # storage range from 0.2 to 1.4 V it lands near 4 fF at tt, well under the drawn 82 fF,
+    # because it also carries the diodes' rising resistance at low current.
+    capacitance: float = STAGE_CAPACITANCE
 
 
 @dataclass(frozen=True)
@@ -111,7 +116,7 @@ def delivered_current(amplitude, vstore, model, phit, stages=STAGES):
     # (16) solved for the current, as the Verilog-A model does on its internal node
     saturation = saturation_current(model.drop, model.slope, phit)
     kr = rectification_efficiency(amplitude, phit)
-    series = series_resistance()
+    series = series_resistance(model.capacitance)
 
     def residual(current):
         forward = model.ratio * kr * amplitude - vstore / stages - current * series
@@ -140,20 +145,21 @@ def envelope_current(model, phit, level, vstore, inductance, quality=40.0, ra=50
 def fit_output(points, phit, stages=STAGES):
     """(16) in its diode form, I = Is (exp((ratio Kr Vin - V/N - I Rs) / (n phiT)) - 1), fitted to the
     currents relative to their size, so a multiplier that only leaks is fitted as well as a working one."""
-    if len(points) < 3:
-        raise ValueError(f"the output fit needs three points, not {len(points)}")
+    if len(points) < 4:
+        raise ValueError(f"the output fit needs four points, not {len(points)}")
 
     def residuals(values):
-        trial = Multiplier(values[0], values[1], values[2], 1.0, 0.0, 0.0)
+        trial = Multiplier(values[0], values[1], values[2], 1.0, 0.0, 0.0, values[3] * 1e-15)
         return [(delivered_current(point.amplitude, point.vstore, trial, phit, stages) - point.current)
                 / (abs(point.current) + 1e-12) for point in points]
 
-    start = (0.9, 0.35, 1.5)
-    result = optimize.least_squares(residuals, start, bounds=((0.5, 0.0, 1.0), (1.0, 0.8, 3.0)),
-                                    x_scale=(0.05, 0.05, 0.1))
+    start = (0.9, 0.35, 1.5, STAGE_CAPACITANCE * 1e15)
+    result = optimize.least_squares(residuals, start, bounds=((0.5, 0.0, 1.0, 0.5), (1.0, 0.8, 3.0, 1000.0)),
+                                    x_scale=(0.05, 0.05, 0.1, 10.0))
     if not result.success:
         raise ValueError(f"the output fit did not converge: {result.message}")
-    return tuple(float(value) for value in result.x)
+    ratio, drop, slope, capacitance = (float(value) for value in result.x)
+    return ratio, drop, slope, capacitance * 1e-15
 
 
 def rectifier_conductance(point, divider=1.0, stages=STAGES):
@@ -201,10 +207,10 @@ def fit_match(model, rf_points, phit, inductance, quality):
 
 
 def fit_multiplier(sweep, rf_points, phit, inductance, quality):
-    ratio, drop, slope = fit_output(list(sweep) + list(rf_points), phit)
+    ratio, drop, slope, capacitance = fit_output(list(sweep) + list(rf_points), phit)
     if len(rf_points) >= 2 and all(point.current > 0 for point in rf_points):
         divider, loss, ck = fit_input(rf_points)
-        first = Multiplier(ratio, drop, slope, float(divider), float(ck), float(loss))
+        first = Multiplier(ratio, drop, slope, float(divider), float(ck), float(loss), capacitance)
         return fit_match(first, rf_points, phit, inductance, quality)
 
     # With no forward current at an rf level, (18) has nothing to fit: the divider follows the
@@ -214,7 +220,7 @@ def fit_multiplier(sweep, rf_points, phit, inductance, quality):
     divider = 1 / ratio ** 2
     ck = sum(point.capacitance for point in rf_points) / len(rf_points)
     losses = [1 / point.resistance - rectifier_conductance(point, divider) for point in rf_points]
-    return Multiplier(ratio, drop, slope, divider, ck, max(sum(losses) / len(losses), 0.0))
+    return Multiplier(ratio, drop, slope, divider, ck, max(sum(losses) / len(losses), 0.0), capacitance)
 
 
 def bench_inductor(path):
@@ -366,7 +372,7 @@ def worst_range(errors):
 
 def model_parameters(model):
     return {"ratio": model.ratio, "drop": model.drop, "slope": model.slope, "divider": model.divider,
-            "ck": model.ck, "loss": model.loss}
+            "ck": model.ck, "loss": model.loss, "capacitance": model.capacitance}
 
 
 def main(arguments=()):
@@ -402,6 +408,7 @@ def main(arguments=()):
     print(f"divider = {model.divider:.6g}")
     print(f"ck_ff = {model.ck * 1e15:.6g}")
     print(f"loss_us = {model.loss * 1e6:.6g}")
+    print(f"transfer_ff = {model.capacitance * 1e15:.6g}")
 
     # fitted model with the carrier at the judged point
     parameters = dict(model_parameters(model), prf_dbm=HELD_LEVEL, vhold=HELD_VOLTAGE)

@@ -9,7 +9,7 @@ held output current of the multiplier model, rf form, at 1.2 V
 .param va={sqrt(8*ra*pa)}
 
 * fitted constants, Ck with the rf pad
-.param ratio=0.95 drop=0.3 slope=1.4 divider=1.1 ck=38f loss=0
+.param ratio=0.95 drop=0.3 slope=1.4 divider=1.1 ck=38f loss=0 capacitance=82f
 
 * carrier pre-warped to the trapezoidal step, as in the transistor bench
 .param step=10p
@@ -24,7 +24,7 @@ RA source antenna {ra}
 XL antenna rf inductor
 
 NMULT rf vstore gnd multiplier
-.model multiplier multiplier_rf stages=10 ratio={ratio} drop={drop} slope={slope} divider={divider} ck={ck} loss={loss}
+.model multiplier multiplier_rf stages=10 ratio={ratio} drop={drop} slope={slope} divider={divider} ck={ck} loss={loss} capacitance={capacitance}
 
 VHOLD vstore gnd {vhold}
 

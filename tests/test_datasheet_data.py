@@ -11,14 +11,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 def model_folder(tmp_path):
     folder = tmp_path / "model" / "tt"
     folder.mkdir(parents=True)
-    for name in ("sweep_0.6", "sweep_0.9", "sweep_1.4", "sweep_1.6", "judged"):
+    for name in ("sweep_0.2", "sweep_0.5", "sweep_0.8", "sweep_1.0", "sweep_1.4", "judged"):
         shutil.copy(CASES / "held_tt.log", folder / f"{name}.log")
     return tmp_path / "model"
 
 
 def test_held_voltage_reads_each_run_in_voltage_order(tmp_path):
     rows = datasheet_data.held_voltage(model_folder(tmp_path), "tt")
-    assert [row[1] for row in rows] == [0.6, 0.9, 1.2, 1.4, 1.6]
+    assert [row[1] for row in rows] == [0.2, 0.5, 0.8, 1.0, 1.2, 1.4]
     assert all(row[2] == pytest.approx(155.561) for row in rows)
 
 

@@ -1,5 +1,6 @@
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -26,9 +27,10 @@ def synthetic(model, points, inductance=INDUCTANCE):
     return made
 
 
-MODEL = fit.Multiplier(ratio=0.89, drop=0.38, slope=1.65, divider=1.11, ck=38.1e-15, loss=1e-7)
-SWEEP = [(-25, 0.6), (-25, 0.9), (-25, 1.4), (-25, 1.6)]
-RF = [(-24, 1.2), (-26, 1.2)]
+MODEL = fit.Multiplier(ratio=0.89, drop=0.38, slope=1.65, divider=1.11, ck=38.1e-15, loss=1e-7,
+                       capacitance=4.3e-15)
+SWEEP = [(-25, 0.2), (-25, 0.5), (-25, 0.8), (-25, 1.0), (-25, 1.4)]
+RF = [(-27, 1.2), (-23, 1.2)]
 
 
 def test_rectification_efficiency_at_one_thermal_voltage():
@@ -42,8 +44,10 @@ def test_series_resistance_of_one_stage():
 
 
 def test_delivered_current_falls_with_storage_voltage():
-    low = fit.delivered_current(0.50, 0.6, MODEL, PHIT)
-    high = fit.delivered_current(0.50, 1.2, MODEL, PHIT)
+    # with the drawn stage capacitance the series term is small
+    model = replace(MODEL, capacitance=fit.STAGE_CAPACITANCE)
+    low = fit.delivered_current(0.50, 0.6, model, PHIT)
+    high = fit.delivered_current(0.50, 1.2, model, PHIT)
     assert low > high > 0
     # one diode drop per stage: 0.6 V more at the output is 60 mV a stage, about 1.6 decades
     assert math.log10(low / high) == pytest.approx(0.06 / (MODEL.slope * PHIT * math.log(10)), rel=0.05)
@@ -51,14 +55,15 @@ def test_delivered_current_falls_with_storage_voltage():
 
 def test_output_fit_recovers_known_constants():
     points = synthetic(MODEL, SWEEP + RF)
-    ratio, drop, slope = fit.fit_output(points, PHIT)
+    ratio, drop, slope, capacitance = fit.fit_output(points, PHIT)
     assert ratio == pytest.approx(MODEL.ratio, rel=1e-3)
     assert drop == pytest.approx(MODEL.drop, abs=2e-3)
     assert slope == pytest.approx(MODEL.slope, rel=1e-2)
+    assert capacitance == pytest.approx(MODEL.capacitance, rel=2e-2)
 
 
 def test_output_fit_needs_forward_points():
-    points = synthetic(MODEL, SWEEP[:2])
+    points = synthetic(MODEL, SWEEP[:3])
     with pytest.raises(ValueError):
         fit.fit_output(points, PHIT)
 
