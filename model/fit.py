@@ -183,20 +183,20 @@ def fit_input(points, stages=STAGES):
     return 1 / gain, max(loss, 0.0), ck
 
 
-def fit_match(model, rf_points, phit, inductance, quality):
-    """Ck that gives the envelope form the transistors' current at each rf level, with the bench's own
-    inductor. Off resonance a fifth of a femtofarad moves the current by tens of percent, so the Ck
-    read from the fundamental alone is only the start. The loss stays as the conductance gives it,
-    because at a detuned corner the rectifier hardly loads rf and a lower Ck with more loss would
-    give the same two currents."""
-    usable = [point for point in rf_points if point.current > 0]
+def fit_match(model, points, phit, inductance, quality):
+    """Ck that gives the envelope form the transistors' rf amplitude at every fit point, with the
+    bench's own inductor. The output equation follows the transistors closely at their own amplitude,
+    and off resonance a few millivolts of amplitude, which a fifth of a femtofarad moves, change the
+    current by tens of percent, so the amplitude is what the input side must meet. The Ck read from
+    the fundamental is the start, and the loss stays as the conductance gives it."""
+    usable = [point for point in points if point.amplitude > 0]
     if len(usable) < 2:
-        raise ValueError("the match fit needs forward current at two rf levels")
+        raise ValueError("the match fit needs the rf amplitude at two points")
 
     def residuals(values):
         trial = replace(model, ck=values[0] * 1e-15)
-        return [math.log(max(envelope_current(trial, phit, point.level, point.vstore, inductance, quality)[0],
-                             1e-15) / point.current) for point in usable]
+        return [envelope_current(trial, phit, point.level, point.vstore, inductance, quality)[1] / point.amplitude - 1
+                for point in usable]
 
     start = model.ck * 1e15
     result = optimize.least_squares(residuals, (start,), bounds=((start * 0.98,), (start * 1.02,)),
@@ -211,7 +211,7 @@ def fit_multiplier(sweep, rf_points, phit, inductance, quality):
     if len(rf_points) >= 2 and all(point.current > 0 for point in rf_points):
         divider, loss, ck = fit_input(rf_points)
         first = Multiplier(ratio, drop, slope, float(divider), float(ck), float(loss), capacitance)
-        return fit_match(first, rf_points, phit, inductance, quality)
+        return fit_match(first, list(sweep) + list(rf_points), phit, inductance, quality)
 
     # With no forward current at an rf level, (18) has nothing to fit: the divider follows the
     # coupling ratio, (1 + Cs/Cc)^2 = 1 / ratio^2, and Ck and the loss are read from the fundamental.
