@@ -48,15 +48,23 @@ check: layout model test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, the whole IP's on most of the cores and each drawn
+# block's on one, so that the small ones fill the cores while the whole IP's runs. Each log is
+# printed once all have ended.
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; jobs=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); case $$name in lesrec) cores=6;; *) cores=1;; esac; \
+	  signoff run -j $$cores $$config > build/logs/signoff_$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	status=0; for job in $$jobs; do wait $${job%%:*} || status=1; cat build/logs/signoff_$${job#*:}.log; done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 cputime:
-	$(PYTHON) -m analysis.cputime build/signoff/lesrec/spec
+	$(PYTHON) -m analysis.cputime $(patsubst signoff/%.toml,build/signoff/%/spec,$(CONFIGS))
 
 # review runs, recorded in doc/review_runs.rst
 # function started with pg high must report its start and give no t_close_us.

@@ -42,19 +42,30 @@ def summary(times):
     return rows
 
 
+def configuration_total(rows):
+    return sum(total for _, _, total, _, _ in rows)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="run time of each bench from a signoff run folder")
-    parser.add_argument("spec_folder")
+    parser = argparse.ArgumentParser(description="run time of each bench from signoff run folders, "
+                                                 "one folder for each configuration")
+    parser.add_argument("spec_folders", nargs="+")
     arguments = parser.parse_args(argv)
-    try:
-        rows = summary(bench_times(arguments.spec_folder))
-    except ValueError as error:
-        print(f"cputime: {error}", file=sys.stderr)
-        return 1
-    print(f"{'bench':<12} {'runs':>5} {'total_s':>9} {'longest_s':>10}  longest run")
-    for bench, count, total, longest, where in rows:
-        print(f"{bench:<12} {count:>5} {total:>9.1f} {longest:>10.1f}  {where}")
-    return 0
+    status = 0
+    for spec_folder in arguments.spec_folders:
+        configuration = pathlib.Path(spec_folder).resolve().parent.name
+        try:
+            rows = summary(bench_times(spec_folder))
+        except ValueError as error:
+            print(f"cputime: {error}", file=sys.stderr)
+            status = 1
+            continue
+        print(f"{configuration}: {configuration_total(rows):.1f} s in all")
+        print(f"{'bench':<12} {'runs':>5} {'total_s':>9} {'longest_s':>10}  longest run")
+        for bench, count, total, longest, where in rows:
+            print(f"{bench:<12} {count:>5} {total:>9.1f} {longest:>10.1f}  {where}")
+        print()
+    return status
 
 
 if __name__ == "__main__":

@@ -66,3 +66,19 @@ def test_command_bench_is_timed_from_its_command_line(tmp_path):
     (folder / "command.log").unlink()
     with pytest.raises(ValueError, match="command.log is missing"):
         cputime.bench_times(tmp_path)
+
+
+def test_each_configuration_is_totalled(tmp_path, capsys):
+    make_run(tmp_path / "lesrec" / "spec" / "held" / "tt", 1000, 120)
+    make_run(tmp_path / "lesrec" / "spec" / "loop" / "tt", 1000, 30)
+    make_run(tmp_path / "switch" / "spec" / "function" / "tt", 1000, 400)
+    assert cputime.main([str(tmp_path / "lesrec" / "spec"), str(tmp_path / "switch" / "spec")]) == 0
+    printed = capsys.readouterr().out
+    assert "lesrec: 150.0 s in all" in printed
+    assert "switch: 400.0 s in all" in printed
+
+
+def test_a_missing_configuration_fails_but_the_others_print(tmp_path, capsys):
+    make_run(tmp_path / "switch" / "spec" / "function" / "tt", 1000, 400)
+    assert cputime.main([str(tmp_path / "absent" / "spec"), str(tmp_path / "switch" / "spec")]) == 1
+    assert "switch: 400.0 s in all" in capsys.readouterr().out
