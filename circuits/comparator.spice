@@ -54,13 +54,4 @@ XMN_NAND_READY series ready gnd gnd sg13_hv_nmos w=0.5u l=4u
 XMP_OUT pg pgb vstore vstore sg13_hv_pmos w=1u l=0.45u
 XMN_OUT pg pgb gnd gnd sg13_hv_nmos w=0.5u l=0.45u
 
-* wire loads
-XC_TAIL tail gnd cparasitic c=1f
-XC_HYST hyst gnd cparasitic c=1f
-XC_LOAD_INP load_inp gnd cparasitic c=1f
-XC_LOAD_INN load_inn gnd cparasitic c=1f
-XC_TURN turn gnd cparasitic c=1f
-XC_DECIDE decide gnd cparasitic c=1f
-XC_PGB pgb gnd cparasitic c=1f
-XC_PG pg gnd cparasitic c=2f
 .ends comparator

@@ -5,7 +5,7 @@ import klayout.db as db
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "TopMetal2": (134, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "TopMetal2": (134, 0), "NWell": (31, 0), "ThickGateOx": (44, 0), "pSD": (14, 0),
 }
 LABELS = {
     "Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
