@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(__file__))
-from draw import NO_FILL  # noqa: E402
+from draw import NO_FILL
 
 layout = db.Layout()
 layout.dbu = 0.001
