@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all model model-range layout picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires datasheet-runs datasheet-data plots strong-field cm-sweep clean
+.PHONY: all model model-range layout nofill picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires datasheet-runs datasheet-data plots strong-field cm-sweep clean
 
 all: layout model sizing function
 
@@ -29,10 +29,27 @@ build/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/tmp/$*
 	TMPDIR=$(CURDIR)/build/tmp/$* klayout -zz -r $< -rd output=$@
 
-# the layout picture in doc/, drawn from the built GDS
-picture: build/multiplier.gds
-	mkdir -p build/tmp
-	TMPDIR=$(CURDIR)/build/tmp klayout -zz -r layout/picture.py -rd source=$< -rd output=doc/multiplier_layout.png
+# Each block as it goes to the chip, with the kit's no-fill markers over its capacitors, and
+# the kit's own DRC with its antenna rules on each, one thread, in build/nofill/. signoff's
+# extraction cannot take the markers (layout/draw.py), so the signed-off GDS has none.
+nofill: $(DRAWN:%=build/nofill/%.gds)
+	@status=0; for block in $(DRAWN); do \
+	  python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/nofill/$$block.gds \
+	    --topcell=$$block --antenna --mp=1 --density_thr=1 --run_dir=build/nofill/drc_$$block \
+	    > build/nofill/drc_$$block.log 2>&1; \
+	  echo "$$block: $$(grep -o "Violated rules are.*" build/nofill/drc_$$block.log || echo no violation)"; \
+	done
+
+build/nofill/%.gds: layout/%.py layout/draw.py
+	mkdir -p build/tmp/nofill_$* build/nofill
+	TMPDIR=$(CURDIR)/build/tmp/nofill_$* klayout -zz -r $< -rd output=$@ -rd markers=1
+
+# each block's layout picture in doc/, drawn from its built GDS
+picture: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/%.gds layout/picture.py
+	mkdir -p build/tmp/picture_$*
+	TMPDIR=$(CURDIR)/build/tmp/picture_$* klayout -zz -r layout/picture.py -rd source=$< -rd output=$@
 
 sizing:
 	$(PYTHON) -m analysis.rectenna

@@ -19,7 +19,11 @@ POWER_CONFIG = "signoff/multiplier.toml"
 INDUCTANCE_CONFIG = "review/held_inductance.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 POWERS_DBM = tuple(-30 + 2.5 * step for step in range(7))
-INDUCTANCES_NH = tuple(100 + 2.5 * step for step in range(9))
+# a coarse grid, and the tuned value's tolerance band at 0.5, 1 and 2 %
+TUNED_NH = 110.7
+TOLERANCES = (-0.02, -0.01, -0.005, 0.0, 0.005, 0.01, 0.02)
+INDUCTANCES_NH = tuple(sorted({round(100 + 2.5 * step, 2) for step in range(9)}
+                              | {round(TUNED_NH * (1 + tolerance), 2) for tolerance in TOLERANCES}))
 INDUCTANCE_CORNER = "tt"
 INDUCTANCE_POWER_DBM = -25
 CARRIER_HZ = 2.45e9

@@ -292,6 +292,64 @@ Stalled charge as an ngspice error
    crossing only when the run's peak passes it and prints the stall level otherwise.
    Shown by the model bench at ss_cold.
 
+Drawn detector
+--------------
+
+Slow tap run stopped at the pg edge
+   After the divider's 40 um diodes became stacks of four 10 um units, the tap bench's
+   slow ramp stopped at tt with a time step too small on vstore at the pg edge, on its
+   10 pF store. The slow row now runs with a 100 nF store, as the threshold bench does.
+   The error is read against vstore itself, and at ss_cold the figure moved from
+   -25.53 to -25.50 mV. Shown by the tap bench at tt and ss_cold, schematic.
+
+pg lifted by the storage ramp once the switch lost its wire loads
+   With the switch drawn and its estimated loads gone, pg reached 0.278 V on the 10 us
+   storage ramp at ss_cold (0.296 V on the schematic) against 0.3 V, where it had read
+   0.202 V. Below about 0.6 V the comparator's output devices are off, pg floats, and the
+   driver gates couple it up with vstore. The estimated loads on pg and on the switch's
+   gate node had held it down. The switch now carries an 8 fF MIM from pg to gnd, and
+   pg reads 0.108 V there. Shown by the startup bench at ss_cold, extracted switch.
+
+Model that missed outside its fit
+   Refitted over the whole range of use (0.2 to 1.4 V at -25 dBm and -30 to -20 dBm at
+   1.2 V), the model read 8 % low at the judged point at tt, which failed
+   model_held_current (143.1 nA), and 117 % high at ss_cold. The output equation with a
+   fixed 82 fF stage capacitance could not follow both the storage and the input power
+   dependence, and Ck matched to the rf currents alone left the envelope form's
+   amplitude 30 mV high at ss_cold. The fit now takes the stage's transfer capacitance
+   as a fourth constant (4.3 fF at tt) and fits Ck to the transistors' rf amplitude at
+   every fit point. The judged point then reads 0.66, 12.5 and 3.6 % at tt, ss_cold and
+   ff_hot. Shown by the model bench at every corner, extracted multiplier.
+
+Slope at the pg edge not printed
+   The function bench's slope at the pg edge came out empty, because the meas deriv
+   form gave no value in the control block. The slope is now the storage level's rise
+   over the 0.1 us before the edge. Shown by the function bench at every corner.
+
+Dead-reference copy that ran no bench
+   With the switch drawn, the dead-reference copy had no GDS of its own, so signoff
+   stopped on the missing layout and the target's checks, which only looked for an
+   absent figure, passed without a simulation. The target now builds the copy's layouts,
+   checks LVS on the faulted reference, and requires the benches to print iref_na.
+   Shown by make dead-reference.
+
+Threshold bench eighteen times slower on the extracted divider
+   The extracted threshold generator carries 131 resistor segments and about 1,900 fF of
+   wiring in 1,175 capacitors, and one threshold run at ss_cold took 1,101 s against
+   68 s on the schematic, which would have put the 30 mismatch samples far past CI's
+   time. ngspice's default solver, Sparse 1.3, spent 48 s on the first 3 ms at tt where
+   KLU spent 7.7 s with the same time points and iterations. Every configuration now
+   names KLU in its options; no bench uses .noise, which KLU breaks. Shown by the
+   threshold bench at every corner and a 3 ms run at tt with each solver, extracted.
+
+Comparator's threshold run stopped at ss_cold
+   With one placement of the ready gate's PMOS the ss_cold threshold run stopped with a
+   time step too small on vstore at the falling pg edge (vstore about 1.147 V). Moving
+   the device by 5 nm either way let the run finish at 115.06 mV. The layout keeps the
+   moved placement with a comment, and the run may come back with any change to the
+   bench's netlists. Shown by the threshold bench at ss_cold, extracted comparator,
+   Sparse 1.3.
+
 Crossings
 ---------
 

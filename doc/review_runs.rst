@@ -30,9 +30,11 @@ Reference without start-up
 --------------------------
 
 ``make dead-reference`` applies tests/faults/dead_reference.patch to a copy, which
-removes the reference's start-up, and runs quiescent and loop at tt. Both printed
-iref_na of about 1.3e-5 nA and neither printed its figure (iq_na, peak_gain_db), as
-intended.
+removes the reference's start-up in its schematic and its layout script alike, builds the
+copy's layouts, checks LVS of the faulted reference, and runs quiescent and loop at tt on
+the extracted blocks. LVS matched, quiescent printed iref_na 7.0e-5 nA and loop 6.7e-5 nA,
+and neither printed its figure (iq_na, peak_gain_db), as intended. The same benches on the
+unfaulted tree print 43.77 nA and -8.92 dB.
 
 Half slope
 ----------
@@ -91,3 +93,75 @@ error output kept: stress at every corner on both ramps, startup on both ramps, 
 None printed the warning, and their figures equalled the sign-off run's. A lone rhigh of
 the reference's size with 0 to 5 V from its terminal to its body, at tt, printed none
 either, so the bound lies above anything the storage span can put across these resistors.
+
+Devices within the model's range
+--------------------------------
+
+The kit's MOS models cover lengths up to 10 um. The threshold divider's lv diodes (40 um),
+its diode and sense devices (20 um) and the reference's start-up pull-up (20 um) became
+series stacks of 10 um units before the blocks were drawn. The detector's benches ran at
+tt on the schematic before and after, with every other block as it was.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - threshold, vrise_v / vfall_v / hyst_mv
+     - 1.2104 / 1.0852 V / 125.11 mV
+     - 1.2152 / 1.0901 V / 125.08 mV
+   * - startup, iref_na, both ramps
+     - 7.6186
+     - 7.6186
+   * - startup, pg_max_v, 10 us / 1 ms
+     - 0.160 / 0.090 V
+     - 0.160 / 0.090 V
+   * - quiescent, iq_na
+     - 43.769
+     - 43.771
+   * - loop, peak_gain_db
+     - -8.915
+     - -8.915
+   * - draw, draw_na
+     - 84.78
+     - 85.27
+   * - tap, tap_error_mv (fast)
+     - -5.88
+     - -6.03
+   * - creep, pg_max_v
+     - 0.0377
+     - 0.0377
+
+The rising threshold moved by 4.8 mV, and every other figure by under 1 %. The slow tap
+run stopped at tt after the change (doc/failures.rst) and runs with a 100 nF store since.
+
+The kit's DRC on each block
+---------------------------
+
+``make nofill`` builds each drawn block as it goes to the chip, with the kit's no-fill
+markers over its capacitors and the multiplier's rf trunk, into build/nofill/, and runs the
+kit's own deck on each, run_drc.py with its antenna rules on one thread (``--antenna --mp=1
+--density_thr=1``). signoff's DRC is the same deck without its density and antenna parts.
+signoff's GDS carries no markers, because its extraction reads them as block layers and
+loses the wiring capacitance beneath them (listed in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Rules flagged
+   * - multiplier
+     - AFil.g, GFil.g, M1.j, M2.j, M3.j, M4.j, TM2.c
+   * - reference
+     - AFil.g, GFil.g, M1.j, M2.j, M3.j, M4.j, M5.j, TM1.c, TM2.c
+   * - threshold
+     - AFil.g, GFil.g, M1.j, M2.j, M3.j, M4.j, M5.j, TM1.c, TM2.c
+   * - comparator
+     - M1.j, M2.j, M3.j, M4.j, M5.j, TM1.c, TM2.c
+   * - switch
+     - AFil.g, GFil.g, M1.j, M2.j, M3.j, M4.j, M5.j, TM1.c, TM2.c
+
+Each flagged rule is a global minimum density (active, poly, each metal), which a lone
+block cannot meet and chip-level fill does. No antenna rule and no other rule was flagged.
+The same rules were flagged on each block without the markers.

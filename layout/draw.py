@@ -13,7 +13,9 @@ LABELS = {
 }
 
 # The kit's no-fill markers keep chip-level fill off a drawn capacitor, so that fill adds no
-# capacitance that the extraction lacks.
+# capacitance that the extraction lacks. signoff's extraction reads them as its block layers
+# and then loses the wiring capacitance beneath them (21.3 fF of the multiplier's 53.6 fF), so
+# they are drawn only into the copies that go to the chip, with -rd markers=1.
 NO_FILL = {
     "Activ": (1, 23), "GatPoly": (5, 23), "Metal1": (8, 23), "Metal2": (10, 23),
     "Metal3": (30, 23), "Metal4": (50, 23), "Metal5": (67, 23), "TopMetal1": (126, 23),
@@ -28,7 +30,8 @@ def um(value):
 class Drawing:
     """One top cell of a leaf block, drawn in um, with the kit's PCells placed one at a time."""
 
-    def __init__(self, name):
+    def __init__(self, name, markers=False):
+        self.markers = markers
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
@@ -63,6 +66,8 @@ class Drawing:
         return self.place("via_stack", parameters, x, y)
 
     def no_fill(self, x1, y1, x2, y2, layers=tuple(NO_FILL)):
+        if not self.markers:
+            return
         for layer in layers:
             shapes = self.top.shapes(self.layout.layer(*NO_FILL[layer]))
             shapes.insert(db.Box(um(x1), um(y1), um(x2), um(y2)))

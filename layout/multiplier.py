@@ -171,11 +171,12 @@ for y in (DIODE_Y - 2.5, CLAMP_Y + 0.5):
     box("Metal4", GROUND_X, y - 0.3, (STAGES - 1) * PITCH + 10.8, y + 0.3)
     via("Metal4", "Metal5", GROUND_X, y, 2)
 
-# no-fill markers over the capacitor rows and the rf trunk, so that chip-level fill adds no
-# capacitance to Ck that the extraction lacks
-for y1, y2 in ((HOLD_Y - 0.8, HOLD_Y + 8.05), (COUPLING_Y - 0.8, COUPLING_Y + 7.55)):
-    for marker in NO_FILL.values():
-        top.shapes(layout.layer(*marker)).insert(db.Box(um(GROUND_X - 0.5), um(y1), um(right + 0.2), um(y2)))
+# no-fill markers over the capacitor rows and the rf trunk, in the chip's copy alone
+# (layout/draw.py says why)
+if globals().get("markers") == "1":
+    for y1, y2 in ((HOLD_Y - 0.8, HOLD_Y + 8.05), (COUPLING_Y - 0.8, COUPLING_Y + 7.55)):
+        for marker in NO_FILL.values():
+            top.shapes(layout.layer(*marker)).insert(db.Box(um(GROUND_X - 0.5), um(y1), um(right + 0.2), um(y2)))
 
 output = globals().get("output", "build/multiplier.gds")
 os.makedirs(os.path.dirname(output) or ".", exist_ok=True)

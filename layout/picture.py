@@ -18,4 +18,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.set_config("cell-box-visible", "false")
 
-view.save_image(output, 900, 400)
+# 900 pixels wide, as tall as the block's shape asks within 200 to 900
+box = view.cellview(0).layout().top_cell().dbbox()
+height = int(min(max(900 * box.height() / box.width(), 200), 900))
+view.save_image(output, 900, height)

@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(__file__))
 from draw import Drawing
 
-drawing = Drawing("reference")
+drawing = Drawing("reference", markers=globals().get("markers") == "1")
 box, via, place, label = drawing.box, drawing.via, drawing.place, drawing.label
 
 # start-up pull-up gates

@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(__file__))
 from draw import Drawing
 
-drawing = Drawing("switch")
+drawing = Drawing("switch", markers=globals().get("markers") == "1")
 box, via, place, label = drawing.box, drawing.via, drawing.place, drawing.label
 
 FINGERS = 4

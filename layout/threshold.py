@@ -5,7 +5,7 @@ sys.path.insert(0, os.path.dirname(__file__))
 
 from draw import Drawing
 
-drawing = Drawing("threshold")
+drawing = Drawing("threshold", markers=globals().get("markers") == "1")
 box, via, place, label = drawing.box, drawing.via, drawing.place, drawing.label
 
 # PTAT resistor field, straight rhigh segments side by side, upper section first
