@@ -342,6 +342,16 @@ Threshold bench eighteen times slower on the extracted divider
    names KLU in its options; no bench uses .noise, which KLU breaks. Shown by the
    threshold bench at every corner and a 3 ms run at tt with each solver, extracted.
 
+Held current lost under the no-fill markers
+   With the kit's no-fill markers over the multiplier's capacitor rows and rf trunk, the
+   extracted wiring fell from 53.6 to 32.3 fF (rf to the substrate from 7.7 to 4.2 fF),
+   and the held current read -0.9 to -0.1 nA at every corner. Magic's technology file reads
+   the markers as its block layers, and the extraction then leaves out the capacitance
+   beneath them, which the metal still has. The signed-off GDS carries no markers, the
+   chip's copies do (make nofill), and the item is listed as a 'tool:' row. Shown by the
+   multiplier's configuration at every corner and signoff extract with and without the
+   markers.
+
 Comparator's threshold run stopped at ss_cold
    With one placement of the ready gate's PMOS the ss_cold threshold run stopped with a
    time step too small on vstore at the falling pg edge (vstore about 1.147 V). Moving
