@@ -100,20 +100,24 @@ if peak_at > -1
   echo "vstore_peak_v = $&peak_at"
 end
 
-* storage level and its slope at the pg edge
+* storage level at the pg edge, and the mean storage slope up to it
 * On this fast ramp the edge comes after the comparator's decision delay, so the
-* level lies above the slow rising threshold by the slope times that delay.
+* level lies above the slow rising threshold by about the slope times that delay.
+* The slope is the mean from 1.05 V, the bottom of the threshold window, to the
+* edge, because the comparator's own switching current bends vstore over just
+* before the edge.
 let pg_edge_at = -1
-if pg_at > -1 and pg_at < 0.5 * vstore_at
+let window_at = -1
+let pg_excess = vecmax(v(pg) - v(half))
+if pg_at > -1 and pg_at < 0.5 * vstore_at and pg_excess > 0 and peak_at > 1.05
   meas tran pg_edge_at when v(pg)=v(half) rise=1
+  meas tran window_at when v(vstore)=1.05 rise=1
 end
-if pg_edge_at > 0.1u
-  let before_edge = pg_edge_at - 0.1u
+if pg_edge_at > 0 and window_at > 0 and pg_edge_at > window_at
   meas tran vstore_edge find v(vstore) at=$&pg_edge_at
-  meas tran vstore_before find v(vstore) at=$&before_edge
-  let slope_edge = (vstore_edge - vstore_before) / 0.1
+  let ramp = 1e-6 * (vstore_edge - 1.05) / (pg_edge_at - window_at)
   echo "vstore_at_pg_v = $&vstore_edge"
-  echo "slope_at_pg_v_us = $&slope_edge"
+  echo "ramp_to_pg_v_us = $&ramp"
 end
 
 * closure time, only from a start in accumulate with the reference running

@@ -49,12 +49,67 @@ Design
      - sg13_hv
      - PMOS pass device with an hv inverter driver, gate held at vstore unless pg is high.
 
-The multiplier is drawn (doc/multiplier_layout.png) and is 1840.6 um2. Its layout adds
-53.6 fF of wiring capacitance, 7.7 fF of it from rf to the substrate. The detector blocks
-are schematic.
+Every block is drawn, each by a short klayout.db script in layout/ that places the kit's
+PCells and draws the wires between them, and every bench runs on the five blocks extracted
+from their layouts. The top level is not drawn, so circuits/lesrec.spice carries estimated
+loads of the wires between the blocks. Areas and wiring capacitance are from signoff's
+extraction of each block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Wiring
+     - Layout
+   * - multiplier
+     - 1840.6 um2
+     - 53.6 fF, 7.7 fF of it from rf to the substrate
+     - five stages in a row, coupling capacitors on the rf trunk above, hold capacitors below
+   * - reference
+     - 3754.5 um2
+     - 500.6 fF, 340.5 fF of it on the resistor bodies
+     - PMOS mirror units and the NMOS diode and pair units interleaved with dummies at the row
+       ends, the PTAT resistor as thirty identical straight segments
+   * - threshold
+     - 10686.0 um2
+     - 1895.3 fF, most of it between neighbouring resistor segments
+     - the three divider diodes side by side with a dummy at each end, each in its own
+       n-well, their MIMs beside them, the mirror units interleaved, both PTAT sections as
+       131 identical straight segments
+   * - comparator
+     - 619.2 um2
+     - 55.4 fF
+     - input pair ABBA in one diffusion with dummies, the ten hysteresis units in a row below
+   * - switch
+     - 184.1 um2
+     - 9.3 fF
+     - the pass device as four fingers in one n-well with its tie around it, the 8 fF pg hold
+       capacitor beside the driver
+
+The detector is 15240 um2, two thirds of it the threshold generator's PTAT resistor. Each
+block's MIMs and the multiplier's rf trunk carry the kit's no-fill markers in the copies
+that go to the chip (``make nofill``). signoff's extraction cannot take those markers, so
+the signed-off GDS has none. The extraction has no n-well junction capacitance. Every well
+sits on vstore or gnd except the threshold divider's middle and bottom wells, on vsense and
+on the divider's lower node, about 12.5 and 13.9 fF each by the kit's well diode, which the
+extracted figures lack. With them the fast tap error at tt moves from 9.3 mV to -7.8 mV,
+inside its 30 mV either way, and no other row moves.
 
 .. image:: multiplier_layout.png
    :width: 640
+
+.. image:: threshold_layout.png
+   :width: 480
+
+.. image:: reference_layout.png
+   :width: 480
+
+.. image:: comparator_layout.png
+   :width: 320
+
+.. image:: switch_layout.png
+   :width: 320
 
 Ports
 -----
@@ -123,10 +178,13 @@ Application circuit
      - 50 ohm at 2.45 GHz
      - The available power Pa sets the antenna voltage, sqrt(8 Ra Pa), 35.6 mV at -25 dBm.
    * - matching inductor
-     - 110.7 nH, Q 40 (42.6 ohm series loss at 2.45 GHz)
+     - 110.7 nH within 0.7 %, Q 40 (42.6 ohm series loss at 2.45 GHz)
      - In series from the antenna to rf, off the core. It resonates the extracted input
-       capacitance of 38.1 fF at tt with the rf pad. The held current falls by half for
-       about 3 % of inductance either side (held current against inductor value, below).
+       capacitance of 38.1 fF at tt with the rf pad. The typical held figure of 150 nA
+       holds from about 109.8 to 111.5 nH. At 1 % either side the held current is 147.1 and
+       145.4 nA, at 2 % 120.9 and 119.6 nA, and it falls by half for about 3 % (held current
+       against inductor value, below, extracted multiplier at tt). An inductor of looser
+       tolerance needs trimming on the board.
    * - rf pad
      - about 10 fF
      - A small TopMetal2-only pad. The kit's bondpad model is empty, so every bench adds
@@ -136,7 +194,16 @@ Application circuit
      - Charge time from the model below.
    * - tag
      - on vload and gnd, pg as its enable
-     - The switch drops at most 50 mV at 10 uA.
+     - The switch drops at most 50 mV at 10 uA. While the switch is open, vload must not
+       stand more than about 0.3 V above vstore: the pass device's drain junction to its
+       well at vstore then conducts, 44 nA at 0.3 V at tt and 0.76 uA at ff_hot
+       (switch_reverse, extracted). Part of that current returns charge to the store, and
+       part goes to the substrate through the well's parasitic PNP, so a tag whose
+       decoupling holds vload above a sagging store loses that charge. The switch keeps one
+       pass device with its well on vstore. Blocking the path takes two in series with a
+       switched well, each twice as wide for the same 50 mV drop at 10 uA, and the
+       condition arises only when the store sags below the tag's own decoupling while pg is
+       low, which the tag avoids by keeping its decoupling small against the store.
 
 Specification
 -------------

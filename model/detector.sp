@@ -8,7 +8,8 @@ detector supply current and power-good thresholds for the model fit
 VSUPPLY supply 0 pwl(0 0 50u 0.2 0.5m 0.2 0.55m 0.4 1m 0.4 1.05m 0.6 1.5m 0.6 1.55m 0.8 2m 0.8
 + 2.05m 1.0 2.5m 1.0 8.5m 1.6 9m 1.6 16m 0.9)
 RSUPPLY supply vstore 1k
-CSTORE vstore 0 1n
+* With 1 nF the extracted detector stopped with a time step too small at a pg edge.
+CSTORE vstore 0 10n
 .ic v(pg)=0
 
 * one ammeter for each block supply
