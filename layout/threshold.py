@@ -8,15 +8,18 @@ from draw import Drawing
 drawing = Drawing("threshold", markers=globals().get("markers") == "1")
 box, via, place, label = drawing.box, drawing.via, drawing.place, drawing.label
 
-# PTAT resistor field, straight rhigh segments side by side, upper section first
-SEGMENT_PITCH = 0.68        # poly width and the 0.18 um poly space of the kit's own meander
-SEGMENT_LENGTH = 100.57
-UPPER_SEGMENTS = 78
-LOWER_SEGMENTS = 53
-SEGMENTS = UPPER_SEGMENTS + LOWER_SEGMENTS
+# PTAT resistor field, identical bent rhigh units side by side, upper section first
+LEG_PITCH = 0.68            # poly width and the 0.18 um poly space of the kit's own meander
+UNIT_LENGTH = 100.81        # one leg, as the model and the PCell take l
+UNIT_BENDS = 12
+UNIT_PITCH = (UNIT_BENDS + 1) * LEG_PITCH
+UNIT_REACH = 102.13         # the PCell pushes both contact heads 0.7 um out of the meander
+UPPER_UNITS = 6
+LOWER_UNITS = 4
+UNITS = UPPER_UNITS + LOWER_UNITS
 FIELD_TOP = 100.0
-FIELD_BOTTOM = FIELD_TOP - SEGMENT_LENGTH
-HEAD_BOTTOM = FIELD_BOTTOM - 0.28   # centres of each segment's contact heads
+FIELD_BOTTOM = FIELD_TOP - UNIT_REACH
+HEAD_BOTTOM = FIELD_BOTTOM - 0.28   # centres of each unit's contact heads
 HEAD_TOP = FIELD_TOP + 0.28
 
 # tracks between the field and the devices
@@ -122,14 +125,19 @@ def mim(origin, side):
 
 
 # PTAT resistor, upper section from vref, lower section on to diode
-for segment in range(SEGMENTS):
-    place("rhigh", {"w": "0.5u", "l": f"{SEGMENT_LENGTH}u", "b": "0"}, segment * SEGMENT_PITCH, FIELD_BOTTOM)
+# Every other unit is flipped, so that each starts where the one before ends, the first at the top.
+unit_parameters = {"w": "0.5u", "l": f"{UNIT_LENGTH}u", "b": str(UNIT_BENDS)}
+for unit in range(UNITS):
+    if unit % 2 == 0:
+        place("rhigh", unit_parameters, unit * UNIT_PITCH, FIELD_TOP, mirror=True)
+    else:
+        place("rhigh", unit_parameters, unit * UNIT_PITCH, FIELD_BOTTOM)
 
 # joins alternately at the bottom and the top
-for segment in range(SEGMENTS - 1):
-    y = HEAD_BOTTOM if segment % 2 == 0 else HEAD_TOP
-    x = segment * SEGMENT_PITCH
-    box("Metal1", x + 0.02, y - 0.13, x + SEGMENT_PITCH + 0.48, y + 0.13)
+for unit in range(UNITS - 1):
+    y = HEAD_BOTTOM if unit % 2 == 0 else HEAD_TOP
+    x = (unit + 1) * UNIT_PITCH - LEG_PITCH
+    box("Metal1", x + 0.02, y - 0.13, x + LEG_PITCH + 0.48, y + 0.13)
 
 # divider wells
 for index, well in enumerate(["dummy", "top", "middle", "bottom", "dummy"]):
@@ -267,23 +275,23 @@ sense_x = NMOS_X + 5.0
 box("GatPoly", NMOS_X + 0.34, SENSE_Y - 0.48, NMOS_X + NMOS_PITCH + 10.34, SENSE_Y - 0.18)
 gate_contact(sense_x, SENSE_Y - 0.33)
 via("Metal1", "Metal2", sense_x, SENSE_Y - 0.33)
-junction_x = (UPPER_SEGMENTS - 1) * SEGMENT_PITCH + 0.59
+junction_x = UPPER_UNITS * UNIT_PITCH - LEG_PITCH + 0.59
 via("Metal1", "Metal2", junction_x, HEAD_TOP)
 box("Metal2", junction_x - 0.145, HEAD_TOP, junction_x + 0.145, SENSE_TRACK + 0.1)
 box("Metal2", junction_x - 0.145, SENSE_TRACK - 0.1, sense_x + 0.145, SENSE_TRACK + 0.1)
 box("Metal2", sense_x - 0.145, SENSE_TRACK - 0.1, sense_x + 0.145, SENSE_Y - 0.33)
 
-# diode: the bar over the diode pair, to its drain, and down the field's side to its last segment
+# diode: the bar over the diode pair, to its drain, and down to the top of the field's last unit
 box("GatPoly", NMOS_X + 0.34, DIODE_Y + 4.18, NMOS_X + NMOS_PITCH + 10.34, DIODE_Y + 4.48)
 via("GatPoly", "Metal1", nmos_strip(2) - 0.5, DIODE_Y + 4.33)
 box("Metal1", nmos_strip(2) - 0.63, DIODE_Y + 4.25, nmos_strip(2) + 0.08, DIODE_Y + 4.41)
 box("Metal1", nmos_strip(2) - 0.08, DIODE_Y + 3.9, nmos_strip(2) + 0.08, DIODE_Y + 4.41)
 via("Metal1", "Metal2", nmos_strip(2), DIODE_Y + 2.0)
 box("Metal2", nmos_strip(2), DIODE_Y + 1.9, DIODE_RETURN_X + 0.145, DIODE_Y + 2.1)
-box("Metal2", DIODE_RETURN_X - 0.145, HEAD_BOTTOM - 0.1, DIODE_RETURN_X + 0.145, DIODE_Y + 2.1)
-last_x = (SEGMENTS - 1) * SEGMENT_PITCH + 0.25
-via("Metal1", "Metal2", last_x, HEAD_BOTTOM)
-box("Metal2", last_x, HEAD_BOTTOM - 0.1, DIODE_RETURN_X, HEAD_BOTTOM + 0.1)
+box("Metal2", DIODE_RETURN_X - 0.145, HEAD_TOP - 0.1, DIODE_RETURN_X + 0.145, DIODE_Y + 2.1)
+last_x = UNITS * UNIT_PITCH - LEG_PITCH + 0.25
+via("Metal1", "Metal2", last_x, HEAD_TOP)
+box("Metal2", last_x, HEAD_TOP - 0.1, DIODE_RETURN_X, HEAD_TOP + 0.1)
 
 # MN_SENSE2's drain to MN_READY's gate, under MN_READY's ready strip
 ready_gate_x = ready_device_x + 0.84
