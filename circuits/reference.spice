@@ -29,38 +29,14 @@ XMN_PAIR7 pbias nbias source gnd sg13_hv_nmos w=1u l=5u
 XMN_PAIR8 pbias nbias source gnd sg13_hv_nmos w=1u l=5u
 
 * ptat resistor, about 8 MOhm
-* Thirty straight segments in series, as drawn, give the resistance of the single
-* bent resistor of w=0.5u l=100u b=24 within 0.01 %.
-XR_PTAT1 source ptat1 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT2 ptat1 ptat2 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT3 ptat2 ptat3 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT4 ptat3 ptat4 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT5 ptat4 ptat5 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT6 ptat5 ptat6 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT7 ptat6 ptat7 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT8 ptat7 ptat8 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT9 ptat8 ptat9 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT10 ptat9 ptat10 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT11 ptat10 ptat11 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT12 ptat11 ptat12 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT13 ptat12 ptat13 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT14 ptat13 ptat14 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT15 ptat14 ptat15 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT16 ptat15 ptat16 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT17 ptat16 ptat17 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT18 ptat17 ptat18 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT19 ptat18 ptat19 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT20 ptat19 ptat20 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT21 ptat20 ptat21 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT22 ptat21 ptat22 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT23 ptat22 ptat23 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT24 ptat23 ptat24 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT25 ptat24 ptat25 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT26 ptat25 ptat26 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT27 ptat26 ptat27 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT28 ptat27 ptat28 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT29 ptat28 ptat29 gnd rhigh w=0.5u l=83.78u b=0
-XR_PTAT30 ptat29 gnd gnd rhigh w=0.5u l=83.78u b=0
+* Six identical units of five legs in series, as drawn, give 8.149 MOhm at the
+* typical resistor corner.
+XR_PTAT1 source ptat1 gnd rhigh w=0.5u l=83.32u b=4
+XR_PTAT2 ptat1 ptat2 gnd rhigh w=0.5u l=83.32u b=4
+XR_PTAT3 ptat2 ptat3 gnd rhigh w=0.5u l=83.32u b=4
+XR_PTAT4 ptat3 ptat4 gnd rhigh w=0.5u l=83.32u b=4
+XR_PTAT5 ptat4 ptat5 gnd rhigh w=0.5u l=83.32u b=4
+XR_PTAT6 ptat5 gnd gnd rhigh w=0.5u l=83.32u b=4
 
 * start-up
 * While the core is dead, MP_SENSE is off and the leakage of MN_BLEED holds gate

@@ -15,9 +15,16 @@ TAP_GAP = 0.8           # Activ from an n-well tie to its neighbours, the buried
 WELL_GAP = 1.5          # Activ from the start-up PMOS to the start-up NMOS, over twice NW.d1
 TRACK = 0.6             # Metal2 track pitch in the channels
 RISER = 0.8             # Metal3 riser pitch at the left edge
-SEGMENTS = 30           # ptat resistor, straight segments in series
-SEGMENT_LENGTH = 83.78
-SEGMENT_PITCH = 0.68    # the kit's own poly space of 0.18 um between segments
+UNITS = 6               # ptat resistor, identical bent units in series
+UNIT_LENGTH = 83.32     # one leg, as the kit's model counts it
+UNIT_BENDS = 4
+LEG_PITCH = 0.68        # the kit's own poly space of 0.18 um between legs
+UNIT_PITCH = (UNIT_BENDS + 1) * LEG_PITCH
+
+# The PCell shortens the legs of a bent unit and pushes its heads out past the bends, so a unit
+# turned one way and one turned the other share their extent with origins 84.46 um apart.
+UNIT_SPAN = 84.46
+UNIT_LEFT = -0.68       # left heads under the source riser, so that the field ends with the tie
 
 # Metal2 tracks of each channel, bottom to top
 NMOS_TRACKS = ["gnd", "nbias", "source", "pbias"]
@@ -27,7 +34,7 @@ PMOS_TRACKS = ["pbias", "nbias", "vstore"]
 
 # rows and channels, bottom to top
 RESISTOR_Y = 0.0
-TAP_Y = RESISTOR_Y + (SEGMENTS - 1) * SEGMENT_PITCH + 1.2     # pSD 0.31 um off the EXTBlock (EXTB.c)
+TAP_Y = RESISTOR_Y + UNITS * UNIT_PITCH - LEG_PITCH + 1.2     # pSD 0.31 um off the EXTBlock (EXTB.c)
 NMOS_Y = TAP_Y + 1.4
 NMOS_CHANNEL_Y = NMOS_Y + 1.55
 STARTUP_CHANNEL_Y = NMOS_CHANNEL_Y + TRACK * len(NMOS_TRACKS)
@@ -37,7 +44,7 @@ PMOS_CHANNEL_Y = GATE_CHANNEL_Y + TRACK * len(GATE_TRACKS)
 PMOS_Y = PMOS_CHANNEL_Y + TRACK * len(PMOS_TRACKS) - 0.05
 RISERS = ["source", "gnd", "nbias", "pbias", "vstore", "gate", "kick"]
 LEFT = -1.0 - RISER * len(RISERS)
-RIGHT = SEGMENT_LENGTH + 0.6
+RIGHT = 84.38
 
 
 def tracks(bottom, nets):
@@ -220,18 +227,27 @@ gate_lines(nmos, NMOS_Y, up=False)
 # substrate tie under the nmos row
 place("ptap1", {"w": f"{RIGHT - LEFT:.2f}u", "l": "0.5u"}, LEFT, TAP_Y)
 
-# ptat resistor, turned so that its heads lie left and right
-# Both ends of an even chain land on the left, gnd at the top beside the tie, source at the bottom.
-for index in range(SEGMENTS):
-    y = RESISTOR_Y + index * SEGMENT_PITCH
-    place("rhigh", {"w": "0.5u", "l": f"{SEGMENT_LENGTH}u", "b": "0"}, SEGMENT_LENGTH, y, rotation=90)
-for index in range(SEGMENTS - 1):
-    y = RESISTOR_Y + index * SEGMENT_PITCH
-    x = SEGMENT_LENGTH + 0.15 if index % 2 == 0 else -0.41
-    box("Metal1", x, y + 0.02, x + 0.26, y + SEGMENT_PITCH + 0.48)
-top = RESISTOR_Y + (SEGMENTS - 1) * SEGMENT_PITCH
-box("Metal1", -0.41, top + 0.02, -0.15, TAP_Y + 0.38)
-box("Metal1", riser_x("source") - 0.145, RESISTOR_Y + 0.1, -0.15, RESISTOR_Y + 0.4)
+# ptat resistor, turned so that its legs run left to right
+# Units turn alternately, so that each ends just below the next one's start, and the even chain
+# lands on the left, gnd at the top beside the tie, source at the bottom.
+unit = {"w": "0.5u", "l": f"{UNIT_LENGTH}u", "b": str(UNIT_BENDS)}
+for index in range(UNITS):
+    y = RESISTOR_Y + index * UNIT_PITCH
+    if index % 2 == 0:
+        place("rhigh", unit, UNIT_LEFT, y, rotation=90, mirror=True)
+    else:
+        place("rhigh", unit, UNIT_LEFT + UNIT_SPAN, y, rotation=90)
+
+# jumpers between units
+for index in range(UNITS - 1):
+    y = RESISTOR_Y + (index + 1) * UNIT_PITCH - LEG_PITCH
+    x = UNIT_LEFT + UNIT_SPAN + 0.15 if index % 2 == 0 else UNIT_LEFT - 0.41
+    box("Metal1", x, y + 0.02, x + 0.26, y + LEG_PITCH + 0.48)
+
+# ends to the tie and the source riser
+top = RESISTOR_Y + UNITS * UNIT_PITCH - LEG_PITCH
+box("Metal1", UNIT_LEFT - 0.41, top + 0.02, UNIT_LEFT - 0.15, TAP_Y + 0.38)
+box("Metal1", riser_x("source") - 0.145, RESISTOR_Y + 0.1, UNIT_LEFT - 0.15, RESISTOR_Y + 0.4)
 
 # tracks from the risers to their last stub, the unused ones left out
 ends = {"source": [RESISTOR_Y + 0.25], "gnd": [TAP_Y + 0.25]}
