@@ -231,3 +231,163 @@ corners. Figures below are from the extracted multiplier (trapezoidal integratio
        100 nF store. The good design's thresholds moved by under 0.1 mV.
      - With the patch applied to a copy, hyst_mv 1.47, 2.09 and 0.52 mV at tt, ss_cold and
        ff_hot, so pg_hysteresis fails at every corner, schematic.
+
+Review of the model build
+-------------------------
+
+After the corners, the drawn multiplier and the model landed, CI ran on a clean clone, the
+netlists and benches were read, the kit's own DRC deck and the extraction were checked
+outside signoff, and the model was run at a point outside its fit. Figures below are from
+the five blocks extracted from their layouts, at the corner named, in the clean-clone run
+of ``.ci/run`` named in the README, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - BR-10
+     - The kit rates sg13_lv at 1.5 V from drain to source, and lv_diode_stress used
+       1.65 V. The unloaded strong-field run at ss_cold and -5 dBm reached 1.536 V.
+     - high
+     - lv_diode_stress is held to 1.5 V. The datasheet and doc/strong_field.rst give the
+       kit's ratings, and the ss_cold point at -5 dBm is listed in signoff/pending until
+       the strong-field protection is built.
+     - Stress bench: @STRESS@. Fixed for the row. The strong-field point is still open
+       and listed.
+   * - BR-11
+     - With no load the storage node leaves its span near -25.4 dBm and reaches 3.2 V at
+       -5 dBm.
+     - high
+     - The strong-field protection, the next step of the plan.
+     - Not built yet.
+   * - BR-12
+     - The function figure could be met by a comparator that fired below the threshold
+       window, and the storage level at the pg edge was never judged.
+     - medium
+     - The function bench prints the storage level at the pg edge (vstore_at_pg_v) and
+       the mean storage slope from 1.05 V up to the edge (ramp_to_pg_v_us), and the own
+       row pg_edge_level holds the level at or above 1.05 V at every corner. The
+       datasheet states the overshoot on this fast ramp.
+     - Function bench: @EDGE@. Fixed.
+   * - BR-13
+     - tap_error_slow read the tap once at 2.5 V, where the divider current is highest.
+     - medium
+     - The row now takes the worst tap error while the slow ramp crosses 1.0 to 1.45 V,
+       pg edge included, at ss_cold. The slow run's store is 100 nF, because a 10 pF store
+       stopped at the pg edge at tt once the divider was stacked.
+     - Tap bench, ss_cold, 1 ms ramp: @TAPSLOW@ mV (within 30 mV). Fixed.
+   * - BR-14
+     - The open switch conducts from vload into vstore through its drain junction once
+       vload is 0.3 V above vstore.
+     - medium
+     - Stated, not blocked. The datasheet's application section gives the condition and
+       the current, and the recorded row switch_reverse reads it at vload = vstore + 0.3 V
+       with the store at 1.0 V. Blocking it takes two pass devices in series with a
+       switched well, each twice as wide for the same 50 mV at 10 uA, for a case that
+       arises only when the store sags below the tag's own decoupling while pg is low.
+     - Switchload bench: @REVERSE@ nA at tt, ss_cold and ff_hot, with switch_drop
+       @DROP@ mV and switch_leakage @LEAK@ nA still met. Fixed by statement.
+   * - BR-15
+     - The model read 15 % high outside its fit at ss_cold, and its output equation with
+       the transistors' own amplitude 18 % high at tt.
+     - medium
+     - The fit takes 0.2, 0.5, 0.8, 1.0 and 1.4 V at -25 dBm and -30, -27, -23 and -20 dBm
+       at 1.2 V, never the judged point. The output equation gains the stage's transfer
+       capacitance as a fourth constant, and Ck is fitted to the transistors' rf
+       amplitude at every fit point. ``make model-range`` compares the envelope form with
+       the extracted transistors at thirteen points that the fit never uses
+       (doc/model_range.rst).
+     - model-range: worst -6.5 % at tt, 15.5 % at ss_cold (3.9 nA at 1.3 V), -6.3 % at
+       ff_hot, extracted multiplier. model_agreement @AGREE@. Fixed.
+   * - BR-16
+     - The drawn blocks carried no no-fill markers.
+     - medium
+     - Each block's MIMs and the multiplier's rf trunk and capacitor rows carry the kit's
+       no-fill markers in the copies that go to the chip. signoff's extraction reads the
+       markers as block layers and loses 21.3 fF of the multiplier's wiring under them,
+       so the signed-off GDS has none and a 'tool:' row is listed. The 'tool:' row for the
+       extracted wire capacitors stays.
+     - ``make nofill``: the kit's DRC with antenna rules flags only the global density
+       minimums on every block (doc/review_runs.rst). Fixed in the chip's copies, still
+       open (and listed) for signoff.
+   * - BR-17
+     - Devices lay outside the model's length range.
+     - medium
+     - Each long device is a series stack of 10 um units: the three divider diodes, the
+       threshold generator's diode and sense devices, and the reference's start-up
+       pull-up.
+     - Detector benches at tt before and after, schematic: the rising threshold moved by
+       4.8 mV and every other figure by under 1 % (doc/review_runs.rst). Fixed.
+   * - BR-18
+     - reference_starts passes at 1 nA, so a half-started reference would pass.
+     - low
+     - The startup bench holds a second reference at 2.5 V in its running state and
+       prints the ramped reference's current as a share of it. The own row
+       reference_settled needs at least half, after both ramps.
+     - Startup bench: @SHARE@ at every corner and both ramps. Fixed.
+   * - BR-19
+     - The application circuit did not name the inductor tolerance that the typical
+       held figure needs.
+     - medium
+     - The datasheet's application circuit names 110.7 nH within 0.7 %.
+     - Held bench against the inductor at tt, extracted: 147.1 and 145.4 nA at 1 % either
+       side, 120.9 and 119.6 nA at 2 %, at least 150 nA from about 109.8 to 111.5 nH
+       (make datasheet-runs). Fixed.
+
+Review of the plan after the specification
+------------------------------------------
+
+The three steps after the specification were reviewed by reading and arithmetic across the
+whole of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - AR-1
+     - A limiter built to 1 fF at rf would take the extracted typical held figure under
+       150 nA.
+     - high
+     - The limiter's budget is 0.5 fF with its wiring, judged on the extracted figure.
+       It belongs to the strong-field protection.
+     - Not built yet.
+   * - AR-2
+     - A clamp keyed from the reference is dead when the carrier switches on at full
+       strength onto an empty store.
+     - high
+     - Two levels of clamp, one needing no bias. It belongs to the strong-field
+       protection.
+     - Not built yet.
+   * - AR-3
+     - Once the comparator and the reference are drawn, their faults patched only into the
+       schematics would escape.
+     - high
+     - tests/faults/hysteresis_polarity.patch and tests/faults/dead_reference.patch edit
+       the layout script as well as the schematic. The hysteresis fault's entry in
+       signoff/comparator.toml builds the layout, and ``make dead-reference`` builds the
+       copy's layouts and checks LVS of the faulted reference.
+     - Faults check of signoff/comparator.toml: @HYSTFAULT@. make dead-reference: LVS
+       matches, quiescent and loop print iref_na near 7e-5 nA and no figure. Fixed.
+   * - AR-4
+     - A block configuration that lists only its own layout simulates the other blocks'
+       schematics, which have lost their wire loads.
+     - medium
+     - Every configuration lists every drawn block that its bench holds, with its layout.
+       switch.toml lists all five.
+     - signoff/switch.toml: function_typical @FUNCTYP@ us at tt. Fixed.
+   * - AR-5
+     - Run one after another, the configurations would take CI to about 38 minutes.
+     - medium
+     - ``make signoff`` runs the configurations side by side, the whole IP's on six cores
+       and each block's on one, and ``make cputime`` totals each configuration.
+     - CI time in the README. @CITIME@
