@@ -68,15 +68,15 @@ extraction of each block.
      - five stages in a row, coupling capacitors on the rf trunk above, hold capacitors below
    * - reference
      - 3754.5 um2
-     - 500.6 fF, 340.5 fF of it on the resistor bodies
+     - 348.9 fF, most of it on the resistor bodies
      - PMOS mirror units and the NMOS diode and pair units interleaved with dummies at the row
-       ends, the PTAT resistor as thirty identical straight segments
+       ends, the PTAT resistor as six identical bent units
    * - threshold
-     - 10686.0 um2
-     - 1895.3 fF, most of it between neighbouring resistor segments
+     - 10826.9 um2
+     - 974.0 fF, most of it on the resistor bodies
      - the three divider diodes side by side with a dummy at each end, each in its own
        n-well, their MIMs beside them, the mirror units interleaved, both PTAT sections as
-       131 identical straight segments
+       ten identical bent units, six above the sense tap and four below
    * - comparator
      - 619.2 um2
      - 55.4 fF
@@ -87,7 +87,7 @@ extraction of each block.
      - the pass device as four fingers in one n-well with its tie around it, the 8 fF pg hold
        capacitor beside the driver
 
-The detector is 15240 um2, two thirds of it the threshold generator's PTAT resistor. Each
+The detector is 15385 um2, about two thirds of it the threshold generator's PTAT resistor. Each
 block's MIMs and the multiplier's rf trunk carry the kit's no-fill markers in the copies
 that go to the chip (``make nofill``). signoff's extraction cannot take those markers, so
 the signed-off GDS has none. The extraction has no n-well junction capacitance. Every well
@@ -164,6 +164,15 @@ Modes
 A storage node that rises from 0 V passes through cold start and accumulate to spend. The
 tag then discharges it through the switch until pg falls, and the multiplier charges it
 again.
+
+The thresholds in the specification table are those of a slow storage ramp, as in the
+application, where a 10 uF store rises in seconds. On a fast ramp pg rises after the
+comparator's decision delay, so the storage level at the pg edge lies above the rising
+threshold by about the slope times that delay. In the function run, -20 dBm into 2 pF from
+1.0 V, the store rises at @RAMPS@ V/us from 1.05 V to the pg edge and pg rises at
+@EDGES@ V (tt, ss_cold, ff_hot, extracted), against rising thresholds of @RISES@ V on the
+slow ramp. The row pg_edge_level holds that level at or above 1.05 V at every corner, so pg
+never rises below the threshold window.
 
 Application circuit
 -------------------

@@ -111,8 +111,8 @@ the faults checks included. The run time of each bench, each run on one core, is
 
 | Command | What it does |
 |---|---|
-| `make` | builds the multiplier's GDS, prints the sizing script's design point and runs the whole IP at typical (the function bench), with its figures |
-| `make check` | the test command: builds the GDS, runs pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make` | builds every block's GDS, prints the sizing script's design point and runs the whole IP at typical (the function bench), with its figures |
+| `make check` | the test command: builds the GDS and the models, runs pytest, then `signoff run` on each configuration in signoff/ side by side, then prints signoff/pending |
 
 `make check` ends in SIGNOFF OPEN at present, because the rows and parts in
 signoff/pending are not met or not built yet. Longer runs have their own targets, and
@@ -121,9 +121,10 @@ doc/design_review.rst and doc/attempts/.
 
 | Target | Run |
 |---|---|
-| `make layout` | the multiplier's GDS in build/multiplier.gds |
+| `make layout` | each block's GDS in build/, as signoff checks it, without no-fill markers |
+| `make nofill` | each block with the kit's no-fill markers in build/nofill/, and the kit's own DRC with antenna rules on each |
 | `make model` | the Verilog-A models compiled by OpenVAF into build/model/ |
-| `make picture` | doc/multiplier_layout.png from the built GDS |
+| `make picture` | each block's layout picture in doc/ from its built GDS |
 | `make held-ceiling` | the sizing script's sweep of held current at every corner, with one inductor and with the inductor retuned |
 | `make step-check` | each RF bench at every corner at its own step and at half of it |
 | `make crossings` | each block's shortest bench at the crossings in review/crossings.toml |
@@ -132,7 +133,8 @@ doc/design_review.rst and doc/attempts/.
 | `make dead-reference` | quiescent and loop on a copy whose reference has no start-up, where neither may print its figure |
 | `make creep` | the slow 0 to 1.1 V storage ramp at ff_hot |
 | `make half-slope` | the threshold bench at tt at its own slope and at half of it |
-| `make cputime` | the run time of each bench from the last `signoff run` |
+| `make cputime` | the run time of each bench and of each configuration from the last `make check` |
+| `make model-range` | the model against the extracted transistors at thirteen points that its fit never uses, at every corner (doc/model_range.rst) |
 | `make datasheet-runs` | held current against input power at each corner and against the inductor value at tt, into doc/data/ |
 | `make datasheet-data` | the model bench's I-V sweeps and charge curves and the threshold runs of the last `make check`, into doc/data/ |
 | `make plots` | the datasheet's PNGs in doc/ from doc/data/ |
@@ -159,11 +161,11 @@ ngspice, KLayout, OpenVAF and the kit are present, and runs `make check`.
 | Folder | Holds |
 |---|---|
 | circuits/ | one block a file (multiplier, reference, threshold, comparator, switch), the top-level wiring lesrec.spice, and inductor.spice |
-| layout/ | the klayout.db script that draws the multiplier, its picture script, and the script that scales the extracted wire capacitors |
+| layout/ | one klayout.db script a block, their module of drawing helpers draw.py, the picture script, and the script that scales the extracted wire capacitors |
 | benches/ | ngspice decks, one a figure group |
 | model/ | the Verilog-A models, their decks and fit.py, the model bench's command |
 | analysis/ | the sizing script rectenna.py, the run-time summary cputime.py and the datasheet's run and table scripts |
-| signoff/ | lesrec.toml and multiplier.toml, their locked limits files, and pending |
-| review/ | configurations and patches that CI does not run: the crossings, the scaled wire capacitors, the strong-field and Cm sweeps, and the inductor sweep |
+| signoff/ | lesrec.toml and one configuration a drawn block, their locked limits files, and pending |
+| review/ | configurations and patches that CI does not run: the crossings, the scaled wire capacitors, the strong-field and Cm sweeps, the inductor sweep and the model's range |
 | tests/ | pytest for the Python code, cases/ for its inputs, and faults/ for deliberate test patches |
-| doc/ | the datasheet with its plots, plot script and tables (data/), the design review, the failures met, the review runs, the crossings, the layout picture, and the recorded attempts and analysis of unmet rows (attempts/) |
+| doc/ | the datasheet with its plots, plot script and tables (data/), the design review, the failures met, the review runs, the crossings, the model's range, the layout pictures, and the recorded attempts and analysis of unmet rows (attempts/) |
