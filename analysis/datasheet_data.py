@@ -88,7 +88,7 @@ def main(arguments=None):
     rows = [row for corner in CORNERS for row in charge_curve(spec / "model", corner)]
     write(out / "charge.csv", f"{source}, model bench, envelope and detector models on 10 uF at -25 dBm",
           ("corner", "time_s", "vstore_v"), rows)
-    write(out / "thresholds.csv", f"{source}, threshold bench, schematic detector",
+    write(out / "thresholds.csv", f"{source}, threshold bench, detector blocks extracted from their layouts",
           ("corner", "sample", "vrise_v", "vfall_v"), thresholds(spec / "threshold"))
     return 0
 

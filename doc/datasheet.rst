@@ -13,7 +13,7 @@ tag while power-good is high.
 
 The IP needs no supply, bias or clock of its own. It holds 150 nA into a storage node held at
 1.2 V from -25 dBm of available power at the typical corner, and charges 10 uF from 0 V to
-power-good in about a minute there.
+power-good in about a minute there (model, 60.6 s).
 
 Design
 ------
@@ -169,9 +169,9 @@ The thresholds in the specification table are those of a slow storage ramp, as i
 application, where a 10 uF store rises in seconds. On a fast ramp pg rises after the
 comparator's decision delay, so the storage level at the pg edge lies above the rising
 threshold by about the slope times that delay. In the function run, -20 dBm into 2 pF from
-1.0 V, the store rises at @RAMPS@ V/us from 1.05 V to the pg edge and pg rises at
-@EDGES@ V (tt, ss_cold, ff_hot, extracted), against rising thresholds of @RISES@ V on the
-slow ramp. The row pg_edge_level holds that level at or above 1.05 V at every corner, so pg
+1.0 V, the store rises at 0.265, 0.151 and 0.268 V/us from 1.05 V to the pg edge and pg rises at
+1.569, 1.558 and 1.469 V (tt, ss_cold, ff_hot, extracted), against rising thresholds of
+1.215, 1.262 and 1.180 V on the slow ramp. The row pg_edge_level holds that level at or above 1.05 V at every corner, so pg
 never rises below the threshold window.
 
 Application circuit
@@ -217,11 +217,12 @@ Application circuit
 Specification
 -------------
 
-The figures are from one ``make check`` on a clean clone of this tree: the sign-off
-command's run of signoff/lesrec.toml and signoff/multiplier.toml at tt (27 C), ss_cold
-(slow, 0 C) and ff_hot (fast, 70 C). The source column says what was simulated. Extracted
-means the multiplier from its layout with the detector as schematic, and model means the
-Verilog-A model fitted at that corner. The margin is to the limit at the worst corner.
+The figures are from one ``.ci/run`` on a clean clone of this tree: the sign-off command's
+run of signoff/lesrec.toml at tt (27 C), ss_cold (slow, 0 C) and ff_hot (fast, 70 C).
+Extracted means the five blocks from their layouts, with the top level's estimated wire
+loads, and model means the Verilog-A model fitted at that corner. The margin is to the
+limit at the worst corner, and a row with several conditions shows its worst at each
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +238,7 @@ Verilog-A model fitted at that corner. The margin is to the limit at the worst c
      - at least 150 nA
      - 155.6
      - 5.3
-     - 190.2
+     - 190.1
      - -144.7 nA at ss_cold, unmet
      - extracted
    * - held_current_typical (project row), tt alone
@@ -245,27 +246,27 @@ Verilog-A model fitted at that corner. The margin is to the limit at the worst c
      - 155.6
      -
      -
-     - 5.6 nA
+     - 5.6 nA at tt
      - extracted
    * - held_current_30dbm (stretch), tt
      - at least 40 nA
      - 1.13
      -
      -
-     - -38.9 nA, unmet
+     - -38.87 nA at tt, unmet
      - extracted
    * - net_current (recorded), 1.2 V
-     - none
+     - recorded
      - 111.9
      - -23.5
-     - 122.4
-     -
+     - 122.3
+     - recorded
      - extracted
    * - net_at_threshold, 1.45 V
      - above 0 nA
      - 83.6
      - -23.1
-     - 78.4
+     - 78.3
      - -23.1 nA at ss_cold, unmet
      - extracted
    * - quiescent, 1.2 V, tt
@@ -273,141 +274,163 @@ Verilog-A model fitted at that corner. The margin is to the limit at the worst c
      - 43.8
      -
      -
-     - 56.2 nA
-     - schematic
+     - 56.2 nA at tt
+     - extracted
    * - pg_rise
      - 1.05 to 1.45 V
-     - 1.210
-     - 1.257
-     - 1.175
-     - 125 mV at ff_hot
-     - schematic
+     - 1.215
+     - 1.262
+     - 1.180
+     - 0.130 V at ff_hot
+     - extracted
    * - pg_fall
      - at least 1.02 V
-     - 1.085
-     - 1.142
-     - 1.033
-     - 13 mV at ff_hot
-     - schematic
+     - 1.090
+     - 1.147
+     - 1.038
+     - 0.018 V at ff_hot
+     - extracted
    * - pg_hysteresis
      - at least 100 mV
-     - 125.1
-     - 115.1
-     - 141.8
-     - 15.1 mV at ss_cold
-     - schematic
+     - 125.3
+     - 115.4
+     - 142.0
+     - 15.4 mV at ss_cold
+     - extracted
    * - pg_rise_mismatch, 30 samples, ss_cold
      - 1.05 to 1.45 V
      -
-     - 1.218 to 1.312
+     - 1.205 to 1.313
      -
-     - 138 mV
-     - schematic
+     - 0.137 V
+     - extracted
    * - pg_rise_sigma, 30 samples, ss_cold
      - at most 30 mV
      -
-     - 23.2
+     - 30.13
      -
-     - 6.8 mV
-     - schematic
+     - -0.13 mV, unmet
+     - extracted
+   * - pg_edge_level (project row), function run
+     - at least 1.05 V
+     - 1.569
+     - 1.558
+     - 1.469
+     - 0.419 V at ff_hot
+     - extracted
    * - reference_starts, 10 us and 1 ms ramps
      - at least 1 nA
      - 7.62
      - 5.17
      - 13.07
-     - 4.17 nA
-     - schematic
+     - 4.17 nA at ss_cold
+     - extracted
+   * - reference_settled (project row), same ramps
+     - at least 0.5 of settled
+     - 1.000
+     - 1.000
+     - 1.000
+     - 0.500 at tt
+     - extracted
    * - pg_low_below_0v9, same ramps
      - at most 0.3 V
-     - 0.160
-     - 0.202
-     - 0.097
-     - 98 mV
-     - schematic
+     - 0.092
+     - 0.112
+     - 0.059
+     - 0.188 V at ss_cold
+     - extracted
    * - pg_low_creep, 40 ms ramp
      - at most 0.3 V
-     - 0.038
-     - 0.078
+     - 0.025
+     - 0.046
      - 0.027
-     - 222 mV
-     - schematic
+     - 0.254 V at ss_cold
+     - extracted
    * - reference_loop
      - at most -3 dB
      - -8.92
      - -9.03
      - -8.70
-     - 5.7 dB
-     - schematic
+     - 5.70 dB at ff_hot
+     - extracted
    * - function_typical and function, -20 dBm, 2 pF from 1.0 V
      - at most 10 us
-     - 2.33
-     - 3.84
-     - 1.76
-     - 6.16 us
+     - 2.11
+     - 3.61
+     - 1.71
+     - 6.39 us at ss_cold
      - extracted
    * - detector_draw, vstore 2.5 V
      - at most 150 nA
-     - 84.8
-     - 62.3
-     - 121.9
-     - 28.1 nA
-     - schematic
+     - 85.3
+     - 62.7
+     - 122.5
+     - 27.5 nA at ff_hot
+     - extracted
    * - tap_error_fast, 0.3 V/us
      - within 30 mV
-     - -5.9
-     - 3.0
-     - -12.4
-     - 17.6 mV
-     - schematic
-   * - tap_error_slow, 1 ms ramp, ss_cold
+     - -3.1
+     - 8.8
+     - -11.0
+     - 19.0 mV at ff_hot
+     - extracted
+   * - tap_error_slow, 1.0 to 1.45 V on the 1 ms ramp, ss_cold
      - within 30 mV
      -
-     - 0.32
+     - -17.4
      -
-     - 29.7 mV
-     - schematic
+     - 12.6 mV at ss_cold
+     - extracted
    * - lv_diode_stress, 10 us and 1 ms ramps
-     - at most 1.65 V
+     - at most 1.5 V
      - 1.088
      - 1.275
      - 0.865
-     - 375 mV
+     - 0.225 V at ss_cold
      - extracted
    * - switch_drop, 10 uA, vstore 1.05 V
      - at most 50 mV
-     - 23.2
-     - 29.5
-     - 19.4
-     - 20.5 mV
-     - schematic
+     - 21.9
+     - 27.9
+     - 18.3
+     - 22.1 mV at ss_cold
+     - extracted
    * - switch_leakage, vstore 2.5 V
      - at most 1 nA
-     - 0.0006
-     - 0.00001
+     - 0.00061
+     - 2e-05
      - 0.052
-     - 0.95 nA
-     - schematic
+     - 0.948 nA at ff_hot
+     - extracted
+   * - switch_reverse (recorded), vload 0.3 V above a 1.0 V store
+     - recorded
+     - 44.2
+     - 2.4
+     - 763.9
+     - recorded
+     - extracted
    * - model_agreement, 1.2 V, -25 dBm
      - at most 15 %
-     - 0.76
-     - 0.40
-     - 1.56
-     - 13.4 %
+     - 0.66
+     - 12.49
+     - 3.62
+     - 2.51 % at ss_cold
      - model against extracted
    * - model_held_current, tt
      - at least 150 nA
-     - 154.4
+     - 156.6
      -
      -
-     - 4.4 nA
+     - 6.6 nA at tt
      - model
    * - charge_time (recorded), 10 uF from 0 V, -25 dBm
-     - none
-     - 61.2 s
-     - never reaches pg
-     - 50.7 s
-     -
+     - recorded
+     - 60.6 s
+     - stalls at 1.01 V
+     - 53.4 s
+     - recorded
      - model
+
 
 Rows that stand unmet
 ---------------------
@@ -443,8 +466,17 @@ logarithmic current scale between the held runs of doc/data/held_power.csv, is:
 
 net_at_threshold misses at ss_cold for the same reason: the multiplier gives a few nanoamps
 at 1.45 V and -25 dBm there, below the detector's draw of about 27 nA. The model's charge run
-shows the consequence. At ss_cold and -25 dBm a 10 uF storage node stalls at 0.74 V, where the
+shows the consequence. At ss_cold and -25 dBm a 10 uF storage node stalls at 1.01 V, where the
 multiplier's current meets the detector's draw, and never reaches power-good.
+
+pg_rise_sigma misses at ss_cold by 0.13 mV: 30.13 mV over the 30 fixed-seed samples with
+the blocks extracted, where the same samples on the schematics gave 20.2 mV. By the kit's
+mismatch figures the largest share is the threshold generator's PMOS mirror against the
+reference's. Two recorded attempts (doc/attempts/pg_rise_sigma_1.rst and _2.rst) made those
+units four times larger: the spread fell to 21 mV, but the thresholds moved 63 mV down with
+the same W/L, and with the width that keeps the current the ss_cold threshold run stopped at
+the falling pg edge. Every sample's rising threshold lies inside 1.05 to 1.45 V
+(pg_rise_mismatch, 1.205 to 1.313 V).
 
 The stretch row held_current_30dbm misses at tt (1.13 nA), because at -30 dBm the rf
 amplitude stays near 0.4 V and the ten stages cannot reach 1.2 V with current to spare.
@@ -454,8 +486,8 @@ Curves
 
 The first line of each table in doc/data/ names the runs that made it. The held current
 against input power and against the inductor value come from ``make datasheet-runs``, and
-the other three from the sign-off command's own run of signoff/lesrec.toml on this tree
-(the clean run of its faults check) through ``make datasheet-data``. ``make plots`` draws
+the other three from the sign-off command's run of signoff/lesrec.toml in the clean-clone
+``.ci/run`` of this tree, copied into build/ci/, through ``make datasheet-data``. ``make plots`` draws
 them.
 
 Held current against available power, storage node held at 1.2 V, extracted multiplier at
@@ -471,13 +503,13 @@ the series loss following Q 40:
    :width: 640
 
 Held current against the storage voltage at -25 dBm, extracted multiplier at each corner
-(the model bench's I-V sweep, with the 1.2 V point from its judged run):
+(the model bench's I-V sweep at 0.2 to 1.4 V, with the 1.2 V point from its judged run):
 
 .. image:: held_voltage.png
    :width: 640
 
 Power-good thresholds at each corner and over the 30 mismatch samples at ss_cold,
-schematic detector (threshold bench):
+detector blocks extracted (threshold bench):
 
 .. image:: thresholds.png
    :width: 640
@@ -524,18 +556,22 @@ absdelay but computes them wrongly.
        shows in the charge time.
 
 The model bench (``python3 model/fit.py``, bench model of signoff/lesrec.toml) fits the
-model at each corner from the extracted multiplier and the schematic detector:
+model at each corner from the five extracted blocks:
 
 1. The held bench runs the extracted multiplier at -25 dBm with the storage node held at
-   0.6, 0.9, 1.4 and 1.6 V, and at -24 and -26 dBm with it at 1.2 V, always with the bench's
-   own inductor and pad. The fit never uses the judged point, 1.2 V at -25 dBm.
-2. Equation (16) is fitted to the seven currents against the rf amplitude of each run: the
-   coupling ratio, the diode drop at 150 nA and the slope factor.
-3. The divider of equation (18) and the rf loss come from the rf conductance at -24 and
-   -26 dBm. Ck then starts at the value read from the rf fundamental and is fitted, within
-   2 %, so that the envelope form gives the transistors' current at both levels. Off
-   resonance a fifth of a femtofarad moves the current by tens of percent, and the
-   fundamental reads Ck about 0.5 % above the value that gives both currents.
+   0.2, 0.5, 0.8, 1.0 and 1.4 V, and at -30, -27, -23 and -20 dBm with it at 1.2 V, always
+   with the bench's own inductor and pad. This covers the range that the model is used for,
+   and the fit never uses the judged point, 1.2 V at -25 dBm.
+2. Equation (16) is fitted to the nine currents, relative to their size, against the rf
+   amplitude of each run: the coupling ratio, the diode drop at 150 nA, the slope factor
+   and the stage's transfer capacitance in the series term. The fitted transfer capacitance
+   lies well under the drawn 82 fF, because over this range the term also carries the
+   diodes' rising resistance at low current.
+3. The divider of equation (18) and the rf loss come from the rf conductance at the four
+   levels. Ck then starts at the value read from the rf fundamental and is fitted, within
+   2 %, so that the envelope form meets the transistors' rf amplitude at every fit point.
+   Off resonance a few millivolts of amplitude, which a fifth of a femtofarad moves, change
+   the current by tens of percent.
 4. The rf form with the carrier and the envelope form both run at 1.2 V and -25 dBm, and the
    rf form's current is compared with the extracted transistors' (error_pct). The two forms
    agree within 0.002 %.
@@ -545,6 +581,12 @@ model at each corner from the extracted multiplier and the schematic detector:
    prints the time at which pg reaches half of vstore, or the level at which the storage
    node stalls.
 
+``make model-range`` compares the envelope form with the extracted transistors at thirteen
+points that the fit never uses, at every corner (doc/model_range.rst): the worst errors are
+-6.5 % at tt, 15.5 % at ss_cold, where the transistors give 3.9 nA, and -6.3 % at ff_hot.
+
+Fitted at each corner in the clean-clone run named in the specification:
+
 .. list-table::
    :header-rows: 1
 
@@ -553,45 +595,49 @@ model at each corner from the extracted multiplier and the schematic detector:
      - ss_cold
      - ff_hot
    * - coupling ratio
-     - 0.8885
-     - 0.9039
-     - 0.8534
+     - 0.8952
+     - 0.8408
+     - 0.8728
    * - diode drop at 150 nA
-     - 0.382 V
-     - 0.470 V
-     - 0.269 V
+     - 0.378 V
+     - 0.438 V
+     - 0.271 V
    * - slope factor
-     - 1.646
-     - 1.367
-     - 1.595
+     - 1.341
+     - 1.391
+     - 1.252
+   * - transfer capacitance
+     - 4.33 fF
+     - 13.10 fF
+     - 4.25 fF
    * - divider (1 + Cs/Cc)^2
-     - 1.114
-     - 1.105
-     - 1.124
+     - 1.119
+     - 1.099
+     - 1.129
    * - Ck with the pad
-     - 38.12 fF
-     - 39.46 fF
-     - 36.65 fF
+     - 38.04 fF
+     - 39.42 fF
+     - 36.60 fF
    * - rf loss
-     - 0.068 uS
-     - 0.024 uS
-     - 0.322 uS
+     - 0.074 uS
+     - 0.029 uS
+     - 0.311 uS
    * - model held current
-     - 154.4 nA
-     - 5.33 nA
-     - 187.2 nA
+     - 156.6 nA
+     - 5.97 nA
+     - 183.3 nA
    * - extracted held current
      - 155.6 nA
      - 5.31 nA
      - 190.1 nA
    * - rising and falling threshold
-     - 1.212 and 1.083 V
-     - 1.260 and 1.140 V
-     - 1.176 and 1.032 V
+     - 1.217 and 1.088 V
+     - 1.265 and 1.144 V
+     - 1.182 and 1.037 V
    * - 10 uF to power-good
-     - 61.2 s
-     - stalls at 0.74 V
-     - 50.7 s
+     - 60.6 s
+     - stalls at 1.01 V
+     - 53.4 s
 
 Changes from the 90 nm original
 -------------------------------

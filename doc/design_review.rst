@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor-level build. Each
+The plan was reviewed twice before and during the first transistor-level build, and the
+builds and the plan's last section were reviewed after. Each
 finding below gives the failing case, its severity, the fix that the design carries
 (or the reason for none), and the run that covers it with that run's latest result.
 Results name the run that made them: schematic, corner and bench.
@@ -257,7 +258,7 @@ of ``.ci/run`` named in the README, unless a row says otherwise.
      - lv_diode_stress is held to 1.5 V. The datasheet and doc/strong_field.rst give the
        kit's ratings, and the ss_cold point at -5 dBm is listed in signoff/pending until
        the strong-field protection is built.
-     - Stress bench: @STRESS@. Fixed for the row. The strong-field point is still open
+     - Stress bench: at most 1.088, 1.275 and 0.865 V at tt, ss_cold and ff_hot, on the 10 us ramp, against 1.5 V. Fixed for the row. The strong-field point is still open
        and listed.
    * - BR-11
      - With no load the storage node leaves its span near -25.4 dBm and reaches 3.2 V at
@@ -273,14 +274,14 @@ of ``.ci/run`` named in the README, unless a row says otherwise.
        the mean storage slope from 1.05 V up to the edge (ramp_to_pg_v_us), and the own
        row pg_edge_level holds the level at or above 1.05 V at every corner. The
        datasheet states the overshoot on this fast ramp.
-     - Function bench: @EDGE@. Fixed.
+     - Function bench: vstore_at_pg_v 1.569, 1.558 and 1.469 V at tt, ss_cold and ff_hot, ramp_to_pg_v_us 0.265, 0.151 and 0.268 V/us. Fixed.
    * - BR-13
      - tap_error_slow read the tap once at 2.5 V, where the divider current is highest.
      - medium
      - The row now takes the worst tap error while the slow ramp crosses 1.0 to 1.45 V,
        pg edge included, at ss_cold. The slow run's store is 100 nF, because a 10 pF store
        stopped at the pg edge at tt once the divider was stacked.
-     - Tap bench, ss_cold, 1 ms ramp: @TAPSLOW@ mV (within 30 mV). Fixed.
+     - Tap bench, ss_cold, 1 ms ramp: -17.4 mV (within 30 mV). Fixed.
    * - BR-14
      - The open switch conducts from vload into vstore through its drain junction once
        vload is 0.3 V above vstore.
@@ -290,8 +291,8 @@ of ``.ci/run`` named in the README, unless a row says otherwise.
        with the store at 1.0 V. Blocking it takes two pass devices in series with a
        switched well, each twice as wide for the same 50 mV at 10 uA, for a case that
        arises only when the store sags below the tag's own decoupling while pg is low.
-     - Switchload bench: @REVERSE@ nA at tt, ss_cold and ff_hot, with switch_drop
-       @DROP@ mV and switch_leakage @LEAK@ nA still met. Fixed by statement.
+     - Switchload bench: 44.2, 2.4 and 763.9 nA at tt, ss_cold and ff_hot, with switch_drop
+       at most 27.9 mV and switch_leakage at most 0.052 nA still met. Fixed by statement.
    * - BR-15
      - The model read 15 % high outside its fit at ss_cold, and its output equation with
        the transistors' own amplitude 18 % high at tt.
@@ -303,7 +304,7 @@ of ``.ci/run`` named in the README, unless a row says otherwise.
        the extracted transistors at thirteen points that the fit never uses
        (doc/model_range.rst).
      - model-range: worst -6.5 % at tt, 15.5 % at ss_cold (3.9 nA at 1.3 V), -6.3 % at
-       ff_hot, extracted multiplier. model_agreement @AGREE@. Fixed.
+       ff_hot, extracted multiplier. model_agreement 0.66, 12.49 and 3.62 % in the clean-clone run, met. Fixed.
    * - BR-16
      - The drawn blocks carried no no-fill markers.
      - medium
@@ -329,7 +330,7 @@ of ``.ci/run`` named in the README, unless a row says otherwise.
      - The startup bench holds a second reference at 2.5 V in its running state and
        prints the ramped reference's current as a share of it. The own row
        reference_settled needs at least half, after both ramps.
-     - Startup bench: @SHARE@ at every corner and both ramps. Fixed.
+     - Startup bench: 0.99999 at every corner and both ramps. Fixed.
    * - BR-19
      - The application circuit did not name the inductor tolerance that the typical
        held figure needs.
@@ -376,7 +377,7 @@ whole of them.
        the layout script as well as the schematic. The hysteresis fault's entry in
        signoff/comparator.toml builds the layout, and ``make dead-reference`` builds the
        copy's layouts and checks LVS of the faulted reference.
-     - Faults check of signoff/comparator.toml: @HYSTFAULT@. make dead-reference: LVS
+     - Faults check of signoff/comparator.toml: caught, 1 of 1, with hyst_mv 1.4, 2.1 and 0.3 mV at tt, ss_cold and ff_hot. make dead-reference: LVS
        matches, quiescent and loop print iref_na near 7e-5 nA and no figure. Fixed.
    * - AR-4
      - A block configuration that lists only its own layout simulates the other blocks'
@@ -384,10 +385,10 @@ whole of them.
      - medium
      - Every configuration lists every drawn block that its bench holds, with its layout.
        switch.toml lists all five.
-     - signoff/switch.toml: function_typical @FUNCTYP@ us at tt. Fixed.
+     - signoff/switch.toml: function_typical 2.11 us at tt. Fixed.
    * - AR-5
      - Run one after another, the configurations would take CI to about 38 minutes.
      - medium
      - ``make signoff`` runs the configurations side by side, the whole IP's on six cores
        and each block's on one, and ``make cputime`` totals each configuration.
-     - CI time in the README. @CITIME@
+     - CI time in the README. The clean-clone run took 27 minutes on 8 cores. Fixed.

@@ -342,6 +342,31 @@ Threshold bench eighteen times slower on the extracted divider
    names KLU in its options; no bench uses .noise, which KLU breaks. Shown by the
    threshold bench at every corner and a 3 ms run at tt with each solver, extracted.
 
+Function run three times longer on the segmented resistors
+   With the PTAT resistors drawn as 131 and 30 straight segments, each its own device with
+   its own body node in the extraction, the function run at ss_cold passed 27 minutes
+   against about 10 before, because every 10 ps step evaluated some 160 resistor
+   devices. Both resistors are now a few identical bent units, ten in the threshold
+   generator and six in the reference, with the same resistance within 0.01 %, and the
+   threshold generator's extraction fell from 169 devices and 1,229 capacitors to 48 and
+   176. The function run at ss_cold then took 596 s. Shown by the function bench in the
+   work tree and in the clean-clone run, extracted.
+
+Time step too small at pg edges on the extracted detector
+   One ss_cold mismatch sample of the threshold bench stopped at the rising pg edge, and
+   the model's detector deck at tt at a pg edge on its 1 nF store, each with a time step
+   too small on vstore. With the default absolute tolerances of 1 pA and 1 uV the
+   nanoamp branches were solved coarsely. Every configuration now sets abstol 1e-14 and
+   vntol 1e-7, which ran the failing sample through at the same speed, and the model's
+   detector deck has a 10 nF store. Shown by the threshold bench at ss_cold, sample 12,
+   and the model bench at tt, extracted.
+
+Rising threshold spread over its limit once extracted
+   pg_rise_sigma read 30.13 mV on the extracted blocks against 30 mV, where the same 30
+   samples on the schematics read 20.2 mV. Two attempts with a four times larger
+   threshold mirror are recorded in doc/attempts and neither is kept, so the row is
+   listed. Shown by the threshold bench at ss_cold with 30 samples, extracted.
+
 Held current lost under the no-fill markers
    With the kit's no-fill markers over the multiplier's capacitor rows and rf trunk, the
    extracted wiring fell from 53.6 to 32.3 fF (rf to the substrate from 7.7 to 4.2 fF),

@@ -23,89 +23,96 @@ L and R for a Q of 40, with one value at every corner.
 
 ## Results
 
-Every figure below is from one `signoff run` of each configuration in signoff/ on a clean
-clone of this tree, at the corner named (tt 27 C, ss_cold ss 0 C, ff_hot ff 70 C). The
-multiplier is extracted from its layout in every bench that holds it (held, net,
-function, stress), and the detector blocks are schematic. RF benches integrate with the
-trapezoidal rule at 10 ps on a carrier pre-warped to the step. Rows that are not met are
-listed in signoff/pending with their reasons.
+Every figure below is from one `.ci/run` on a clean clone of this tree, which runs `signoff
+run` on each configuration in signoff/, at the corner named (tt 27 C, ss_cold ss 0 C,
+ff_hot ff 70 C). Every figure is extracted: each bench simulates the five blocks extracted
+from their layouts, with the top level's estimated wire loads from circuits/lesrec.spice,
+except the model rows, which are the Verilog-A model fitted at the corner. RF benches
+integrate with the trapezoidal rule at 10 ps on a carrier pre-warped to the step. Rows that
+are not met are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| held_current, held at 1.2 V, -25 dBm (extracted) | at least 150 nA | 155.6 | 5.3 | 190.2 | met at tt and ff_hot |
+| held_current, held at 1.2 V, -25 dBm | at least 150 nA | 155.6 | 5.3 | 190.1 | met at tt and ff_hot |
 | held_current_typical (project row), tt alone | at least 150 nA | 155.6 | | | met |
-| held_current_30dbm (stretch, extracted) | at least 40 nA | 1.13 | | | missed |
-| net_current (recorded), held at 1.2 V | | 111.9 | -23.5 | 122.4 (pg high) | recorded |
-| net_at_threshold, held at 1.45 V | above 0 nA | 83.6 | -23.1 | 78.4 | met at tt and ff_hot |
+| held_current_30dbm (stretch) | at least 40 nA | 1.13 | | | missed |
+| net_current (recorded), held at 1.2 V | | 111.9 | -23.5 | 122.3 (pg high) | recorded |
+| net_at_threshold, held at 1.45 V | above 0 nA | 83.6 | -23.1 | 78.3 | met at tt and ff_hot |
 | quiescent at 1.2 V | at most 100 nA | 43.8 | | | met |
-| pg_rise | 1.05 to 1.45 V | 1.210 | 1.257 | 1.175 | met |
-| pg_fall | at least 1.02 V | 1.085 | 1.142 | 1.033 | met |
-| pg_hysteresis | at least 100 mV | 125.1 | 115.1 | 141.8 | met |
-| pg_rise_mismatch, 30 samples | 1.05 to 1.45 V | | 1.218 to 1.312 | | met |
-| pg_rise_sigma, 30 samples | at most 30 mV | | 23.2 | | met |
+| pg_rise | 1.05 to 1.45 V | 1.215 | 1.262 | 1.180 | met |
+| pg_fall | at least 1.02 V | 1.090 | 1.147 | 1.038 | met |
+| pg_hysteresis | at least 100 mV | 125.3 | 115.4 | 142.0 | met |
+| pg_rise_mismatch, 30 samples | 1.05 to 1.45 V | | 1.205 to 1.313 | | met |
+| pg_rise_sigma, 30 samples | at most 30 mV | | 30.13 | | missed |
 | reference_starts, 10 us and 1 ms ramps | at least 1 nA | 7.62 | 5.17 | 13.07 | met |
-| pg_low_below_0v9, same ramps | at most 0.3 V | 0.160 | 0.202 | 0.097 | met |
-| pg_low_creep, 40 ms ramp to 1.1 V | at most 0.3 V | 0.038 | 0.078 | 0.027 | met |
+| reference_settled (project row), same ramps | at least half the settled current | 1.00 | 1.00 | 1.00 | met |
+| pg_low_below_0v9, same ramps | at most 0.3 V | 0.092 | 0.112 | 0.059 | met |
+| pg_low_creep, 40 ms ramp to 1.1 V | at most 0.3 V | 0.025 | 0.046 | 0.027 | met |
 | reference_loop | at most -3 dB | -8.92 | -9.03 | -8.70 | met |
-| function_typical, -20 dBm, 2 pF from 1.0 V | at most 10 us | 2.33 | | | met |
-| function | at most 10 us | 2.33 | 3.84 | 1.76 | met |
-| detector_draw at vstore 2.5 V | at most 150 nA | 84.8 | 62.3 | 121.9 | met |
-| tap_error_fast, 0.3 V/us | within 30 mV | -5.9 | 3.0 | -12.4 | met |
-| tap_error_slow, end of the 1 ms ramp | within 30 mV | | 0.32 | | met |
-| lv_diode_stress, 10 us and 1 ms ramps | at most 1.65 V | 1.088 | 1.275 | 0.865 | met |
-| switch_drop at 10 uA, vstore 1.05 V | at most 50 mV | 23.2 | 29.5 | 19.4 | met |
-| switch_leakage at vstore 2.5 V | at most 1 nA | 0.0006 | 0.00001 | 0.052 | met |
-| model_agreement, model against extracted at 1.2 V, -25 dBm | at most 15 % | 0.76 | 0.40 | 1.56 | met |
-| model_held_current, model at 1.2 V, -25 dBm | at least 150 nA | 154.4 | | | met |
-| charge_time (recorded), model, 10 uF from 0 V at -25 dBm | | 61.2 s | stalls at 0.74 V | 50.7 s | recorded |
+| function_typical, -20 dBm, 2 pF from 1.0 V | at most 10 us | 2.11 | | | met |
+| function | at most 10 us | 2.11 | 3.61 | 1.71 | met |
+| pg_edge_level (project row), function run | at least 1.05 V | 1.569 | 1.558 | 1.469 | met |
+| detector_draw at vstore 2.5 V | at most 150 nA | 85.3 | 62.7 | 122.5 | met |
+| tap_error_fast, 0.3 V/us | within 30 mV | -3.1 | 8.8 | -11.0 | met |
+| tap_error_slow, 1.0 to 1.45 V on the 1 ms ramp | within 30 mV | | -17.4 | | met |
+| lv_diode_stress, 10 us and 1 ms ramps | at most 1.5 V | 1.088 | 1.275 | 0.865 | met |
+| switch_drop at 10 uA, vstore 1.05 V | at most 50 mV | 21.9 | 27.9 | 18.3 | met |
+| switch_leakage at vstore 2.5 V | at most 1 nA | 0.0006 | 0.00002 | 0.052 | met |
+| switch_reverse (recorded), vload 0.3 V above a 1.0 V store | | 44.2 | 2.4 | 763.9 | recorded |
+| model_agreement, model against extracted at 1.2 V, -25 dBm | at most 15 % | 0.66 | 12.49 | 3.62 | met |
+| model_held_current, model at 1.2 V, -25 dBm | at least 150 nA | 156.6 | | | met |
+| charge_time (recorded), model, 10 uF from 0 V at -25 dBm | | 60.6 s | stalls at 1.01 V | 53.4 s | recorded |
+
+The four drawn detector blocks pass their own configurations: signoff/reference.toml
+(reference_starts), threshold.toml (pg_rise), comparator.toml (pg_hysteresis, with the
+planted hysteresis fault caught) and switch.toml (function_typical, 2.11 us, on all five
+blocks) each end in SIGNOFF PASS with DRC, LVS and extraction.
 
 The held current at tt is the design's principal figure and its principal risk. The
-inductor has one value, 110.7 nH, tuned to the extracted multiplier at tt, and at
-ss_cold the diode drop rises by about 90 mV while Ck moves away from it, so the held
-current collapses there. The extracted wire capacitors do not follow the capacitor
-corner, so the ff_hot figure reads optimistic: `make scaled-wires` gives 16.1 nA at
-ff_hot and 0.165 nA at ss_cold with the wire capacitors scaled by 0.9 and 1.1.
-doc/attempts/held_current_analysis.rst gives the bound and the sweep behind these
-figures.
+inductor has one value, 110.7 nH, tuned to the extracted multiplier at tt, and the typical
+figure holds only within about 0.7 % of it. At ss_cold the diode drop rises by about 90 mV
+while Ck moves away from the inductor, so the held current collapses there. The extracted
+wire capacitors do not follow the capacitor corner, so the ff_hot figure reads optimistic:
+`make scaled-wires` gives 16.1 nA at ff_hot and 0.165 nA at ss_cold with the wire
+capacitors scaled by 0.9 and 1.1. doc/attempts/held_current_analysis.rst gives the bound
+and the sweep behind these figures. pg_rise_sigma misses by 0.13 mV on the extracted
+blocks, with two recorded attempts in doc/attempts.
 
 The model (model/, Verilog-A compiled by OpenVAF) is fitted at each corner by the model
-bench from the extracted multiplier's held runs at other storage levels and input powers,
-never at the judged point, and from a slow run of the schematic detector. Its rf form,
-run with the carrier and the bench's inductor, and its envelope form agree within 0.002 %.
-The envelope form and the detector model charge 10 uF from 0 V at -25 dBm in 61.2 s at tt
-and 50.7 s at ff_hot. At ss_cold the storage node stalls at 0.74 V, where the multiplier's
-current meets the detector's draw, so no charge time is printed there.
-doc/datasheet.rst is the integrator's reference, with the model's constants and the main
-curves.
+bench from the extracted multiplier's held runs over the range it is used for, never at the
+judged point, and from a slow run of the extracted detector. Its rf form, run with the
+carrier and the bench's inductor, and its envelope form agree within 0.002 %. `make
+model-range` compares it with the transistors at thirteen points off its fit
+(doc/model_range.rst, worst -6.5 %, 15.5 % and -6.3 % at tt, ss_cold and ff_hot). At
+ss_cold the storage node stalls at 1.01 V, where the multiplier's current meets the
+detector's draw, so no charge time is printed there. doc/datasheet.rst is the integrator's
+reference, with the blocks' areas, the model's constants and the main curves.
 
-The drawn multiplier (layout/multiplier.py, picture in doc/multiplier_layout.png) is
-1840.6 um2 and carries 53.6 fF of extracted wiring capacitance. It passes the kit's DRC,
-LVS against circuits/multiplier.spice and extraction in signoff/multiplier.toml, whose
-held row reads the same figures as above. The planted missing via is caught by LVS, the
-planted hysteresis fault by pg_hysteresis at every corner, and the planted coupling
-capacitor on gnd (in the schematic and the layout script alike, so LVS still matches) by
-held_current_typical and by model_held_current at tt, since the model is refitted
-from the faulted multiplier.
+Every block is drawn by a short klayout.db script in layout/, with pictures in doc/. The
+planted missing via is caught by LVS, the planted hysteresis fault (schematic and layout
+script alike) by pg_hysteresis at every corner, and the planted coupling capacitor on gnd
+(likewise) by held_current_typical and by model_held_current at tt.
 
-The sign-off run that made these figures took 21 minutes on 8 cores from a clean clone,
-the faults checks included. The run time of each bench, each run on one core, is from
-`make cputime` after that run.
+The clean-clone `.ci/run` that made these figures took 27 minutes on 8 cores, with the
+configurations side by side. The run time of each bench, each run on one core, is from
+`make cputime` after that run. The other configurations took 496 s (comparator, with its
+fault), 224 s (multiplier), 267 s (reference), 462 s (switch) and 462 s (threshold).
 
 | Bench | Runs | Total (s) | Longest (s) | Longest run |
 |---|---|---|---|---|
-| threshold | 33 | 1913 | 68 | ss_cold, one of 30 mismatch samples |
-| function | 3 | 1221 | 570 | ss_cold, closing at 3.84 us |
-| stress | 6 | 975 | 224 | ss_cold, 1 ms ramp |
-| net | 6 | 907 | 262 | ff_hot, run twice because 1.2 V is above its rising threshold |
-| model | 3 | 759 | 268 | ss_cold, seven held runs, the detector run and the model runs |
-| held | 4 | 131 | 34 | tt, -30 dBm |
-| loop | 3 | 103 | 37 | ss_cold |
-| tap | 4 | 69 | 19 | ss_cold, 1 ms ramp |
-| startup | 6 | 65 | 18 | ss_cold, 1 ms ramp |
-| creep | 3 | 53 | 19 | ss_cold |
-| draw | 3 | 10 | 4 | tt |
-| quiescent | 1 | 5 | 5 | tt |
-| switchload | 3 | 1 | 1 | ss_cold |
+| threshold | 33 | 2425 | 106 | tt |
+| stress | 6 | 1224 | 303 | ff_hot, 1 ms ramp |
+| function | 3 | 1210 | 596 | ss_cold, closing at 3.61 us |
+| net | 6 | 1180 | 388 | ff_hot, run twice because 1.2 V is above its rising threshold |
+| model | 3 | 806 | 272 | ss_cold, ten held runs, the detector run and the model runs |
+| held | 4 | 155 | 46 | tt, -30 dBm |
+| startup | 6 | 86 | 21 | tt, 1 ms ramp |
+| loop | 3 | 85 | 29 | tt |
+| tap | 4 | 79 | 20 | ss_cold, 1 ms ramp |
+| creep | 3 | 60 | 20 | tt |
+| draw | 3 | 12 | 4 | ss_cold |
+| quiescent | 1 | 4 | 4 | tt |
+| switchload | 3 | 3 | 1 | ss_cold |
 
 ## Use
 
