@@ -75,8 +75,9 @@ extraction of each block.
      - 10826.9 um2
      - 974.0 fF, most of it on the resistor bodies
      - the three divider diodes side by side with a dummy at each end, each in its own
-       n-well, their MIMs beside them, the mirror units interleaved, both PTAT sections as
-       ten identical bent units, six above the sense tap and four below
+       n-well, their MIMs beside them, the mirror units interleaved at 2.3 by 10 um, four
+       times the reference's unit area, both PTAT sections as ten identical bent units,
+       six above the sense tap and four below
    * - comparator
      - 619.2 um2
      - 55.4 fF
@@ -468,15 +469,6 @@ net_at_threshold misses at ss_cold for the same reason: the multiplier gives a f
 at 1.45 V and -25 dBm there, below the detector's draw of about 27 nA. The model's charge run
 shows the consequence. At ss_cold and -25 dBm a 10 uF storage node stalls at 1.01 V, where the
 multiplier's current meets the detector's draw, and never reaches power-good.
-
-pg_rise_sigma misses at ss_cold by 0.13 mV: 30.13 mV over the 30 fixed-seed samples with
-the blocks extracted, where the same samples on the schematics gave 20.2 mV. By the kit's
-mismatch figures the largest share is the threshold generator's PMOS mirror against the
-reference's. Two recorded attempts (doc/attempts/pg_rise_sigma_1.rst and _2.rst) made those
-units four times larger: the spread fell to 21 mV, but the thresholds moved 63 mV down with
-the same W/L, and with the width that keeps the current the ss_cold threshold run stopped at
-the falling pg edge. Every sample's rising threshold lies inside 1.05 to 1.45 V
-(pg_rise_mismatch, 1.205 to 1.313 V).
 
 The stretch row held_current_30dbm misses at tt (1.13 nA), because at -30 dBm the rf
 amplitude stays near 0.4 V and the ten stages cannot reach 1.2 V with current to spare.
