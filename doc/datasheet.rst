@@ -72,8 +72,8 @@ extraction of each block.
      - PMOS mirror units and the NMOS diode and pair units interleaved with dummies at the row
        ends, the PTAT resistor as six identical bent units
    * - threshold
-     - 10826.9 um2
-     - 974.0 fF, most of it on the resistor bodies
+     - 11690.8 um2
+     - 994.3 fF, most of it on the resistor bodies
      - the three divider diodes side by side with a dummy at each end, each in its own
        n-well, their MIMs beside them, the mirror units interleaved at 2.3 by 10 um, four
        times the reference's unit area, both PTAT sections as ten identical bent units,
@@ -88,7 +88,7 @@ extraction of each block.
      - the pass device as four fingers in one n-well with its tie around it, the 8 fF pg hold
        capacitor beside the driver
 
-The detector is 15385 um2, about two thirds of it the threshold generator's PTAT resistor. Each
+The detector is 16249 um2, more than half of it the threshold generator's PTAT resistor. Each
 block's MIMs and the multiplier's rf trunk carry the kit's no-fill markers in the copies
 that go to the chip (``make nofill``). signoff's extraction cannot take those markers, so
 the signed-off GDS has none. The extraction has no n-well junction capacitance. Every well
