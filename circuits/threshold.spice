@@ -33,16 +33,12 @@ XC_MIDDLE lower vsense cap_cmim w=5.7u l=5.7u                      ; 50 fF, the 
 XC_BOTTOM lower gnd cap_cmim w=5u l=5u                             ; 38 fF
 
 * reference level
-* The mirror is two series pairs of units in parallel, as in the reference,
-* and the diode is large, because both set the threshold directly. The units
-* here, and every other unit on pbias in this block, have about four times the
-* reference unit's area, which halves the mirror's share of the threshold's
-* mismatch. A 2 by 10 um unit carries 12 % less than the 1 by 5 um one in this
-* model, so they are 2.3 um wide, which keeps each branch's current within 1 %.
-XMP_REF1 ref1 pbias vstore vstore sg13_hv_pmos w=2.3u l=10u
-XMP_REF2 vref pbias ref1 vstore sg13_hv_pmos w=2.3u l=10u
-XMP_REF3 ref2 pbias vstore vstore sg13_hv_pmos w=2.3u l=10u
-XMP_REF4 vref pbias ref2 vstore sg13_hv_pmos w=2.3u l=10u
+* The mirror is two series pairs of unit devices in parallel, as in the
+* reference, and the diode is large, because both set the threshold directly.
+XMP_REF1 ref1 pbias vstore vstore sg13_hv_pmos w=1u l=5u
+XMP_REF2 vref pbias ref1 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF3 ref2 pbias vstore vstore sg13_hv_pmos w=1u l=5u
+XMP_REF4 vref pbias ref2 vstore sg13_hv_pmos w=1u l=5u
 
 * PTAT resistor
 * Ten identical bent units in series, as drawn, six above sense and four below.
@@ -68,7 +64,7 @@ XMN_DIODE2 diode diode diode1 gnd sg13_hv_nmos w=4u l=10u
 * the unit source only once that drop exceeds nVt ln 4, about a third of its
 * settled value, so ready tracks an absolute current and not a ratio of two
 * starved ones.
-XMP_SENSE starved pbias vstore vstore sg13_hv_pmos w=2.3u l=10u
+XMP_SENSE starved pbias vstore vstore sg13_hv_pmos w=1u l=5u
 XMN_SENSE1 sense1 sense gnd gnd sg13_hv_nmos w=1u l=10u
 XMN_SENSE2 starved sense sense1 gnd sg13_hv_nmos w=1u l=10u
 
@@ -77,10 +73,10 @@ XMN_SENSE2 starved sense sense1 gnd sg13_hv_nmos w=1u l=10u
 * until the reference runs, and starved, fed four times harder, wins the race
 * while the reference is still weak. The leakage of MN_BLEED holds ready low
 * while nothing flows.
-XMP_READY1 ready1 pbias vstore vstore sg13_hv_pmos w=2.3u l=10u
-XMP_READY2 ready2 pbias ready1 vstore sg13_hv_pmos w=2.3u l=10u
-XMP_READY3 ready3 pbias ready2 vstore sg13_hv_pmos w=2.3u l=10u
-XMP_READY4 ready pbias ready3 vstore sg13_hv_pmos w=2.3u l=10u
+XMP_READY1 ready1 pbias vstore vstore sg13_hv_pmos w=1u l=5u
+XMP_READY2 ready2 pbias ready1 vstore sg13_hv_pmos w=1u l=5u
+XMP_READY3 ready3 pbias ready2 vstore sg13_hv_pmos w=1u l=5u
+XMP_READY4 ready pbias ready3 vstore sg13_hv_pmos w=1u l=5u
 XMN_READY ready starved gnd gnd sg13_hv_nmos w=1u l=1u
 XMN_BLEED ready gnd gnd gnd sg13_hv_nmos w=2u l=0.45u
 .ends threshold

@@ -72,11 +72,11 @@ extraction of each block.
      - PMOS mirror units and the NMOS diode and pair units interleaved with dummies at the row
        ends, the PTAT resistor as six identical bent units
    * - threshold
-     - 11690.8 um2
-     - 994.3 fF, most of it on the resistor bodies
+     - 10826.9 um2
+     - 974.0 fF, most of it on the resistor bodies
      - the three divider diodes side by side with a dummy at each end, each in its own
-       n-well, their MIMs beside them, the mirror units interleaved at 2.3 by 10 um, four
-       times the reference's unit area, both PTAT sections as ten identical bent units,
+       n-well, their MIMs beside them, the mirror units interleaved, both PTAT sections as
+       ten identical bent units,
        six above the sense tap and four below
    * - comparator
      - 619.2 um2
@@ -88,7 +88,7 @@ extraction of each block.
      - the pass device as four fingers in one n-well with its tie around it, the 8 fF pg hold
        capacitor beside the driver
 
-The detector is 16249 um2, more than half of it the threshold generator's PTAT resistor. Each
+The detector is 15385 um2, more than half of it the threshold generator's PTAT resistor. Each
 block's MIMs and the multiplier's rf trunk carry the kit's no-fill markers in the copies
 that go to the chip (``make nofill``). signoff's extraction cannot take those markers, so
 the signed-off GDS has none. The extraction has no n-well junction capacitance. Every well
@@ -469,6 +469,14 @@ net_at_threshold misses at ss_cold for the same reason: the multiplier gives a f
 at 1.45 V and -25 dBm there, below the detector's draw of about 27 nA. The model's charge run
 shows the consequence. At ss_cold and -25 dBm a 10 uF storage node stalls at 1.01 V, where the
 multiplier's current meets the detector's draw, and never reaches power-good.
+
+pg_rise_sigma misses at ss_cold by 0.13 mV: 30.13 mV over the 30 fixed-seed samples with
+the blocks extracted, where the same samples on the schematics gave 20.2 mV. By the kit's
+mismatch figures the largest share is the threshold generator's PMOS mirror against the
+reference's. Three recorded attempts (doc/attempts/pg_rise_sigma_1.rst to _3.rst) made
+those units four times larger. At 2.3 by 10 um the spread fell to 23.9 mV, but the draw
+bench then stopped at a pg edge, so none is kept. Every sample's rising threshold lies
+inside 1.05 to 1.45 V (pg_rise_mismatch, 1.205 to 1.313 V).
 
 The stretch row held_current_30dbm misses at tt (1.13 nA), because at -30 dBm the rf
 amplitude stays near 0.4 V and the ten stages cannot reach 1.2 V with current to spare.

@@ -364,12 +364,11 @@ Time step too small at pg edges on the extracted detector
 Rising threshold spread over its limit once extracted
    pg_rise_sigma read 30.13 mV on the extracted blocks against 30 mV, where the same 30
    samples on the schematics read 20.2 mV. By the kit's mismatch figures the largest
-   share was the threshold generator's four-unit PMOS mirror against the reference's.
-   Every hv PMOS on pbias in the threshold generator is now four times larger, 2.3 by
-   10 um, a width that keeps each branch's current, and the spread reads 23.9 mV. The
-   two attempts before it, at 2 um (thresholds 63 mV low) and 2.28 um (the ss_cold run
-   stopped at a pg edge), are recorded in doc/attempts. Shown by the threshold bench at
-   ss_cold with 30 samples, extracted.
+   share is the threshold generator's four-unit PMOS mirror against the reference's.
+   Three attempts made every hv PMOS on pbias in the threshold generator four times
+   larger (doc/attempts). At 2.3 by 10 um the spread read 23.9 mV, but the draw bench
+   then stopped at a pg edge, so none is kept and the row is listed. Shown by the
+   threshold bench at ss_cold with 30 samples and a clean-clone run, extracted.
 
 Held current lost under the no-fill markers
    With the kit's no-fill markers over the multiplier's capacitor rows and rf trunk, the

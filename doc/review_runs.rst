@@ -32,7 +32,7 @@ Reference without start-up
 ``make dead-reference`` applies tests/faults/dead_reference.patch to a copy, which
 removes the reference's start-up in its schematic and its layout script alike, builds the
 copy's layouts, checks LVS of the faulted reference, and runs quiescent and loop at tt on
-the extracted blocks. LVS matched, quiescent printed iref_na 7.5e-5 nA and loop 6.7e-5 nA,
+the extracted blocks. LVS matched, quiescent printed iref_na 7.0e-5 nA and loop 6.7e-5 nA,
 and neither printed its figure (iq_na, peak_gain_db), as intended. The same benches on the
 unfaulted tree print 43.77 nA and -8.92 dB.
 

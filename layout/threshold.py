@@ -49,15 +49,12 @@ GROUND_STRAP_X = 47.9
 
 # hv PMOS group over the hv NMOS group
 PMOS_X = 50.5
-HV_WIDTH = 2.3
-HV_LENGTH = 10.0
-HV_PITCH = HV_LENGTH + 0.38         # series units share their inner diffusion
-HV_ROW = HV_WIDTH + 0.36            # rows share their gate columns, their poly just touching
-HV_MIDDLE = HV_WIDTH / 2
+HV_PITCH = 5.38             # series units share their inner diffusion
+HV_ROW = 1.36               # rows share their gate columns, their poly just touching
 PAIR_A_Y = 111.3
 PAIR_B_Y = PAIR_A_Y + HV_ROW
 READY_Y = PAIR_A_Y + 2 * HV_ROW
-PMOS_RAIL_Y = READY_Y + HV_WIDTH + 1.2
+PMOS_RAIL_Y = READY_Y + 2.2
 NMOS_X = 63.0
 NMOS_PITCH = 10.38
 SENSE_Y = 104.2
@@ -197,43 +194,35 @@ stack("Metal3", "Metal5", GROUND_STRAP_X, GROUND_TRACK)
 # vstore, and then MP_SENSE to starved, so each column holds one unit of each pair.
 for row_y, units in ((PAIR_A_Y, 2), (PAIR_B_Y, 3), (READY_Y, 4)):
     for unit in range(units):
-        place("pmosHV", {"w": f"{HV_WIDTH}u", "l": f"{HV_LENGTH}u", "ng": "1"}, PMOS_X + unit * HV_PITCH, row_y)
+        place("pmosHV", {"w": "1u", "l": "5u", "ng": "1"}, PMOS_X + unit * HV_PITCH, row_y)
 taps = (PMOS_X - 1.4, PMOS_X + 4 * HV_PITCH + 0.7)
 for tap_x in taps:
-    place("ntap1", {"w": "1u", "l": f"{READY_Y + HV_WIDTH - PAIR_A_Y:.2f}u"}, tap_x, PAIR_A_Y)
+    place("ntap1", {"w": "1u", "l": f"{READY_Y + 1.0 - PAIR_A_Y:.2f}u"}, tap_x, PAIR_A_Y)
 pmos_left, pmos_right = taps[0] - 0.62, taps[1] + 1.62
-box("NWell", pmos_left, PAIR_A_Y - 0.62, pmos_right, READY_Y + HV_WIDTH + 0.62)
-box("ThickGateOx", pmos_left, DIODE_Y + 4.4, pmos_right, READY_Y + HV_WIDTH + 0.62)   # one oxide with the NMOS group's (TGO.e)
-
-# middle tie beside pair A, since the rows' middle lies over 20 um from both end ties (LU.a)
-middle_tap_x = PMOS_X + 2 * HV_PITCH + 0.7
-place("ntap1", {"w": "1u", "l": "1u"}, middle_tap_x, PAIR_A_Y)
+box("NWell", pmos_left, PAIR_A_Y - 0.62, pmos_right, READY_Y + 1.62)
+box("ThickGateOx", pmos_left, DIODE_Y + 4.4, pmos_right, READY_Y + 1.62)   # one oxide with the NMOS group's (TGO.e)
 
 # pbias: one poly bar over the gate columns
-pbias_y = READY_Y + HV_WIDTH + 0.33
-box("GatPoly", PMOS_X + 0.34, pbias_y - 0.15, PMOS_X + 3 * HV_PITCH + HV_LENGTH + 0.34, pbias_y + 0.15)
+box("GatPoly", PMOS_X + 0.34, READY_Y + 1.18, PMOS_X + 3 * HV_PITCH + 5.34, READY_Y + 1.48)
 pbias_x = PMOS_X + 2 * HV_PITCH + 2.5
-gate_contact(pbias_x, pbias_y)
-stack("Metal1", "Metal3", pbias_x, pbias_y)
-box("Metal3", pbias_x - 0.145, pbias_y, pbias_x + 0.145, PMOS_RAIL_Y + 0.8)
+gate_contact(pbias_x, READY_Y + 1.33)
+stack("Metal1", "Metal3", pbias_x, READY_Y + 1.33)
+box("Metal3", pbias_x - 0.145, READY_Y + 1.33, pbias_x + 0.145, PMOS_RAIL_Y + 0.8)
 label("Metal3", "pbias", pbias_x, PMOS_RAIL_Y + 0.6)
 
 # nbias passes the block by
 box("Metal3", pbias_x + 1.0, PMOS_RAIL_Y, pbias_x + 1.3, PMOS_RAIL_Y + 0.8)
 label("Metal3", "nbias", pbias_x + 1.15, PMOS_RAIL_Y + 0.6)
 
-# vstore: the three taps, the sources at the left, REF3's source in pair B, and down to the track
+# vstore: both taps, the sources at the left, REF3's source in pair B, and down to the track
 for tap_x in taps:
-    box("Metal1", tap_x + 0.08, READY_Y + HV_MIDDLE, tap_x + 0.92, PMOS_RAIL_Y + 0.1)
+    box("Metal1", tap_x + 0.08, READY_Y + 0.5, tap_x + 0.92, PMOS_RAIL_Y + 0.1)
     via("Metal1", "Metal2", tap_x + 0.5, PMOS_RAIL_Y)
 for row_y in (PAIR_A_Y, READY_Y):
-    box("Metal1", PMOS_X - 0.48, row_y + HV_MIDDLE - 0.15, PMOS_X + 0.23, row_y + HV_MIDDLE + 0.15)
-via("Metal1", "Metal2", hv_strip(2), PAIR_B_Y + HV_MIDDLE)
-box("Metal2", hv_strip(2) - 0.145, PAIR_B_Y + HV_MIDDLE, hv_strip(2) + 0.145, PMOS_RAIL_Y)
+    box("Metal1", PMOS_X - 0.48, row_y + 0.35, PMOS_X + 0.23, row_y + 0.65)
+via("Metal1", "Metal2", hv_strip(2), PAIR_B_Y + 0.5)
+box("Metal2", hv_strip(2) - 0.145, PAIR_B_Y + 0.5, hv_strip(2) + 0.145, PMOS_RAIL_Y)
 box("Metal2", taps[0] + 0.3, PMOS_RAIL_Y - 0.1, taps[1] + 0.7, PMOS_RAIL_Y + 0.1)
-middle_tap_centre = middle_tap_x + 0.5
-via("Metal1", "Metal2", middle_tap_centre, PAIR_A_Y + 0.5)
-box("Metal2", middle_tap_centre - 0.145, PAIR_A_Y + 0.5, middle_tap_centre + 0.145, PMOS_RAIL_Y)
 vstore_x = taps[0] + 0.5
 stack("Metal1", "Metal3", vstore_x, PAIR_A_Y + 0.3)
 box("Metal3", gaps[0], VSTORE_TRACK - 0.15, vstore_x + 0.145, VSTORE_TRACK + 0.15)
@@ -242,8 +231,8 @@ label("Metal3", "vstore", vstore_x, BAND_Y)
 
 # vref: pair B's drain down past pair A, pair A's drain below, down the group's side to the field's first segment
 vref_x = hv_strip(0)
-via("Metal1", "Metal2", vref_x, PAIR_B_Y + HV_MIDDLE)
-box("Metal2", vref_x - 0.145, BAND_Y + 0.5, vref_x + 0.145, PAIR_B_Y + HV_MIDDLE)
+via("Metal1", "Metal2", vref_x, PAIR_B_Y + 0.5)
+box("Metal2", vref_x - 0.145, BAND_Y + 0.5, vref_x + 0.145, PAIR_B_Y + 0.5)
 box("Metal1", hv_strip(2) - 0.08, PAIR_A_Y - 0.7, hv_strip(2) + 0.08, PAIR_A_Y + 0.1)
 via("Metal1", "Metal2", hv_strip(2), PAIR_A_Y - 0.6)
 box("Metal2", vref_x, PAIR_A_Y - 0.7, hv_strip(2), PAIR_A_Y - 0.5)
@@ -255,10 +244,9 @@ stack("Metal1", "Metal4", 0.25, HEAD_TOP)
 label("Metal2", "vref", vref_x, BAND_Y + 2.0)
 
 # starved: MP_SENSE's drain over on Metal4 to MN_SENSE2's drain and MN_READY's gate
-starved_y = PAIR_B_Y + HV_MIDDLE
-stack("Metal1", "Metal4", hv_strip(3), starved_y)
-box("Metal4", hv_strip(3), starved_y - 0.15, nmos_strip(2) + 0.15, starved_y + 0.15)
-box("Metal4", nmos_strip(2) - 0.15, SENSE_Y + 0.5, nmos_strip(2) + 0.15, starved_y + 0.15)
+stack("Metal1", "Metal4", hv_strip(3), PAIR_B_Y + 0.5)
+box("Metal4", hv_strip(3), PAIR_B_Y + 0.35, nmos_strip(2) + 0.15, PAIR_B_Y + 0.65)
+box("Metal4", nmos_strip(2) - 0.15, SENSE_Y + 0.5, nmos_strip(2) + 0.15, PAIR_B_Y + 0.65)
 stack("Metal1", "Metal4", nmos_strip(2), SENSE_Y + 0.5)
 
 # hv NMOS rows
@@ -317,11 +305,10 @@ for strip in (ready_left, ready_right):
     via("Metal1", "Metal2", strip, SENSE_Y + 0.5)
 box("Metal2", ready_left, SENSE_Y + 0.4, ready_right, SENSE_Y + 0.6)
 via("Metal2", "Metal3", ready_right, SENSE_Y + 0.5)
-ready_y = READY_Y + HV_MIDDLE
-stack("Metal1", "Metal3", hv_strip(4), ready_y)
-box("Metal3", hv_strip(4), ready_y - 0.15, ready_right - 0.145, ready_y + 0.15)
-box("Metal3", ready_right - 0.145, SENSE_Y + 0.5, ready_right + 0.145, ready_y + 0.15)
-label("Metal3", "ready", ready_right, ready_y)
+stack("Metal1", "Metal3", hv_strip(4), READY_Y + 0.5)
+box("Metal3", hv_strip(4), READY_Y + 0.35, ready_right + 0.145, READY_Y + 0.65)
+box("Metal3", ready_right - 0.145, SENSE_Y + 0.5, ready_right + 0.145, READY_Y + 0.65)
+label("Metal3", "ready", ready_right, READY_Y + 0.5)
 
 # gnd of the ready devices: MN_READY's right strip, MN_BLEED's left strip and gate, the tie
 bleed_gate_x = bleed_x + 0.565
