@@ -76,7 +76,7 @@ wire capacitors do not follow the capacitor corner, so the ff_hot figure reads o
 `make scaled-wires` gives 16.1 nA at ff_hot and 0.165 nA at ss_cold with the wire
 capacitors scaled by 0.9 and 1.1. doc/attempts/held_current_analysis.rst gives the bound
 and the sweep behind these figures. pg_rise_sigma misses by 0.13 mV on the extracted
-blocks, with two recorded attempts in doc/attempts.
+blocks, with three recorded attempts in doc/attempts.
 
 The model (model/, Verilog-A compiled by OpenVAF) is fitted at each corner by the model
 bench from the extracted multiplier's held runs over the range it is used for, never at the
