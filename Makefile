@@ -37,8 +37,9 @@ nofill: $(DRAWN:%=build/nofill/%.gds)
 	  python3 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/nofill/$$block.gds \
 	    --topcell=$$block --antenna --mp=1 --density_thr=1 --run_dir=build/nofill/drc_$$block \
 	    > build/nofill/drc_$$block.log 2>&1; \
-	  echo "$$block: $$(grep -o "Violated rules are.*" build/nofill/drc_$$block.log || echo no violation)"; \
-	done
+	  if ! grep -q "Total DRC Run time" build/nofill/drc_$$block.log; then echo "$$block: the kit's DRC did not finish"; status=1; \
+	  else echo "$$block: $$(grep -o "Violated rules are.*" build/nofill/drc_$$block.log || echo no violation)"; fi; \
+	done; exit $$status
 
 build/nofill/%.gds: layout/%.py layout/draw.py
 	mkdir -p build/tmp/nofill_$* build/nofill
