@@ -7,6 +7,10 @@ power-good during a slow storage creep from 0 to 1.1 V
 .param tcreep=40m
 .csparam creep={tcreep}
 
+* largest step away from the edges
+.param tmax=20u
+.csparam t_max={tmax}
+
 * slow storage ramp
 * An empty 10 uF store charged at -25 dBm passes 0.6 V at about 15 mV/s, far
 * slower than any ramp here, so the deck ramps only as slowly as run time allows.
@@ -14,9 +18,9 @@ VSUPPLY supply 0 pwl(0 0 {tcreep} 1.1)
 RSUPPLY supply vstore 1k
 
 * storage capacitor
-* A small store, far below the application's, keeps the ramp shape and spares
-* ngspice the NaN that an unloaded vstore meets at fast pg and ready edges.
-CSTORE vstore 0 1n
+* Behind 1 kOhm, 1 nF follows the 40 ms creep within 1 us.
+.param cstore=1n
+CSTORE vstore 0 {cstore}
 
 * detector
 xreference vstore 0 pbias nbias reference
@@ -28,10 +32,17 @@ xswitch vstore vload pg 0 switch
 RLOAD vload 0 10Meg
 CLOAD vload 0 0.1p
 
+* time-step guard
+* The kit's compiled PSP103 has no voltage limiting, so the step is bounded
+* while pg or ready switches (benches/edge_guard.va).
+.param tedge=1u
+NGUARD vstore xcomparator.decide xcomparator.pgb pg ready xthreshold.starved xswitch.gate
++ pbias nbias vref xreference.gate xreference.kick edge_guard_model
+.model edge_guard_model edge_guard tedge={tedge}
+
 .control
 save v(vstore) v(pg) v(ready)
-let t_step = creep / 20000
-tran $&t_step $&creep
+tran 1u $&creep 0 $&t_max
 
 * pg while the storage node is below 0.9 V
 let t_at_0v9 = -1

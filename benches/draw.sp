@@ -7,6 +7,10 @@ detector draw against the storage level
 .param vhold=2.5
 .csparam hold={vhold}
 
+* largest step away from the edges
+.param tmax=10u
+.csparam t_max={tmax}
+
 * storage ramp from 0 V in 1 ms, then held
 * The draw is read 2 ms after the ramp from a transient, since a self-biased
 * block can land in a wrong DC solution.
@@ -14,9 +18,9 @@ VSUPPLY supply 0 pwl(0 0 1m {vhold})
 RSUPPLY supply vstore 1k
 
 * storage capacitor
-* With 1 nF the ff_hot run stopped with a time step too small at vstore near
-* 0.8 V during start-up. 10 nF still follows the 1 ms ramp within 10 us.
-CSTORE vstore 0 10n
+* Behind 1 kOhm, 1 nF follows the 1 ms ramp within 1 us.
+.param cstore=1n
+CSTORE vstore 0 {cstore}
 
 * one ammeter for each block supply
 VREFERENCE vstore vstore_reference 0
@@ -37,9 +41,17 @@ CLOAD vload 0 0.1p
 VMETER vstore meter 0
 XMIRROR meter nbias 0 0 sg13_hv_nmos w=1u l=5u
 
+* time-step guard
+* The kit's compiled PSP103 has no voltage limiting, so the step is bounded
+* while pg or ready switches (benches/edge_guard.va).
+.param tedge=1u
+NGUARD vstore xcomparator.decide xcomparator.pgb pg ready xthreshold.starved xswitch.gate
++ pbias nbias vref xreference.gate xreference.kick edge_guard_model
+.model edge_guard_model edge_guard tedge={tedge}
+
 .control
 save i(vreference) i(vthreshold) i(vcomparator) i(vmeter) v(pg)
-tran 1u 3m
+tran 1u 3m 0 $&t_max
 
 * averages over the last 100 us
 let reference_current = -1

@@ -65,6 +65,14 @@ BHALF half 0 v=0.5*v(vstore)
 * trapezoidal, as in the held bench
 .options method=trap
 
+* time-step guard
+* The kit's compiled PSP103 has no voltage limiting, so the step is bounded
+* while pg or ready switches (benches/edge_guard.va).
+.param tedge=1u
+NGUARD vstore xlesrec.xcomparator.decide xlesrec.xcomparator.pgb pg xlesrec.ready xlesrec.xthreshold.starved xlesrec.xswitch.gate
++ xlesrec.pbias xlesrec.nbias xlesrec.vref xlesrec.xreference.gate xlesrec.xreference.kick edge_guard_model
+.model edge_guard_model edge_guard tedge={tedge}
+
 .control
 save v(vstore) v(vload) v(pg) v(closed) v(half) i(vmeter)
 stop when v(closed) > 0

@@ -12,6 +12,17 @@ xreference vstore 0 pbias nbias reference
 VMETER vstore meter 0
 XMIRROR meter nbias 0 0 sg13_hv_nmos w=1u l=5u
 
+* time-step guard
+* The kit's compiled PSP103 has no voltage limiting, so the step is bounded
+* while the reference starts (benches/edge_guard.va).
+.param tedge=1u
+NGUARD vstore 0 0 0 0 0 0 pbias nbias 0 xreference.gate xreference.kick edge_guard_model
+.model edge_guard_model edge_guard tedge={tedge}
+
+* time points in each period
+.param points=40
+.csparam period_points={points}
+
 * test currents, about 3 % of the reference current
 * The first source starts one window before the second and keeps running, so the
 * second window holds the sum of both responses.
@@ -47,7 +58,7 @@ while index < 10
   let t_first = period * ceil(300e-6/period)
   let t_second = t_first + settle + cycles
   let t_stop = t_second + settle + cycles
-  let t_step = period/40
+  let t_step = period/period_points
   alter @iinjn[sin] = [ 0 200p $&frequency $&t_first ]
   alter @iinjp[sin] = [ 0 200p $&frequency $&t_second ]
   tran $&t_step $&t_stop 0 $&t_step

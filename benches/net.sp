@@ -57,6 +57,14 @@ XMIRROR meter xlesrec.nbias 0 0 sg13_hv_nmos w=1u l=5u
 * trapezoidal, as in the held bench
 .options method=trap
 
+* time-step guard
+* The kit's compiled PSP103 has no voltage limiting, so the step is bounded
+* while pg or ready switches (benches/edge_guard.va).
+.param tedge=1u
+NGUARD vstore xlesrec.xcomparator.decide xlesrec.xcomparator.pgb pg xlesrec.ready xlesrec.xthreshold.starved xlesrec.xswitch.gate
++ xlesrec.pbias xlesrec.nbias xlesrec.vref xlesrec.xreference.gate xlesrec.xreference.kick edge_guard_model
+.model edge_guard_model edge_guard tedge={tedge}
+
 .control
 save v(vstore) v(pg) v(xlesrec.vsense) v(xlesrec.vref) i(vhold) i(vmeter)
 let tstop = 2000*period

@@ -7,6 +7,10 @@ quiescent current of the detector at 1.2 V
 * storage ramp from 0 V, slow enough for the start-up, then held below the
 * rising threshold of the typical corner
 .param vhold=1.2
+
+* largest step away from the edges
+.param tmax=10u
+.csparam t_max={tmax}
 VSUPPLY supply 0 pwl(0 0 1m {vhold})
 RSUPPLY supply vstore 1k
 
@@ -17,9 +21,9 @@ RSUPPLY supply vstore 1k
 .ic v(pg)={vhold*pg_init}
 
 * storage capacitor
-* A small store, far below the application's, keeps the ramp shape and spares
-* ngspice the NaN that an unloaded vstore meets at fast pg and ready edges.
-CSTORE vstore 0 1n
+* Behind 1 kOhm, 1 nF follows the 1 ms ramp within 1 us.
+.param cstore=1n
+CSTORE vstore 0 {cstore}
 
 * one ammeter for each block supply
 VREFERENCE vstore vstore_reference 0
@@ -40,9 +44,17 @@ CLOAD vload 0 0.1p
 VMETER vstore meter 0
 XMIRROR meter nbias 0 0 sg13_hv_nmos w=1u l=5u
 
+* time-step guard
+* The kit's compiled PSP103 has no voltage limiting, so the step is bounded
+* while pg or ready switches (benches/edge_guard.va).
+.param tedge=1u
+NGUARD vstore xcomparator.decide xcomparator.pgb pg ready xthreshold.starved xswitch.gate
++ pbias nbias vref xreference.gate xreference.kick edge_guard_model
+.model edge_guard_model edge_guard tedge={tedge}
+
 .control
 save i(vreference) i(vthreshold) i(vcomparator) i(vmeter) v(pg)
-tran 1u 3m
+tran 1u 3m 0 $&t_max
 
 * averages over the last 100 us
 let reference_current = -1

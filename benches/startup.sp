@@ -7,14 +7,18 @@ start-up of the detector on a storage ramp from 0 to 2.5 V
 .param tramp=10u
 .csparam ramp={tramp}
 
+* largest step away from the edges
+.param tmax=1u
+.csparam t_max={tmax}
+
 * storage ramp, then held
 VSUPPLY supply 0 pwl(0 0 {tramp} 2.5)
 RSUPPLY supply vstore 1k
 
 * storage capacitor
-* A small store, far below the application's, keeps the ramp shape and spares
-* ngspice the NaN that an unloaded vstore meets at fast pg and ready edges.
-CSTORE vstore 0 1n
+* Behind 1 kOhm, 1 nF follows the 10 us ramp within 1 us.
+.param cstore=1n
+CSTORE vstore 0 {cstore}
 
 * detector
 xreference vstore 0 pbias nbias reference
@@ -41,11 +45,19 @@ VSETTLED_METER settled_store settled_meter 0
 XSETTLED_MIRROR settled_meter settled_nbias 0 0 sg13_hv_nmos w=1u l=5u
 .ic v(settled_pbias)=1.87 v(settled_nbias)=0.52
 
+* time-step guard
+* The kit's compiled PSP103 has no voltage limiting, so the step is bounded
+* while pg or ready switches (benches/edge_guard.va).
+.param tedge=1u
+NGUARD vstore xcomparator.decide xcomparator.pgb pg ready xthreshold.starved xswitch.gate
++ pbias nbias vref xreference.gate xreference.kick edge_guard_model
+.model edge_guard_model edge_guard tedge={tedge}
+
 .control
 save v(vstore) v(pg) v(ready) v(half) i(vmeter) i(vsettled_meter)
 let t_read = ramp + 500u
 let t_stop = ramp + 520u
-tran 0.1u $&t_stop
+tran 0.1u $&t_stop 0 $&t_max
 
 * pg while the storage node is below 0.9 V
 let t_at_0v9 = -1

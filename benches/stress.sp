@@ -9,7 +9,9 @@ lv diode stress of the multiplier on a storage ramp from 0 to 2.5 V with rf off
 
 .param tramp=10u
 .csparam ramp={tramp}
-.param step=10n
+* largest step away from the edges
+* With rf off nothing drives the tank, so the step follows the storage ramp.
+.param step=0.1u
 .csparam tstep={step}
 
 * antenna present, no carrier
@@ -30,13 +32,19 @@ XIP rf vstore vload pg gnd lesrec
 RLOAD vload gnd 10Meg
 CLOAD vload gnd 0.1p
 
+* time-step guard
+* The kit's compiled PSP103 has no voltage limiting, so the step is bounded
+* while pg or ready switches (benches/edge_guard.va).
+.param tedge=1u
+NGUARD vstore xip.xcomparator.decide xip.xcomparator.pgb pg xip.ready xip.xthreshold.starved xip.xswitch.gate
++ xip.pbias xip.nbias xip.vref xip.xreference.gate xip.xreference.kick edge_guard_model
+.model edge_guard_model edge_guard tedge={tedge}
+
 .control
 save v(vstore) v(xip.xmultiplier.node1) v(xip.xmultiplier.node2) v(xip.xmultiplier.node3)
 + v(xip.xmultiplier.node4) v(xip.xmultiplier.node5) v(xip.xmultiplier.node6)
 + v(xip.xmultiplier.node7) v(xip.xmultiplier.node8) v(xip.xmultiplier.node9)
 let t_stop = ramp + 1m
-* Steps are capped at 10 ns, because longer steps stopped on 'timestep too small' at the rf tank
-* when the detector switched (ss_cold at 64 us, tt at 0.5 ms with a 1 ms ramp).
 tran $&tstep $&t_stop 0 $&tstep
 
 * A run that stopped early gives no figure.

@@ -10,6 +10,10 @@ divider tap against its share of the storage level on a storage ramp
 .param tramp=1.67u
 .csparam ramp_end={1m+tramp}
 
+* largest step, a twenty-thousandth of the run and at most 0.5 us
+.param tmax=0.5u
+.csparam t_max={tmax}
+
 * storage ramp
 * From vstart = 1.0 V the bias first settles for 1 ms. The default ramp is
 * 0.3 V/us, the storage slope of the whole IP at -20 dBm into 2 pF.
@@ -17,10 +21,8 @@ VSUPPLY supply 0 pwl(0 0 200u {vstart} 1m {vstart} {1m+tramp} {vend} {2m+tramp} 
 RSUPPLY supply vstore 1k
 
 * storage capacitor
-* The fast ramp needs a small store to keep its slope. On the slow ramp a 10 pF
-* store stopped with a time step too small at the pg edge at tt, as the threshold
-* bench's did below 100 nF, so the slow row runs with 100 nF. The error is read
-* against vstore itself, so the store moves no figure.
+* Behind 1 kOhm, 10 pF follows the fast ramp within 10 ns, 3 mV at 0.3 V/us, and
+* the slow ramp within 25 uV. The error is read against vstore itself.
 .param cstore=10p
 CSTORE vstore 0 {cstore}
 
@@ -40,13 +42,21 @@ CLOAD vload 0 0.1p
 BERROR error 0 v=1.5*v(vsense)-v(vstore)
 BHALF half 0 v=0.5*v(vstore)
 
+* time-step guard
+* The kit's compiled PSP103 has no voltage limiting, so the step is bounded
+* while pg or ready switches (benches/edge_guard.va).
+.param tedge=1u
+NGUARD vstore xcomparator.decide xcomparator.pgb pg ready xthreshold.starved xswitch.gate
++ pbias nbias vref xreference.gate xreference.kick edge_guard_model
+.model edge_guard_model edge_guard tedge={tedge}
+
 .control
 save v(vstore) v(vsense) v(error) v(pg) v(half)
 let t_step = ramp_end / 20000
-if t_step > 0.5u
-  let t_step = 0.5u
+if t_step > t_max
+  let t_step = t_max
 end
-tran $&t_step $&ramp_end
+tran $&t_step $&ramp_end 0 $&t_step
 
 * error from the bottom of the rising window until pg rises
 * Once pg is high, the hysteresis units switch in and load the tap

@@ -9,6 +9,10 @@ power-good thresholds of the detector on a slow storage triangle
 .param t_window={500/slope}
 .csparam t_stop={430u+2*t_window*1u}
 
+* largest step away from the edges
+.param tmax=20u
+.csparam t_max={tmax}
+
 * storage triangle
 * The supply rises to 0.8 V and then takes 200 us to reach 1.0 V, so the bias has
 * settled before the window. Inside the window the slope is low enough that
@@ -18,11 +22,11 @@ VSUPPLY supply 0 pwl(0 0 10u 0.8 210u 1.0 {210u+t_window*1u} 1.5 {310u+t_window*
 RSUPPLY supply vstore 1k
 
 * storage capacitor
-* With 10 nF here one slow, 0 C mismatch sample stopped with a time step too
-* small at its falling pg edge, and with less, or a step above 0.5 us, ngspice
-* meets a NaN on vstore at fast ready and pg edges. The crossings are read on
-* vstore itself, so the larger store moves no figure.
-CSTORE vstore 0 100n
+* Behind 1 kOhm, 1 nF follows every segment of the triangle within 1 us, and it
+* is ten thousand times the tag's 0.1 pF, so the closing switch moves vstore by
+* 0.01 %. The crossings are read on vstore itself.
+.param cstore=1n
+CSTORE vstore 0 {cstore}
 
 * detector
 xreference vstore 0 pbias nbias reference
@@ -40,6 +44,14 @@ BHALF half 0 v=0.5*v(vstore)
 * falling half of the triangle, for the stop below
 VFALLING falling 0 pwl(0 0 {310u+t_window*1u} 0 {311u+t_window*1u} 1)
 
+* time-step guard
+* The kit's compiled PSP103 has no voltage limiting, so the step is bounded
+* while pg or ready switches (benches/edge_guard.va).
+.param tedge=1u
+NGUARD vstore xcomparator.decide xcomparator.pgb pg ready xthreshold.starved xswitch.gate
++ pbias nbias vref xreference.gate xreference.kick edge_guard_model
+.model edge_guard_model edge_guard tedge={tedge}
+
 .control
 save v(vstore) v(pg) v(half) v(falling)
 
@@ -47,7 +59,7 @@ save v(vstore) v(pg) v(half) v(falling)
 * nothing after it is measured. A comparator without hysteresis oscillates
 * below that point, and ngspice would stop there on a time step too small.
 stop when v(falling) > 0.5 when v(pg) < v(half)
-tran 0.5u $&t_stop
+tran 1u $&t_stop 0 $&t_max
 
 let vrise_at = 0
 let vfall_at = 0

@@ -148,15 +148,13 @@ device("nmosHV", 0.5, 0.45, OUT_X, ROW_A)
 PGB_X = strip(LOGIC_X, 0.45, 0)
 PG_X = strip(OUT_X, 0.45, 1)
 DECIDE_X = gate(LOGIC_X, 0.45, 0)
-READY_X = gate(SERIES_X, 4, 0) - 0.005
+READY_X = gate(SERIES_X, 4, 0)
 OUT_GATE_X = gate(OUT_X, 0.45, 0)
 vertical("Metal1", strip(OUT_X, 0.45, 0), RAIL_CA + 0.25, ROW_A)
 vertical("Metal1", strip(SERIES_X, 4, 0), ROW_A, ROW_A + 0.62)     # M1.d area of the series strip
 
 # ready gate, pmos
-# NAND_READY's pmos stands 5 nm left of the middle of its nmos gate, pgb on the left strip.
-# Centred, its extraction left ngspice with a time step too small at the falling pg edge of
-# the threshold bench at ss_cold, while 5 and 10 nm either way ran clean.
+# NAND_READY's pmos stands over the middle of its nmos gate, pgb on the left strip.
 device("pmosHV", 0.5, 0.45, LOGIC_X, ROW_D)
 device("pmosHV", 2, 0.45, READY_X - 0.565, ROW_D)
 device("pmosHV", 1, 0.45, OUT_X, ROW_D)

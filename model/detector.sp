@@ -8,8 +8,8 @@ detector supply current and power-good thresholds for the model fit
 VSUPPLY supply 0 pwl(0 0 50u 0.2 0.5m 0.2 0.55m 0.4 1m 0.4 1.05m 0.6 1.5m 0.6 1.55m 0.8 2m 0.8
 + 2.05m 1.0 2.5m 1.0 8.5m 1.6 9m 1.6 16m 0.9)
 RSUPPLY supply vstore 1k
-* With 1 nF the extracted detector stopped with a time step too small at a pg edge.
-CSTORE vstore 0 10n
+* Behind 1 kOhm, 1 nF follows the steps within 5 us.
+CSTORE vstore 0 1n
 .ic v(pg)=0
 
 * one ammeter for each block supply
@@ -27,9 +27,17 @@ xswitch vstore vload pg 0 switch
 RLOAD vload 0 10Meg
 CLOAD vload 0 0.1p
 
+* time-step guard
+* The kit's compiled PSP103 has no voltage limiting, so the step is bounded
+* while pg or ready switches (benches/edge_guard.va).
+.param tedge=1u
+NGUARD vstore xcomparator.decide xcomparator.pgb pg ready xthreshold.starved xswitch.gate
++ pbias nbias vref xreference.gate xreference.kick edge_guard_model
+.model edge_guard_model edge_guard tedge={tedge}
+
 .control
 save v(vstore) v(pg) i(vreference) i(vthreshold) i(vcomparator)
-tran 1u 16m
+tran 1u 16m 0 10u
 let draw = i(vreference) + i(vthreshold) + i(vcomparator)
 let half = v(vstore)/2
 
