@@ -2,6 +2,8 @@ import argparse
 import pathlib
 import sys
 
+LEAD = "lesrec"
+
 
 def run_seconds(run_folder, deck="run.sp", log="run.log"):
     deck = run_folder / deck
@@ -46,26 +48,51 @@ def configuration_total(rows):
     return sum(total for _, _, total, _, _ in rows)
 
 
+def two_core_wall_time(totals, lead=LEAD):
+    # make signoff on two cores runs the lead on one core and the others in turn on the other
+    if lead not in totals:
+        raise ValueError(f"no {lead} among the configurations, so no estimate")
+    return max(totals[lead], sum(seconds for name, seconds in totals.items() if name != lead))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="run time of each bench from signoff run folders, "
                                                  "one folder for each configuration")
     parser.add_argument("spec_folders", nargs="+")
     arguments = parser.parse_args(argv)
     status = 0
+    totals = {}
     for spec_folder in arguments.spec_folders:
         configuration = pathlib.Path(spec_folder).resolve().parent.name
         try:
+            if configuration in totals:
+                raise ValueError(f"{configuration} is named twice")
             rows = summary(bench_times(spec_folder))
         except ValueError as error:
             print(f"cputime: {error}", file=sys.stderr)
             status = 1
             continue
-        print(f"{configuration}: {configuration_total(rows):.1f} s in all")
+        totals[configuration] = configuration_total(rows)
+        print(f"{configuration}: {totals[configuration]:.1f} s in all")
         print(f"{'bench':<12} {'runs':>5} {'total_s':>9} {'longest_s':>10}  longest run")
         for bench, count, total, longest, where in rows:
             print(f"{bench:<12} {count:>5} {total:>9.1f} {longest:>10.1f}  {where}")
         print()
-    return status
+
+    # a sum over some of the configurations would read as the whole
+    if status:
+        print("cputime: no sum of all configurations, because one could not be read", file=sys.stderr)
+        return status
+    try:
+        wall = two_core_wall_time(totals)
+    except ValueError as error:
+        print(f"cputime: {error}", file=sys.stderr)
+        return 1
+    print(f"all configurations: {sum(totals.values()):.1f} s in all")
+    print(f"wall time on 2 cores: about {wall:.1f} s")
+    print(f"On 2 cores make signoff runs {LEAD} on one core and the other configurations one at a time on "
+          f"the other, so the wall time is roughly the larger of those two sums of run time.")
+    return 0
 
 
 if __name__ == "__main__":

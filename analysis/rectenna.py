@@ -1,5 +1,7 @@
 import argparse
 import math
+import pathlib
+import re
 import sys
 from dataclasses import dataclass, replace
 
@@ -399,6 +401,36 @@ SCHEMATIC_INDUCTANCE = 112.7e-9
 # built inductor resonates it, because the drawn multiplier replaced the estimated loads.
 EXTRACTED_CK = 38.12e-15
 
+INDUCTOR_NETLIST = pathlib.Path(__file__).resolve().parents[1] / "circuits" / "inductor.spice"
+SPICE_SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([0-9.eE+-]+?)([fpnumFPNUM]?)", text)
+    try:
+        return float(match.group(1)) * SPICE_SCALES.get(match.group(2).lower(), 1.0)
+    except (AttributeError, ValueError):
+        raise ValueError(f"not a SPICE number: {text!r}") from None
+
+
+def built_inductance(path=INDUCTOR_NETLIST):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    inductors = []
+    for line in path.read_text().splitlines():
+        body = line.split(";")[0].split()
+        if body and body[0][0] in "lL":
+            inductors.append(body)
+    if len(inductors) != 1:
+        raise ValueError(f"{path} holds {len(inductors)} inductors, not one")
+    if len(inductors[0]) < 4:
+        raise ValueError(f"{path}: {inductors[0][0]} has no value")
+    value = spice_number(inductors[0][3])
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{path}: {inductors[0][0]} is not a positive inductance")
+    return value
+
 
 def choose(va, ra=SOURCE_RESISTANCE, q=INDUCTOR_Q):
     # Corners that meet the required current count first. Held currents near zero cannot rank
@@ -683,7 +715,7 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
-def report(result, va, ra, q):
+def report(result, va, ra, q, built):
     design = result.design
     typical = network(design, CORNERS[0])
     point = result.points["tt"]
@@ -698,8 +730,10 @@ def report(result, va, ra, q):
         ("input capacitance Cin", f"{typical.cin * 1e15:.1f} fF"),
         ("total Ck with pad", f"{typical.ck * 1e15:.1f} fF"),
         ("reactance X", f"{1 / (OMEGA * typical.ck):.0f} ohm"),
-        ("inductance L", f"{result.inductance * 1e9:.1f} nH"),
+        ("inductance L, schematic", f"{result.inductance * 1e9:.1f} nH, estimated for the Ck above"),
         ("inductor resistance", f"{rm:.1f} ohm"),
+        ("inductance L, built", f"{built * 1e9:.1f} nH in circuits/inductor.spice, re-derived to resonate the "
+                                f"extracted multiplier's Ck of {EXTRACTED_CK * 1e15:.2f} fF at tt (held bench)"),
         ("antenna amplitude Va", f"{va * 1e3:.1f} mV"),
     ]
     if point.current > 0:
@@ -730,8 +764,13 @@ def main(argv=None):
         result = ceiling(va, PRESENT, options.ra, options.q)
         print(ceiling_report(result, options.prf_dbm, ra=options.ra, q=options.q))
         return 0
+    try:
+        built = built_inductance()
+    except ValueError as error:
+        print(f"rectenna: {error}", file=sys.stderr)
+        return 1
     result = choose(va, options.ra, options.q)
-    print(report(result, va, options.ra, options.q))
+    print(report(result, va, options.ra, options.q, built))
     return 0
 
 

@@ -427,6 +427,23 @@ def test_built_inductance_resonates_the_extracted_ck():
     assert inductance < rectenna.SCHEMATIC_INDUCTANCE
 
 
+def test_sizing_reads_the_built_inductor():
+    assert rectenna.built_inductance() == pytest.approx(rectenna.resonant_inductance(rectenna.EXTRACTED_CK), abs=0.1e-9)
+    assert rectenna.spice_number("110.7n") == pytest.approx(110.7e-9, rel=1e-12)
+    assert rectenna.spice_number("2.5E-9") == pytest.approx(2.5e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("lines", ["L1 a middle 110.7x", "L1 a middle n", "L1 a middle", "R1 a b 42.6",
+                                   "L1 a middle 110.7n\nL2 middle b 1n", "L1 a middle -110.7n"])
+def test_garbled_inductor_netlist_fails(tmp_path, lines):
+    path = tmp_path / "inductor.spice"
+    path.write_text(f".subckt inductor a b\n{lines}\n.ends inductor\n")
+    with pytest.raises(ValueError):
+        rectenna.built_inductance(path)
+    with pytest.raises(ValueError, match="missing"):
+        rectenna.built_inductance(tmp_path / "absent.spice")
+
+
 # netlists against the script
 
 def test_multiplier_netlist_matches_the_script(design_point):
@@ -511,3 +528,5 @@ def test_design_table_prints():
     assert result.returncode == 0
     assert "stages N" in result.stdout
     assert "held current ss_cold" in result.stdout
+    assert re.search(r"inductance L, schematic +112\.7 nH", result.stdout)
+    assert re.search(r"inductance L, built +110\.7 nH in circuits/inductor\.spice", result.stdout)
