@@ -16,6 +16,9 @@ BENCHES = {"threshold": "tmax", "draw": "tmax", "tap": "tmax", "startup": "tmax"
 # The tap bench's slow ramp at tt on its 10 pF store once stopped at the pg edge.
 RECORDED = [("tap", "tap_slow_tt", ["--corner", "tt", "--at", "vstart=0", "--at", "vend=2.5", "--at", "tramp=1m"])]
 
+# the reference's own configuration runs its start-up bench on the reference alone
+OWN = [("signoff/reference.toml", "startup", "benches/reference_startup.sp", "reference_startup")]
+
 # floors of the tolerance, by the unit that a row names
 FLOORS = {"V": 0.5e-3, "mV": 0.5, "nA": 0.05, "dB": 0.05}
 SHARE = 0.005
@@ -100,24 +103,26 @@ def compare(reference, moved):
     return missing, outside, worst
 
 
-def simulate(root, bench, label, settings, cores, out, extra=()):
-    command = ["signoff", "sim", "-j", str(cores), "--out", str(out), CONFIG, bench]
+def simulate(root, config, bench, settings, cores, out, extra=()):
+    command = ["signoff", "sim", "-j", str(cores), "--out", str(out), config, bench]
     for name, value in settings.items():
         command += ["--at", f"{name}={value}"]
     command += list(extra)
-    with open(pathlib.Path(root) / f"{out}.log", "w") as log:
+    log_path = pathlib.Path(root) / f"{out}.log"
+    log_path.parent.mkdir(parents=True, exist_ok=True)
+    with log_path.open("w") as log:
         subprocess.run(command, cwd=root, stdout=log, stderr=subprocess.STDOUT)
     return pathlib.Path(root) / out / "spec"
 
 
-def check_bench(root, bench, cores, folder, extra=(), name=None):
+def check_bench(root, bench, cores, folder, extra=(), name=None, config=CONFIG, deck=None):
     name = name or bench
-    deck = (pathlib.Path(root) / "benches" / f"{bench}.sp").read_text()
+    deck = (pathlib.Path(root) / (deck or f"benches/{bench}.sp")).read_text()
     results = {}
     lines = []
     seconds = 0.0
     for label, settings in variants(bench, deck):
-        spec = simulate(root, bench, label, settings, cores, f"{folder}/{name}_{label}", extra)
+        spec = simulate(root, config, bench, settings, cores, f"{folder}/{name}_{label}", extra)
         try:
             results[label] = read_values(spec / "values.csv")
             seconds += sum(run for runs in bench_times(spec).values() for run, _ in runs)
@@ -156,14 +161,16 @@ def main(argv=None):
     status = 0
     report = []
     total = 0.0
-    jobs = [(".", bench, bench, ()) for bench in arguments.benches]
-    jobs += [(".", bench, name, extra) for bench, name, extra in RECORDED if bench in arguments.benches]
+    jobs = [(".", bench, bench, (), {}) for bench in arguments.benches]
+    jobs += [(".", bench, name, extra, {}) for bench, name, extra in RECORDED if bench in arguments.benches]
+    jobs += [(".", bench, name, (), {"config": config, "deck": deck}) for config, bench, deck, name in OWN
+             if bench in arguments.benches]
     for copy in arguments.copy:
         name, folder, bench = copy.split(":")
-        jobs.append((folder, bench, name, ()))
-    for root, bench, name, extra in jobs:
+        jobs.append((folder, bench, name, (), {}))
+    for root, bench, name, extra, own in jobs:
         folder = arguments.folder if root == "." else "build/robustness"
-        result, lines, seconds = check_bench(root, bench, arguments.cores, folder, extra, name)
+        result, lines, seconds = check_bench(root, bench, arguments.cores, folder, extra, name, **own)
         status |= result
         total += seconds
         report += lines
