@@ -100,17 +100,18 @@ check: layout model guard test signoff pending
 test: $(VENV)/stamp
 	$(PYTHON) -m pytest -q tests
 
-# The whole IP's configuration is the long one, so it takes most of the cores, and the drawn
-# blocks' configurations run one at a time on one core each in a queue beside it, in two queues
-# from eight cores. The runs then never outnumber CORES, and on one core all run in series. Each
-# lane is a quoted list of its cores and its configurations, run in turn.
+# The whole IP's configuration is the long one. From four cores it takes all but one or two of
+# them, and the drawn blocks' configurations run one at a time on one core each in a queue beside
+# it, two queues from eight cores. On fewer cores every configuration runs in turn on all of
+# them. The runs never outnumber CORES. Each lane is a quoted list of its cores and its
+# configurations, run in turn.
 LEAD := signoff/lesrec.toml
 BLOCK_CONFIGS := $(filter-out $(LEAD),$(CONFIGS))
-QUEUES := $(shell if [ $(CORES) -ge 8 ]; then echo 2; elif [ $(CORES) -ge 2 ]; then echo 1; else echo 0; fi)
+QUEUES := $(shell if [ $(CORES) -ge 8 ]; then echo 2; elif [ $(CORES) -ge 4 ]; then echo 1; else echo 0; fi)
 LEAD_CORES := $(shell echo $$(( $(CORES) - $(QUEUES) )))
 every_other = $(if $(1),$(firstword $(1)) $(call every_other,$(wordlist 3,$(words $(1)),$(1))))
 ifeq ($(QUEUES),0)
-LANES := "1 $(LEAD) $(BLOCK_CONFIGS)"
+LANES := "$(CORES) $(LEAD) $(BLOCK_CONFIGS)"
 else ifeq ($(QUEUES),1)
 LANES := "$(LEAD_CORES) $(LEAD)" "1 $(BLOCK_CONFIGS)"
 else

@@ -2,9 +2,6 @@ import argparse
 import pathlib
 import sys
 
-LEAD = "lesrec"
-
-
 def run_seconds(run_folder, deck="run.sp", log="run.log"):
     deck = run_folder / deck
     log = run_folder / log
@@ -48,11 +45,12 @@ def configuration_total(rows):
     return sum(total for _, _, total, _, _ in rows)
 
 
-def two_core_wall_time(totals, lead=LEAD):
-    # make signoff on two cores runs the lead on one core and the others in turn on the other
-    if lead not in totals:
-        raise ValueError(f"no {lead} among the configurations, so no estimate")
-    return max(totals[lead], sum(seconds for name, seconds in totals.items() if name != lead))
+def two_core_wall_time(configurations):
+    """make signoff on two cores runs the configurations in turn, each on both cores, so each takes
+    about half its run time, or its longest run where that is longer."""
+    if not configurations:
+        raise ValueError("no configurations, so no estimate")
+    return sum(max(total / 2, longest) for total, longest in configurations.values())
 
 
 def main(argv=None):
@@ -62,6 +60,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     status = 0
     totals = {}
+    longest_run = {}
     for spec_folder in arguments.spec_folders:
         configuration = pathlib.Path(spec_folder).resolve().parent.name
         try:
@@ -73,6 +72,7 @@ def main(argv=None):
             status = 1
             continue
         totals[configuration] = configuration_total(rows)
+        longest_run[configuration] = max(row[3] for row in rows)
         print(f"{configuration}: {totals[configuration]:.1f} s in all")
         print(f"{'bench':<12} {'runs':>5} {'total_s':>9} {'longest_s':>10}  longest run")
         for bench, count, total, longest, where in rows:
@@ -84,14 +84,14 @@ def main(argv=None):
         print("cputime: no sum of all configurations, because one could not be read", file=sys.stderr)
         return status
     try:
-        wall = two_core_wall_time(totals)
+        wall = two_core_wall_time({name: (totals[name], longest_run[name]) for name in totals})
     except ValueError as error:
         print(f"cputime: {error}", file=sys.stderr)
         return 1
     print(f"all configurations: {sum(totals.values()):.1f} s in all")
     print(f"wall time on 2 cores: about {wall:.1f} s")
-    print(f"On 2 cores make signoff runs {LEAD} on one core and the other configurations one at a time on "
-          f"the other, so the wall time is roughly the larger of those two sums of run time.")
+    print("On 2 cores make signoff runs the configurations in turn, each on both cores, so the wall time is "
+          "roughly the sum of half of each configuration's run time, or of its longest run where that is longer.")
     return 0
 
 

@@ -23,6 +23,9 @@ OWN = [("signoff/reference.toml", "startup", "benches/reference_startup.sp", "re
 FLOORS = {"V": 0.5e-3, "mV": 0.5, "nA": 0.05, "dB": 0.05}
 SHARE = 0.005
 
+# the parameters that the robustness runs move, as they appear in a row's place
+MOVED = re.compile(r"\s*\b(?:cstore|tedge|%s)=[^\s,]+" % "|".join(sorted(set(BENCHES.values()))))
+
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
@@ -71,8 +74,7 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value", "unit"} <= set(reader.fieldnames):
             raise ValueError(f"{path}: no row, where, value and unit columns")
         for line in reader:
-            where = " ".join(word for word in line["where"].split()
-                             if word.split("=")[0] not in {"cstore", "tedge", *BENCHES.values()})
+            where = MOVED.sub("", line["where"]).strip()
             try:
                 value = float(line["value"])
             except (TypeError, ValueError):

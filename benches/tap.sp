@@ -10,8 +10,8 @@ divider tap against its share of the storage level on a storage ramp
 .param tramp=1.67u
 .csparam ramp_end={1m+tramp}
 
-* largest step, a twenty-thousandth of the run and at most 0.5 us
-.param tmax=0.5u
+* largest step away from the edges
+.param tmax=0.1u
 .csparam t_max={tmax}
 
 * storage ramp
@@ -52,11 +52,7 @@ NGUARD vstore xcomparator.decide xcomparator.pgb pg ready xthreshold.starved xsw
 
 .control
 save v(vstore) v(vsense) v(error) v(pg) v(half)
-let t_step = ramp_end / 20000
-if t_step > t_max
-  let t_step = t_max
-end
-tran $&t_step $&ramp_end 0 $&t_step
+tran 0.1u $&ramp_end 0 $&t_max
 
 * error from the bottom of the rising window until pg rises
 * Once pg is high, the hysteresis units switch in and load the tap

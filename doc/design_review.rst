@@ -392,3 +392,80 @@ whole of them.
      - ``make signoff`` runs the configurations side by side, the whole IP's on six cores
        and each block's on one, and ``make cputime`` totals each configuration.
      - CI time in the README. The clean-clone run took 27 minutes on 8 cores. Fixed.
+
+Review of the drawn detector
+----------------------------
+
+After the four detector blocks were drawn, CI ran on clean clones on another machine, and the
+stops at pg and ready edges were traced with ngspice under a floating-point trap. DD-2, DD-8
+and DD-9 concern pg_rise_sigma and its crossing, and come with that row's work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - DD-1
+     - The draw bench at tt with the third pg_rise_sigma attempt's mirror stopped at
+       534.2 us as ready rose, with vstore NaN. The kit's compiled PSP103 has no voltage
+       limiting, so a Newton iterate on a long step across a regenerative edge runs away
+       to NaN, and ngspice retries from it. Stores, solver, tolerances and a 5 nm device
+       shift only moved which run stopped.
+     - high
+     - benches/edge_guard.va on every detector bench: the step is at most 1 us while a
+       switching node lies between its rails, and no watched node moves more than 20 mV
+       in a step. Away from the edges the benches take longer steps. The stores are
+       chosen by the ramps they shape (1 nF, the tap bench 10 pF), and the comparator's
+       shifted device is centred again.
+     - make edge-robustness: EDGE_RESULT. Fixed.
+   * - DD-3
+     - CI failed on a slower machine: a stress run passed its 10 minute time-out. CI
+       started ten runs whatever the core count, and the switch's configuration reran the
+       whole IP's function run and every block's DRC.
+     - high
+     - The stress bench steps 0.1 us away from the edges. make signoff starts no more
+       runs than nproc, with every configuration in turn on all cores below four.
+       switch.toml runs switch_drop on the switch alone and reference.toml its start-up
+       on the reference alone, each with one layout. Each bench's minutes is at least
+       five times its longest run.
+     - make cputime after the clean-clone run: CPUTIME_RESULT. Fixed.
+   * - DD-4
+     - On a machine whose python3 is externally managed, .ci/run stopped at its first
+       pip install.
+     - medium
+     - The packages live in build/venv, built by make from requirements.txt; .ci/run
+       installs Debian's venv package where it is missing.
+     - VENV_RESULT. Fixed.
+   * - DD-5
+     - make printed the sizing script's 112.7 nH while circuits/inductor.spice holds
+       110.7 nH.
+     - low
+     - The sizing print names both, the schematic estimate and the inductor re-derived
+       from the extracted multiplier's Ck at tt, read from circuits/inductor.spice.
+     - make sizing prints both lines. Fixed.
+   * - DD-6
+     - A step bound taken from the nominal runs would leave the mismatch samples' edges
+       unguarded, over 3.6 ms of the triangle at ss_cold.
+     - high
+     - The guard reads the detector's own nodes, so it follows every sample's edges.
+     - make edge-robustness: the 30 ss_cold samples with the store moved and the step
+       halved, and the hysteresis fault's threshold runs, all finish. Fixed.
+   * - DD-7
+     - The tap bench's slow ramp stopped at tt on a 10 pF store at a 0.1 us step, and the
+       startup bench kept 1 nF to spare a NaN.
+     - high
+     - The guard bounds the step by the watched nodes' own slope, and the failing case
+       runs through; both tap rows now run on 10 pF, and each store has a reason from its
+       ramp.
+     - make edge-robustness: TAP_RESULT. Fixed.
+   * - DD-10
+     - A virtual environment used only by .ci/run's own lines would leave signoff's model
+       bench on the system's python3.
+     - medium
+     - The Makefile exports PATH with build/venv/bin first, and .ci/run does the same for
+       every step.
+     - MODEL_RESULT. Fixed.

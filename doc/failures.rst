@@ -36,9 +36,12 @@ Worst corner ranked on picoamps
    sizing script.
 
 Time step too small in the stress bench
-   The rf tank stopped with a time step too small when the detector switched (ss_cold
-   at 64 us, tt at 0.5 ms of the 1 ms ramp) with steps of 0.1 to 1 us. The step is
-   capped at 10 ns. Shown by the stress bench at tt and ss_cold.
+   The stress run stopped with a time step too small when the detector switched (ss_cold
+   at 64 us, tt at 0.5 ms of the 1 ms ramp) with steps of 0.1 to 1 us. The step was
+   capped at 10 ns, which made a 1 ms run take 300 s. The cause was not the rf tank but
+   the detector's edges (see the stops at pg and ready edges below). The bench now
+   carries the time-step guard and takes 0.1 us away from the edges, and the figures
+   agree within 0.1 mV. Shown by the stress bench at every corner, extracted.
 
 Last lv diode overstressed by a storage ramp
    With rf off, a 0 to 2.5 V storage ramp left the multiplier nodes low and put 2.46 V
@@ -84,9 +87,9 @@ Scaled mirror devices off the unit current
 
 Time step too small at fast edges
    ngspice stopped with a time step too small at the pg and ready edges at tt 70 C,
-   tt 0 C and ff 0 C. The detector benches now hold the storage node with 1 nF behind
-   the 1 kOhm source, which keeps the ramp shape. Shown by the startup bench at those
-   crossings.
+   tt 0 C and ff 0 C. The detector benches then held the storage node with 1 nF behind
+   the 1 kOhm source, which only moved which runs stopped. The cause and the cure are in
+   the stops at pg and ready edges below. Shown by the startup bench at those crossings.
 
 Loop gain off by 1 dB
    The transient loop measurement read up to 1 dB wrong until the mean was removed
@@ -128,14 +131,18 @@ Hysteresis units off the pair
 
 Store too small for two benches
    A mismatch sample on a 10 nF store and the draw bench on 1 nF stopped with a time step
-   too small, from a NaN on the store at fast edges. The threshold bench now holds 100 nF
-   and the draw bench 10 nF. Shown by those runs.
+   too small, from a NaN on the store at fast edges. The threshold bench then held 100 nF
+   and the draw bench 10 nF. The store was not the cause (see the stops at pg and ready
+   edges below), and both benches now hold 1 nF, chosen by the ramp it shapes. Shown by
+   those runs.
 
 Time step too small in the threshold bench
    About 8 of 31 threshold runs stopped with a time step too small at fast ready and
    pg edges, where ngspice showed a NaN on vstore. A 10 nF store behind the 1 kOhm
    source and a 0.5 us largest step brought it to 0 of 31, where a 1 us step still
-   failed 1 of 31. Shown by the threshold bench at ss_cold with 30 samples.
+   failed 1 of 31. The bench now bounds its step at the edges alone (see the stops at pg
+   and ready edges below) and takes 20 us between them. Shown by the threshold bench at
+   ss_cold with 30 samples.
 
 Delay inflated the measured hysteresis
    The first comparator kept its gain on one high-impedance node that had to swing
@@ -298,9 +305,10 @@ Drawn detector
 Slow tap run stopped at the pg edge
    After the divider's 40 um diodes became stacks of four 10 um units, the tap bench's
    slow ramp stopped at tt with a time step too small on vstore at the pg edge, on its
-   10 pF store. The slow row now runs with a 100 nF store, as the threshold bench does.
-   The error is read against vstore itself, and at ss_cold the figure moved from
-   -25.53 to -25.50 mV. Shown by the tap bench at tt and ss_cold, schematic.
+   10 pF store. The slow row then ran with a 100 nF store. With the time-step guard (see
+   the stops at pg and ready edges below) the failing case runs through, and both tap
+   rows run on the deck's 10 pF. Shown by the tap bench at tt and ss_cold, schematic, and
+   by make edge-robustness, extracted.
 
 pg lifted by the storage ramp once the switch lost its wire loads
    With the switch drawn and its estimated loads gone, pg reached 0.278 V on the 10 us
@@ -355,11 +363,13 @@ Function run three times longer on the segmented resistors
 Time step too small at pg edges on the extracted detector
    One ss_cold mismatch sample of the threshold bench stopped at the rising pg edge, and
    the model's detector deck at tt at a pg edge on its 1 nF store, each with a time step
-   too small on vstore. With the default absolute tolerances of 1 pA and 1 uV the
-   nanoamp branches were solved coarsely. Every configuration now sets abstol 1e-14 and
-   vntol 1e-7, which ran the failing sample through at the same speed, and the model's
-   detector deck has a 10 nF store. Shown by the threshold bench at ss_cold, sample 12,
-   and the model bench at tt, extracted.
+   too small on vstore. The default absolute tolerances of 1 pA and 1 uV were taken for
+   the cause, and every configuration set abstol 1e-14 and vntol 1e-7, which ran the
+   failing sample through. They only moved which runs stopped (see the stops at pg and
+   ready edges below). The tolerances stay, because the detector's start-up and leakage
+   currents are picoamps, and they cost no time. The model's detector deck now has 1 nF
+   and the time-step guard. Shown by the threshold bench at ss_cold, sample 12, and the
+   model bench at tt, extracted.
 
 Rising threshold spread over its limit once extracted
    pg_rise_sigma read 30.13 mV on the extracted blocks against 30 mV, where the same 30
@@ -383,10 +393,43 @@ Held current lost under the no-fill markers
 Comparator's threshold run stopped at ss_cold
    With one placement of the ready gate's PMOS the ss_cold threshold run stopped with a
    time step too small on vstore at the falling pg edge (vstore about 1.147 V). Moving
-   the device by 5 nm either way let the run finish at 115.06 mV. The layout keeps the
-   moved placement with a comment, and the run may come back with any change to the
-   bench's netlists. Shown by the threshold bench at ss_cold, extracted comparator,
-   Sparse 1.3.
+   the device by 5 nm either way let the run finish at 115.06 mV. The placement only
+   moved which run stopped (see the stops at pg and ready edges below), so the device is
+   centred again. The new extraction renumbers the comparator's devices, which redraws
+   the mismatch samples. Shown by the threshold bench at ss_cold, extracted comparator,
+   Sparse 1.3, and by make edge-robustness.
+
+Stops at pg and ready edges
+   Benches stopped with a time step too small at pg and ready edges, on vstore, whatever
+   the store, solver, tolerances or device placement: the draw bench at tt with the third
+   pg_rise_sigma attempt's mirror at 534.2 us as ready rose, and one ss_cold sample of
+   seed 2 at its falling pg edge. The kit's compiled PSP103 has no voltage limiting. On a
+   long step across a regenerative edge a Newton iterate runs away to hundreds of volts,
+   the model returns NaN, and ngspice retries from the NaN until the step vanishes.
+   Every detector bench now carries benches/edge_guard.va, which bounds the step to 1 us
+   while a switching node (decide, pgb, pg, ready, starved, the switch's gate) lies
+   between 5 and 95 % of vstore, and wherever a watched node moves, the bias nodes
+   included, to the time in which it moves 20 mV. Away from the edges the benches take
+   longer steps than before. Shown by make edge-robustness, extracted, at every corner.
+
+Creep run stopped as the reference started
+   With the first guard, which watched only the comparator's nodes and ready, the creep
+   run at ss_cold stopped at 30.96 ms (vstore 0.851 V) as vref rose at 3 mV/us on steps
+   of 5 to 7 us. The threshold generator's starved node and the reference's start-up
+   nodes were not watched. The guard now also watches starved, the switch's gate, pbias,
+   nbias, vref and the reference's gate and kick. With a 0.1 us step between the rails
+   that run took 270 s, because decide and ready sit between their rails for 27 ms while
+   the detector is dead below about 0.85 V, and with 1 us it took 27 s with the same
+   figure (0.04557 V). The guard takes 1 us there. Shown by the creep bench at ss_cold,
+   extracted.
+
+pg peak under-resolved on the fast start-up ramp
+   pg_low_below_0v9 on the 10 us ramp read 0.1117 V at ss_cold with the startup bench's
+   0.1 us step, 0.1148 V at 50 ns and 0.1162 V at 20 ns. The peak is a short coupling
+   glitch. The guard's slope bound now takes steps under 0.1 us while vstore ramps, and
+   the bench reads 0.1162 V at ss_cold, 0.0941 V at tt and 0.0601 V at ff_hot, the same
+   with the largest step at 0.1 or 0.05 us. Shown by the startup bench at ss_cold,
+   extracted.
 
 Crossings
 ---------
@@ -401,6 +444,21 @@ Quiescent bench through a pg edge
 
 Build
 -----
+
+Stress runs past their time-out on a slower machine
+   On a machine that ran every bench 2.2 to 2.4 times longer, a stress run on the 1 ms
+   ramp passed its 10 minute time-out, so lv_diode_stress had no value and CI failed. It
+   took 303 s here, at 10 ns steps. With the time-step guard the stress bench takes
+   0.1 us away from the edges and its longest run 26 s, and every bench's minutes is at
+   least five times its longest run in make cputime. Shown by make cputime after a
+   clean-clone run.
+
+Python packages refused by the system's interpreter
+   On a machine whose python3 is the system's externally managed interpreter, .ci/run
+   stopped at its first pip install. The Python packages now live in build/venv, which
+   make builds from requirements.txt, and its bin comes first on PATH for every step,
+   so signoff's model bench runs in it too. .ci/run installs Debian's venv package
+   where it is missing. Shown by .ci/run with /usr/bin first on PATH.
 
 Two fault builds in one temporary file
    In one clean-clone run the build of the coupling fault's model entry stopped in the

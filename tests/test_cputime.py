@@ -85,23 +85,24 @@ def test_a_missing_configuration_fails_but_the_others_print(tmp_path, capsys):
 
 
 def test_sum_and_two_core_estimate_of_all_configurations(tmp_path, capsys):
-    # lesrec 1000 s against 300 + 200 s of blocks, so 1000 s and not half the sum of 1500 s
+    # lesrec 1000 s in two runs gives 500 s, switch's one run of 300 s keeps 300 s, 800 s in all
     make_run(tmp_path / "lesrec" / "spec" / "held" / "tt", 1000, 600)
     make_run(tmp_path / "lesrec" / "spec" / "net" / "tt", 1000, 400)
     make_run(tmp_path / "switch" / "spec" / "function" / "tt", 1000, 300)
-    make_run(tmp_path / "threshold" / "spec" / "threshold" / "tt", 1000, 200)
-    folders = [str(tmp_path / name / "spec") for name in ("lesrec", "switch", "threshold")]
+    folders = [str(tmp_path / name / "spec") for name in ("lesrec", "switch")]
     assert cputime.main(folders) == 0
     printed = capsys.readouterr().out
-    assert "all configurations: 1500.0 s in all" in printed
-    assert "wall time on 2 cores: about 1000.0 s" in printed
-    assert "lesrec on one core" in printed
+    assert "all configurations: 1300.0 s in all" in printed
+    assert "wall time on 2 cores: about 900.0 s" in printed
+    assert "each on both cores" in printed
 
 
-def test_two_core_estimate_when_the_blocks_take_longer():
-    assert cputime.two_core_wall_time({"lesrec": 300, "switch": 500, "threshold": 400}) == 900
-    assert cputime.two_core_wall_time({"threshold": 400, "lesrec": 300, "switch": 500}) == 900
-    assert cputime.two_core_wall_time({"lesrec": 300}) == 300
+def test_two_core_estimate_takes_the_longest_run_where_it_is_longer():
+    assert cputime.two_core_wall_time({"lesrec": (1000, 100), "switch": (300, 300)}) == 800
+    assert cputime.two_core_wall_time({"switch": (300, 300), "lesrec": (1000, 100)}) == 800
+    assert cputime.two_core_wall_time({"lesrec": (1000, 700)}) == 700
+    with pytest.raises(ValueError, match="no configurations"):
+        cputime.two_core_wall_time({})
 
 
 def unreadable(tmp_path, case):
@@ -113,14 +114,12 @@ def unreadable(tmp_path, case):
     elif case == "older log":
         make_run(tmp_path / "threshold" / "spec" / "threshold" / "tt", 1000, -10)
         folders.append(str(tmp_path / "threshold" / "spec"))
-    elif case == "no lesrec":
-        folders.pop(0)
     elif case == "named twice":
         folders.append(folders[1])
     return folders
 
 
-@pytest.mark.parametrize("case", ["absent", "older log", "no lesrec", "named twice"])
+@pytest.mark.parametrize("case", ["absent", "older log", "named twice"])
 def test_no_sum_or_estimate_from_unreadable_configurations(tmp_path, capsys, case):
     assert cputime.main(unreadable(tmp_path, case)) == 1
     printed = capsys.readouterr()

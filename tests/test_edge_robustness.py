@@ -48,8 +48,10 @@ def write(tmp_path, text):
 def test_values_are_keyed_without_the_moved_parameters(tmp_path):
     path = write(tmp_path, "row,where,value,unit,netlist\n"
                            "pg_rise,tt cstore=0.99n tedge=0.5u tmax=10u,1.215,V,configured\n"
-                           "reference_starts,tt tramp=10u,7.6,nA,configured\n")
-    assert read_values(path) == {("pg_rise", "tt"): (1.215, "V"), ("reference_starts", "tt tramp=10u"): (7.6, "nA")}
+                           "reference_starts,tt tramp=10u,7.6,nA,configured\n"
+                           "pg_rise_sigma,\"ss_cold cstore=1.01e-09, sigma of 30 samples\",0.03,V,configured\n")
+    assert read_values(path) == {("pg_rise", "tt"): (1.215, "V"), ("reference_starts", "tt tramp=10u"): (7.6, "nA"),
+                                 ("pg_rise_sigma", "ss_cold, sigma of 30 samples"): (0.03, "V")}
 
 
 def test_missing_or_garbled_values_fail(tmp_path):
