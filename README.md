@@ -119,7 +119,7 @@ fault), 224 s (multiplier), 267 s (reference), 462 s (switch) and 462 s (thresho
 | Command | What it does |
 |---|---|
 | `make` | builds every block's GDS, prints the sizing script's design point and runs the whole IP at typical (the function bench), with its figures |
-| `make check` | the test command: builds the GDS and the models, runs pytest, then `signoff run` on each configuration in signoff/ side by side, then prints signoff/pending |
+| `make check` | the test command: builds the GDS, the models and the benches' time-step guard, runs pytest, then `signoff run` on each configuration in signoff/, never more runs at once than cores, then prints signoff/pending |
 
 `make check` ends in SIGNOFF OPEN at present, because the rows and parts in
 signoff/pending are not met or not built yet. Longer runs have their own targets, and
@@ -140,7 +140,8 @@ doc/design_review.rst and doc/attempts/.
 | `make dead-reference` | quiescent and loop on a copy whose reference has no start-up, where neither may print its figure |
 | `make creep` | the slow 0 to 1.1 V storage ramp at ff_hot |
 | `make half-slope` | the threshold bench at tt at its own slope and at half of it |
-| `make cputime` | the run time of each bench and of each configuration from the last `make check` |
+| `make cputime` | the run time of each bench and of each configuration from the last `make check`, their sum, and the wall time that `make signoff` would take on 2 cores |
+| `make edge-robustness` | each detector bench at every corner with its store moved by 1 % and its largest step halved, the tap bench's recorded failing case, the hysteresis fault's threshold runs and the draw bench on the third pg_rise_sigma attempt's circuits (doc/review_runs.rst) |
 | `make model-range` | the model against the extracted transistors at thirteen points that its fit never uses, at every corner (doc/model_range.rst) |
 | `make datasheet-runs` | held current against input power at each corner and against the inductor value at tt, into doc/data/ |
 | `make datasheet-data` | the model bench's I-V sweeps and charge curves and the threshold runs of the last `make check`, into doc/data/ |
@@ -157,11 +158,13 @@ doc/design_review.rst and doc/attempts/.
 | KLayout with its Python module | the layout script and its picture |
 | OpenVAF | compiles the Verilog-A models for ngspice |
 | IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | devices, PCells, corners, mismatch, DRC and LVS |
-| Python 3 with numpy, scipy, pytest and matplotlib | the sizing script, its tests and the plots |
+| Python 3 with its venv module | build/venv, which make fills from requirements.txt (numpy, scipy, pytest, matplotlib) for the sizing script, the model bench, the tests and the plots |
 | GNU make and patch | the targets above |
 
-.ci/run installs the Python packages, make, patch and rsync, checks that signoff,
-ngspice, KLayout, OpenVAF and the kit are present, and runs `make check`.
+.ci/run installs make, patch, rsync and, where python3 lacks it, Debian's venv package,
+puts build/venv/bin first on PATH, checks that signoff, ngspice, KLayout, OpenVAF and the
+kit are present, and runs `make check` and `make cputime`. Every target that starts
+simulations starts no more at once than CORES, which defaults to the machine's cores.
 
 ## Tree
 
@@ -169,7 +172,7 @@ ngspice, KLayout, OpenVAF and the kit are present, and runs `make check`.
 |---|---|
 | circuits/ | one block a file (multiplier, reference, threshold, comparator, switch), the top-level wiring lesrec.spice, and inductor.spice |
 | layout/ | one klayout.db script a block, their module of drawing helpers draw.py, the picture script, and the script that scales the extracted wire capacitors |
-| benches/ | ngspice decks, one a figure group |
+| benches/ | ngspice decks, one a figure group, and edge_guard.va, the time-step guard that the detector benches load |
 | model/ | the Verilog-A models, their decks and fit.py, the model bench's command |
 | analysis/ | the sizing script rectenna.py, the run-time summary cputime.py and the datasheet's run and table scripts |
 | signoff/ | lesrec.toml and one configuration a drawn block, their locked limits files, and pending |
