@@ -421,7 +421,9 @@ and DD-9 concern pg_rise_sigma and its crossing, and come with that row's work.
        in a step. Away from the edges the benches take longer steps. The stores are
        chosen by the ramps they shape (1 nF, the tap bench 10 pF), and the comparator's
        shifted device is centred again.
-     - make edge-robustness: EDGE_RESULT. Fixed.
+     - make edge-robustness, extracted: all 390 runs finish at every corner, the third
+       attempt's draw bench and the hysteresis fault included, and no figure moves by more
+       than 0.44 of its tolerance (doc/review_runs.rst). Fixed.
    * - DD-3
      - CI failed on a slower machine: a stress run passed its 10 minute time-out. CI
        started ten runs whatever the core count, and the switch's configuration reran the
@@ -461,7 +463,8 @@ and DD-9 concern pg_rise_sigma and its crossing, and come with that row's work.
      - The guard bounds the step by the watched nodes' own slope, and the failing case
        runs through; both tap rows now run on 10 pF, and each store has a reason from its
        ramp.
-     - make edge-robustness: TAP_RESULT. Fixed.
+     - make edge-robustness, extracted: the slow ramp at tt on 10 pF reads -27.39 mV of
+       tap_error_slow and moves by at most 0.038 mV. Fixed.
    * - DD-10
      - A virtual environment used only by .ci/run's own lines would leave signoff's model
        bench on the system's python3.

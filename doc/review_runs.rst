@@ -1,8 +1,8 @@
 Review runs
 ===========
 
-These runs stand outside CI, each as a make target. Every figure is from the schematic
-at the corner named.
+These runs stand outside CI, each as a make target, at the corner named. Where a section
+does not say otherwise, its figures are from the schematics.
 
 Opposite initial state
 ----------------------
@@ -165,3 +165,80 @@ loses the wiring capacitance beneath them (listed in signoff/pending).
 Each flagged rule is a global minimum density (active, poly, each metal), which a lone
 block cannot meet and chip-level fill does. No antenna rule and no other rule was flagged.
 The same rules were flagged on each block without the markers.
+
+Edge robustness
+---------------
+
+``make edge-robustness`` runs each detector bench of signoff/lesrec.toml at every corner of
+its rows, extracted, four times: as it stands, with its store 1 % smaller and 1 % larger,
+and with its largest step and the time-step guard's step at the edges both halved. The
+threshold bench's runs include the 30 ss_cold mismatch samples each time. It adds the tap
+bench's slow ramp at tt on its 10 pF store (the recorded failing case), the reference's own
+start-up deck from signoff/reference.toml, the threshold bench on a copy with
+tests/faults/hysteresis_polarity.patch applied, and the draw bench on a copy whose circuits/
+and layout/ are those of the third pg_rise_sigma attempt (commit cfc97e4, threshold mirror
+units of w=2.3u l=10u). A moved run passes when every row value of its unmoved run is there
+and lies within 0.5 % of it, or within 0.5 mV, 0.05 nA or 0.05 dB where that is larger.
+
+All 390 runs finished, and no figure moved outside its tolerance. The run took 3,968 s of
+run time, 18 minutes on 7 cores. Each line gives the largest move of any row value as a
+share of its tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Largest move
+   * - threshold, with 30 samples
+     - 132
+     - 0.002 mV of pg_hysteresis (0.00)
+   * - draw
+     - 12
+     - none to 6 digits
+   * - tap
+     - 16
+     - +0.22 mV of tap_error_fast at ss_cold, store 1 % smaller (0.44)
+   * - tap, slow ramp at tt on 10 pF
+     - 4
+     - -0.038 mV of tap_error_slow, step halved (0.08)
+   * - startup
+     - 24
+     - 0.025 mV of pg_low_below_0v9 (0.05)
+   * - reference start-up alone
+     - 24
+     - none to 6 digits
+   * - creep
+     - 12
+     - 0.017 mV of pg_low_creep at ss_cold (0.03)
+   * - quiescent
+     - 4
+     - 0.0001 nA (0.00)
+   * - stress, no store
+     - 12
+     - 0.01 mV of lv_diode_stress (0.00)
+   * - loop, no store, 80 points a period
+     - 6
+     - 0.0023 dB at ff_hot (0.05)
+   * - threshold with the hysteresis fault, with 30 samples
+     - 132
+     - 2.0 mV of one sample's rising threshold, step halved (0.33)
+   * - draw on the third attempt's circuits
+     - 12
+     - none to 6 digits
+
+With the hysteresis fault, every run finishes at every corner, ss_cold included, where the
+run once stopped. It reads pg_hysteresis -209.9, 2.4 and 1.0 mV at tt, ss_cold and
+ff_hot, so the fault is caught. The draw bench on the third attempt's circuits, which
+stopped at tt at 534.2 us before the guard, reads 85.29, 62.50 and 123.50 nA.
+
+The decks with the guard were also run against the decks before it, at every corner with
+the 30 samples (threshold, draw, tap, startup, creep, quiescent, stress and loop), on the
+comparator as drawn before its ready gate device was centred. Every figure agreed within
+the same tolerances, pg_rise_sigma at 30.126 against 30.132 mV, but for two.
+tap_error_slow moved from -17.38 to -17.67 mV with its store from 100 nF to 10 pF, and
+pg_low_below_0v9 on the 10 us ramp from 0.0916, 0.1117 and 0.0589 V to 0.0941, 0.1162 and
+0.0601 V at tt, ss_cold and ff_hot, because the old 0.1 us step missed the peak (doc/failures.rst).
+With the centred device the comparator's extraction renumbers its devices, which redraws
+the 30 samples: pg_rise_sigma reads 30.86 mV and single samples move by up to 19 mV, while
+every corner figure stays within its tolerance.
