@@ -1,9 +1,3 @@
-// Time-step guard for the detector benches. The kit's compiled PSP103 has no
-// voltage limiting, so a Newton iterate on a long step across a regenerative
-// edge (pg, ready) can run away to NaN. The guard follows the detector's own
-// state: it bounds the step to tedge while a switching node lies between its
-// rails, and, wherever a watched node moves, to the time in which it moves
-// vstep. It draws no current from any node.
 `include "disciplines.vams"
 
 // Each sensor node follows its watched node with time constant tsense, so the
@@ -12,6 +6,10 @@
   lag = max(lag, abs(V(node) - V(sensor)));
 `define BETWEEN(node) (V(node) > low*V(rail) && V(node) < high*V(rail))
 
+// The kit's compiled PSP103 has no voltage limiting, so a Newton iterate on a
+// long step across a regenerative edge (pg, ready) runs away to NaN. The step
+// is bounded to tedge while a switching node lies between its rails, and to the
+// time in which a watched node moves vstep. No current flows into any node.
 module edge_guard(rail, s1, s2, s3, s4, s5, s6, b1, b2, b3, b4, b5);
   inout rail, s1, s2, s3, s4, s5, s6, b1, b2, b3, b4, b5;
   electrical rail, s1, s2, s3, s4, s5, s6, b1, b2, b3, b4, b5;

@@ -439,7 +439,7 @@ and DD-9 concern pg_rise_sigma and its crossing, and come with that row's work.
      - On a machine whose python3 is externally managed, .ci/run stopped at its first
        pip install.
      - medium
-     - The packages live in build/venv, built by make from requirements.txt; .ci/run
+     - The packages live in build/venv, built by make from requirements.txt, and .ci/run
        installs Debian's venv package where it is missing.
      - VENV_RESULT. Fixed.
    * - DD-5
@@ -461,7 +461,7 @@ and DD-9 concern pg_rise_sigma and its crossing, and come with that row's work.
        startup bench kept 1 nF to spare a NaN.
      - high
      - The guard bounds the step by the watched nodes' own slope, and the failing case
-       runs through; both tap rows now run on 10 pF, and each store has a reason from its
+       runs through. Both tap rows now run on 10 pF, and each store has a reason from its
        ramp.
      - make edge-robustness, extracted: the slow ramp at tt on 10 pF reads -27.39 mV of
        tap_error_slow and moves by at most 0.038 mV. Fixed.

@@ -28,7 +28,11 @@ run` on each configuration in signoff/, at the corner named (tt 27 C, ss_cold ss
 ff_hot ff 70 C). Every figure is extracted: each bench simulates the five blocks extracted
 from their layouts, with the top level's estimated wire loads from circuits/lesrec.spice,
 except the model rows, which are the Verilog-A model fitted at the corner. RF benches
-integrate with the trapezoidal rule at 10 ps on a carrier pre-warped to the step. Rows that
+integrate with the trapezoidal rule at 10 ps on a carrier pre-warped to the step. The
+detector benches bound their time step at the pg and ready edges with benches/edge_guard.va,
+because the kit's compiled PSP103 has no voltage limiting and a long step across a
+regenerative edge runs its Newton iterate to NaN. `make edge-robustness` shows every figure
+unmoved with the store and the step changed. Rows that
 are not met are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -64,9 +68,9 @@ are not met are listed in signoff/pending with their reasons.
 | charge_time (recorded), model, 10 uF from 0 V at -25 dBm | | 60.6 s | stalls at 1.01 V | 53.4 s | recorded |
 
 The four drawn detector blocks pass their own configurations: signoff/reference.toml
-(reference_starts), threshold.toml (pg_rise), comparator.toml (pg_hysteresis, with the
-planted hysteresis fault caught) and switch.toml (function_typical, 2.11 us, on all five
-blocks) each end in SIGNOFF PASS with DRC, LVS and extraction.
+(reference_starts, on the reference alone), threshold.toml (pg_rise), comparator.toml
+(pg_hysteresis, with the planted hysteresis fault caught) and switch.toml (switch_drop, on
+the switch alone) each end in SIGNOFF PASS with DRC, LVS and extraction.
 
 The held current at tt is the design's principal figure and its principal risk. The
 inductor has one value, 110.7 nH, tuned to the extracted multiplier at tt, and the typical
