@@ -293,24 +293,24 @@ corner.
      - extracted
    * - pg_hysteresis
      - at least 100 mV
-     - 125.3
+     - 125.2
      - 115.4
-     - 142.0
+     - 141.6
      - 15.4 mV at ss_cold
      - extracted
    * - pg_rise_mismatch, 30 samples, ss_cold
      - 1.05 to 1.45 V
      -
-     - 1.205 to 1.313
+     - 1.204 to 1.310
      -
-     - 0.137 V
+     - 0.140 V
      - extracted
    * - pg_rise_sigma, 30 samples, ss_cold
      - at most 30 mV
      -
-     - 30.13
+     - 30.86
      -
-     - -0.13 mV, unmet
+     - -0.86 mV, unmet
      - extracted
    * - pg_edge_level (project row), function run
      - at least 1.05 V
@@ -335,10 +335,10 @@ corner.
      - extracted
    * - pg_low_below_0v9, same ramps
      - at most 0.3 V
-     - 0.092
-     - 0.112
-     - 0.059
-     - 0.188 V at ss_cold
+     - 0.094
+     - 0.116
+     - 0.060
+     - 0.184 V at ss_cold
      - extracted
    * - pg_low_creep, 40 ms ramp
      - at most 0.3 V
@@ -371,16 +371,16 @@ corner.
    * - tap_error_fast, 0.3 V/us
      - within 30 mV
      - -3.1
-     - 8.8
+     - 9.0
      - -11.0
      - 19.0 mV at ff_hot
      - extracted
    * - tap_error_slow, 1.0 to 1.45 V on the 1 ms ramp, ss_cold
      - within 30 mV
      -
-     - -17.4
+     - -17.7
      -
-     - 12.6 mV at ss_cold
+     - 12.3 mV at ss_cold
      - extracted
    * - lv_diode_stress, 10 us and 1 ms ramps
      - at most 1.5 V
@@ -470,13 +470,14 @@ at 1.45 V and -25 dBm there, below the detector's draw of about 27 nA. The model
 shows the consequence. At ss_cold and -25 dBm a 10 uF storage node stalls at 1.01 V, where the
 multiplier's current meets the detector's draw, and never reaches power-good.
 
-pg_rise_sigma misses at ss_cold by 0.13 mV: 30.13 mV over the 30 fixed-seed samples with
-the blocks extracted, where the same samples on the schematics gave 20.2 mV. By the kit's
+pg_rise_sigma misses at ss_cold by 0.86 mV: 30.86 mV over the 30 fixed-seed samples with
+the blocks extracted. It read 30.13 mV before the comparator's ready gate device was
+centred, which renumbered the extracted devices and so drew other samples. By the kit's
 mismatch figures the largest share is the threshold generator's PMOS mirror against the
 reference's. Three recorded attempts (doc/attempts/pg_rise_sigma_1.rst to _3.rst) made
 those units four times larger. At 2.3 by 10 um the spread fell to 23.9 mV, but the draw
 bench then stopped at a pg edge, so none is kept. Every sample's rising threshold lies
-inside 1.05 to 1.45 V (pg_rise_mismatch, 1.205 to 1.313 V).
+inside 1.05 to 1.45 V (pg_rise_mismatch, 1.204 to 1.310 V).
 
 The stretch row held_current_30dbm misses at tt (1.13 nA), because at -30 dBm the rf
 amplitude stays near 0.4 V and the ten stages cannot reach 1.2 V with current to spare.

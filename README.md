@@ -45,20 +45,20 @@ are not met are listed in signoff/pending with their reasons.
 | quiescent at 1.2 V | at most 100 nA | 43.8 | | | met |
 | pg_rise | 1.05 to 1.45 V | 1.215 | 1.262 | 1.180 | met |
 | pg_fall | at least 1.02 V | 1.090 | 1.147 | 1.038 | met |
-| pg_hysteresis | at least 100 mV | 125.3 | 115.4 | 142.0 | met |
-| pg_rise_mismatch, 30 samples | 1.05 to 1.45 V | | 1.205 to 1.313 | | met |
-| pg_rise_sigma, 30 samples | at most 30 mV | | 30.13 | | missed |
+| pg_hysteresis | at least 100 mV | 125.2 | 115.4 | 141.6 | met |
+| pg_rise_mismatch, 30 samples | 1.05 to 1.45 V | | 1.204 to 1.310 | | met |
+| pg_rise_sigma, 30 samples | at most 30 mV | | 30.86 | | missed |
 | reference_starts, 10 us and 1 ms ramps | at least 1 nA | 7.62 | 5.17 | 13.07 | met |
 | reference_settled (project row), same ramps | at least half the settled current | 1.00 | 1.00 | 1.00 | met |
-| pg_low_below_0v9, same ramps | at most 0.3 V | 0.092 | 0.112 | 0.059 | met |
+| pg_low_below_0v9, same ramps | at most 0.3 V | 0.094 | 0.116 | 0.060 | met |
 | pg_low_creep, 40 ms ramp to 1.1 V | at most 0.3 V | 0.025 | 0.046 | 0.027 | met |
 | reference_loop | at most -3 dB | -8.92 | -9.03 | -8.70 | met |
 | function_typical, -20 dBm, 2 pF from 1.0 V | at most 10 us | 2.11 | | | met |
 | function | at most 10 us | 2.11 | 3.61 | 1.71 | met |
 | pg_edge_level (project row), function run | at least 1.05 V | 1.569 | 1.558 | 1.469 | met |
 | detector_draw at vstore 2.5 V | at most 150 nA | 85.3 | 62.7 | 122.5 | met |
-| tap_error_fast, 0.3 V/us | within 30 mV | -3.1 | 8.8 | -11.0 | met |
-| tap_error_slow, 1.0 to 1.45 V on the 1 ms ramp | within 30 mV | | -17.4 | | met |
+| tap_error_fast, 0.3 V/us | within 30 mV | -3.1 | 9.0 | -11.0 | met |
+| tap_error_slow, 1.0 to 1.45 V on the 1 ms ramp | within 30 mV | | -17.7 | | met |
 | lv_diode_stress, 10 us and 1 ms ramps | at most 1.5 V | 1.088 | 1.275 | 0.865 | met |
 | switch_drop at 10 uA, vstore 1.05 V | at most 50 mV | 21.9 | 27.9 | 18.3 | met |
 | switch_leakage at vstore 2.5 V | at most 1 nA | 0.0006 | 0.00002 | 0.052 | met |
@@ -79,7 +79,7 @@ while Ck moves away from the inductor, so the held current collapses there. The 
 wire capacitors do not follow the capacitor corner, so the ff_hot figure reads optimistic:
 `make scaled-wires` gives 16.1 nA at ff_hot and 0.165 nA at ss_cold with the wire
 capacitors scaled by 0.9 and 1.1. doc/attempts/held_current_analysis.rst gives the bound
-and the sweep behind these figures. pg_rise_sigma misses by 0.13 mV on the extracted
+and the sweep behind these figures. pg_rise_sigma misses by 0.86 mV on the extracted
 blocks, with three recorded attempts in doc/attempts.
 
 The model (model/, Verilog-A compiled by OpenVAF) is fitted at each corner by the model
@@ -97,26 +97,38 @@ planted missing via is caught by LVS, the planted hysteresis fault (schematic an
 script alike) by pg_hysteresis at every corner, and the planted coupling capacitor on gnd
 (likewise) by held_current_typical and by model_held_current at tt.
 
-The clean-clone `.ci/run` that made these figures took 27 minutes on 8 cores, with the
-configurations side by side. The run time of each bench, each run on one core, is from
-`make cputime` after that run. The other configurations took 496 s (comparator, with its
-fault), 224 s (multiplier), 267 s (reference), 462 s (switch) and 462 s (threshold).
+The clean-clone `.ci/run` that made these figures took 21.5 minutes on 8 cores (84.5 minutes
+of CPU), with /usr/bin first on PATH and HOME empty. The run time of each bench, each run on
+one core, is from `make cputime` after that run. The benches of all configurations summed
+4,676 s, and `make cputime` estimates 2,338 s of simulation on 2 cores, where `make signoff`
+runs the configurations in turn on both. The other configurations' benches took 29 s
+(comparator), 140 s (multiplier), 31 s (reference, on the reference alone), 24 s (switch, on
+the switch alone) and 43 s (threshold).
+
+Before the time-step guard, the previous clean-clone record (at 2182756) gave 7,329 s for
+the whole IP's benches alone, and the switch's configuration reran the function bench at
+tt. On this machine the detector benches (threshold, stress, startup, creep, loop, tap,
+draw, quiescent and switchload at every corner, with the 30 samples) took 3,846 s on the
+decks before the guard and 607 s after it.
 
 | Bench | Runs | Total (s) | Longest (s) | Longest run |
 |---|---|---|---|---|
-| threshold | 33 | 2425 | 106 | tt |
-| stress | 6 | 1224 | 303 | ff_hot, 1 ms ramp |
-| function | 3 | 1210 | 596 | ss_cold, closing at 3.61 us |
-| net | 6 | 1180 | 388 | ff_hot, run twice because 1.2 V is above its rising threshold |
-| model | 3 | 806 | 272 | ss_cold, ten held runs, the detector run and the model runs |
-| held | 4 | 155 | 46 | tt, -30 dBm |
-| startup | 6 | 86 | 21 | tt, 1 ms ramp |
-| loop | 3 | 85 | 29 | tt |
-| tap | 4 | 79 | 20 | ss_cold, 1 ms ramp |
-| creep | 3 | 60 | 20 | tt |
-| draw | 3 | 12 | 4 | ss_cold |
-| quiescent | 1 | 4 | 4 | tt |
+| function | 3 | 1532 | 721 | ss_cold, closing at 3.61 us |
+| net | 6 | 1104 | 312 | ff_hot, run twice because 1.2 V is above its rising threshold |
+| model | 3 | 1046 | 360 | ss_cold, ten held runs, the detector run and the model runs |
+| threshold | 33 | 176 | 9 | tt |
+| stress | 6 | 144 | 29 | ff_hot, 1 ms ramp |
+| held | 4 | 120 | 34 | tt, -30 dBm |
+| loop | 3 | 98 | 35 | ff_hot |
+| creep | 3 | 90 | 39 | ss_cold |
+| tap | 4 | 60 | 23 | ss_cold, 1 ms ramp |
+| startup | 6 | 26 | 6 | tt, 1 ms ramp |
+| draw | 3 | 8 | 3 | tt |
 | switchload | 3 | 3 | 1 | ss_cold |
+| quiescent | 1 | 2 | 2 | tt |
+
+Each bench's minutes in signoff/lesrec.toml is at least five times its longest run here
+(function 75, model 35, net 40).
 
 ## Use
 
