@@ -434,14 +434,17 @@ and DD-9 concern pg_rise_sigma and its crossing, and come with that row's work.
        switch.toml runs switch_drop on the switch alone and reference.toml its start-up
        on the reference alone, each with one layout. Each bench's minutes is at least
        five times its longest run.
-     - make cputime after the clean-clone run: CPUTIME_RESULT. Fixed.
+     - make cputime after the clean-clone run: 4,676 s of benches over all configurations
+       (the whole IP's alone 7,329 s before), about 2,338 s on 2 cores, 21.5 minutes on 8
+       cores. The longest run, function at ss_cold, took 721 s against 75 minutes. Fixed.
    * - DD-4
      - On a machine whose python3 is externally managed, .ci/run stopped at its first
        pip install.
      - medium
      - The packages live in build/venv, built by make from requirements.txt, and .ci/run
        installs Debian's venv package where it is missing.
-     - VENV_RESULT. Fixed.
+     - .ci/run on a clean clone with /usr/bin first on PATH and HOME empty: the environment
+       came from Debian's python3 and the run passed. Fixed.
    * - DD-5
      - make printed the sizing script's 112.7 nH while circuits/inductor.spice holds
        110.7 nH.
@@ -471,4 +474,5 @@ and DD-9 concern pg_rise_sigma and its crossing, and come with that row's work.
      - medium
      - The Makefile exports PATH with build/venv/bin first, and .ci/run does the same for
        every step.
-     - MODEL_RESULT. Fixed.
+     - The same run: the model bench printed model_agreement 0.66, 12.49 and 3.62 % at tt,
+       ss_cold and ff_hot, and the coupling fault's model entry was caught. Fixed.
