@@ -92,7 +92,7 @@ sizing: $(VENV)/stamp
 held-ceiling: $(VENV)/stamp
 	$(PYTHON) -m analysis.rectenna --ceiling
 
-function:
+function: guard
 	signoff sim -j $(SIM_CORES) signoff/lesrec.toml function --corner tt
 
 check: layout model guard test signoff pending
@@ -140,7 +140,7 @@ cputime: $(VENV)/stamp
 
 # review runs, recorded in doc/review_runs.rst
 # function started with pg high must report its start and give no t_close_us.
-opposite-state:
+opposite-state: guard
 	mkdir -p build
 	signoff sim -j $(SIM_CORES) signoff/lesrec.toml function --corner ff_hot --at pg_init=1 > build/opposite-function.log 2>&1; \
 	  cat build/opposite-function.log; grep -q 'pg_start_v=' build/opposite-function.log && \
@@ -153,26 +153,26 @@ dead-reference:
 	rm -rf build/dead-reference && mkdir -p build/dead-reference
 	git ls-files | tar -cf - -T - | tar -xf - -C build/dead-reference
 	cd build/dead-reference && patch -p1 < tests/faults/dead_reference.patch
-	$(MAKE) -C build/dead-reference layout
+	$(MAKE) -C build/dead-reference layout guard
 	cd build/dead-reference && signoff run -j $(CORES) signoff/reference.toml --only lvs
 	cd build/dead-reference && signoff sim -j $(SIM_CORES) signoff/lesrec.toml quiescent --corner tt > quiescent.log 2>&1; \
 	  cat quiescent.log; grep -q 'iref_na=' quiescent.log && ! grep -q 'iq_na=' quiescent.log
 	cd build/dead-reference && signoff sim -j $(SIM_CORES) signoff/lesrec.toml loop --corner tt > loop.log 2>&1; \
 	  cat loop.log; grep -q 'iref_na=' loop.log && ! grep -q 'peak_gain_db=' loop.log
 
-creep:
+creep: guard
 	signoff sim -j $(SIM_CORES) signoff/lesrec.toml creep --corner ff_hot
 
-half-slope:
+half-slope: guard
 	signoff sim -j $(SIM_CORES) signoff/lesrec.toml threshold --corner tt --samples 0 --at slope=0.03
 	signoff sim -j $(SIM_CORES) signoff/lesrec.toml threshold --corner tt --samples 0 --at slope=0.015
 
 # Each RF bench at its own step and at half of it, at every corner.
 STEP_BENCHES ?= held net function stress
 # A row that misses makes signoff sim exit non-zero, so every run goes on and the target fails at the end.
-step-check:
+step-check: guard
 	@status=0; for bench in $(STEP_BENCHES); do for corner in tt ss_cold ff_hot; do \
-	  case $$bench in stress) steps="10n 5n";; *) steps="10p 5p";; esac; \
+	  case $$bench in stress) steps="0.1u 50n";; *) steps="10p 5p";; esac; \
 	  for step in $$steps; do \
 	    signoff sim -j $(SIM_CORES) --out build/signoff/step_$$bench signoff/lesrec.toml $$bench --corner $$corner --at step=$$step || status=1; \
 	  done; done; done; exit $$status
@@ -195,7 +195,7 @@ edge-robustness: layout guard $(VENV)/stamp
 	  --copy attempt_3:build/robustness/copies/attempt_3:draw
 
 # held on the extracted multiplier with its wire capacitors scaled by the capacitor corner
-scaled-wires: layout $(VENV)/stamp
+scaled-wires: layout guard $(VENV)/stamp
 	signoff extract -j $(CORES) signoff/multiplier.toml multiplier
 	$(PYTHON) layout/scale_extracted.py build/extracted/multiplier.spice 1.1 build/extracted/multiplier_wires_1.1.spice
 	$(PYTHON) layout/scale_extracted.py build/extracted/multiplier.spice 0.9 build/extracted/multiplier_wires_0.9.spice
@@ -208,7 +208,7 @@ CROSSING_CORNERS ?= ss_hot ff_cold ff_hot_floor ss_passives_fast ff_passives_slo
 # Where the rising threshold lies below 1.2 V, quiescent also holds 1.1 V, so that it reads the
 # detector in accumulate.
 CROSSING_ACCUMULATE ?= ff_cold ff_passives_slow
-crossings:
+crossings: guard
 	@mkdir -p build && rm -f build/crossings.log
 	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
 	  signoff sim -j $(SIM_CORES) review/crossings.toml $$bench --corner $$corner --samples 0 >> build/crossings.log 2>&1 || status=1; \
@@ -219,14 +219,14 @@ crossings:
 
 # The model against the extracted transistors at points that its fit never uses, at every
 # corner, recorded in doc/model_range.rst. Each corner's points are in its command.log.
-model-range: layout model $(VENV)/stamp
+model-range: layout model guard $(VENV)/stamp
 	signoff sim -j $(call least,3,$(CORES)) --out build/signoff/model_range review/model_range.toml model_range --corner tt,ss_cold,ff_hot
 	grep -E '^range' build/signoff/model_range/spec/model_range/*/command.log
 
 # Held current against input power at each corner and against the inductor value at tt, each
 # point its own signoff sim on one core, two at a time where there are two cores, written to
 # doc/data/.
-datasheet-runs: layout $(VENV)/stamp
+datasheet-runs: layout guard $(VENV)/stamp
 	$(PYTHON) -m analysis.datasheet_runs -j $(SIM_CORES)
 
 # the datasheet's tables of the model bench and the thresholds, from the last make check
@@ -246,7 +246,7 @@ STRONG_FIELD_CORNERS ?= tt
 # summary fails on a run with no figures and on a point whose two runs do not bracket the level.
 STRONG_FIELD_OFFSET ?= 0.2
 # Each run empties only its own folder, so a run of some levels keeps the others.
-strong-field: layout $(VENV)/stamp
+strong-field: layout guard $(VENV)/stamp
 	mkdir -p build/sweeps/strong_field
 	-for corner in $(STRONG_FIELD_CORNERS); do for level in $(STRONG_FIELD_LEVELS); do for offset in 0 $(STRONG_FIELD_OFFSET); do \
 	  echo $$corner $$level $$offset; done; done; done | \
@@ -259,18 +259,18 @@ strong-field: layout $(VENV)/stamp
 # capacitor of plus and minus 10 % of Cm, each on a patched copy of the tree (doc/cm_sweep.rst).
 CM_BENCH_CAPACITORS ?= 0.215f -0.215f
 # A row that misses is a result here; the target fails only on a run without its figures.
-cm-sweep: layout
+cm-sweep: layout guard
 	rm -rf build/sweeps/cm && mkdir -p build/sweeps/cm
 	-signoff sim -j 1 --out build/sweeps/cm/nominal review/cm_sweep.toml held --corner tt > build/sweeps/cm/nominal.log 2>&1
 	for copy in longer_plate bench_capacitor; do \
 	  mkdir -p build/sweeps/cm/$$copy && git ls-files | tar -cf - -T - | tar -xf - -C build/sweeps/cm/$$copy && \
 	  (cd build/sweeps/cm/$$copy && patch -p1 < review/shunt_$$copy.patch) || exit 1; \
 	done
-	$(MAKE) -C build/sweeps/cm/longer_plate layout
+	$(MAKE) -C build/sweeps/cm/longer_plate layout guard
 	cd build/sweeps/cm/longer_plate && signoff run -j $(CORES) signoff/multiplier.toml --only drc
 	cd build/sweeps/cm/longer_plate && \
 	  { signoff sim -j 1 --out build/sweeps/cm review/cm_sweep.toml held --corner tt > ../longer_plate.log 2>&1; true; }
-	$(MAKE) -C build/sweeps/cm/bench_capacitor layout
+	$(MAKE) -C build/sweeps/cm/bench_capacitor layout guard
 	cd build/sweeps/cm/bench_capacitor && \
 	  for capacitance in $(CM_BENCH_CAPACITORS); do \
 	    signoff sim -j 1 --out build/sweeps/cm_$$capacitance review/cm_sweep.toml held --corner tt --at cbench=$$capacitance \

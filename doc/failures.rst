@@ -439,8 +439,9 @@ Quiescent bench through a pg edge
    0.98 ms. Its ramp to 1.2 V passes that crossing's rising threshold of 1.162 V, and the
    fast pg edge on the bench's 1 nF store stopped ngspice. A run past the edge would have
    read the detector in spend. make crossings now also holds 1.1 V where the rising
-   threshold lies below 1.2 V. Shown by the quiescent bench in review/crossings.toml at
-   ff_cold.
+   threshold lies below 1.2 V. With the time-step guard the 1.2 V run at ff_cold goes
+   through the edge and reads 46.15 nA with pg high. Shown by the quiescent bench in
+   review/crossings.toml at ff_cold, extracted.
 
 Build
 -----
