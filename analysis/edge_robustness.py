@@ -83,6 +83,16 @@ def read_values(path):
     return values
 
 
+def stopped_runs(spec_folder):
+    """The runs under a signoff sim folder whose ngspice log says that a simulation stopped."""
+    spec_folder = pathlib.Path(spec_folder)
+    logs = sorted(spec_folder.glob("*/*/run.log"))
+    if not logs:
+        raise ValueError(f"{spec_folder} holds no run logs")
+    return [f"{log.parent.parent.name}/{log.parent.name}" for log in logs
+            if re.search(r"Timestep too small|simulation\(s\) aborted", log.read_text(errors="replace"))]
+
+
 def allowed(reference, unit):
     return max(SHARE * abs(reference), FLOORS.get(unit, 0.0))
 
@@ -123,16 +133,22 @@ def check_bench(root, bench, cores, folder, extra=(), name=None, config=CONFIG, 
     results = {}
     lines = []
     seconds = 0.0
+    status = 0
     for label, settings in variants(bench, deck):
         spec = simulate(root, config, bench, settings, cores, f"{folder}/{name}_{label}", extra)
         try:
             results[label] = read_values(spec / "values.csv")
             seconds += sum(run for runs in bench_times(spec).values() for run, _ in runs)
+            stopped = stopped_runs(spec)
         except ValueError as error:
             lines.append(f"{name} {label}: no figures ({error})")
             results[label] = {}
+            stopped = []
+        if stopped:
+            status = 1
+            lines.append(f"{name} {label}: stopped runs {', '.join(stopped)}")
     nominal = results.get("nominal", {})
-    status = 0 if nominal else 1
+    status = status if nominal else 1
     for label, values in results.items():
         if label == "nominal":
             lines.append(f"{name} nominal: {len(values)} row values")

@@ -180,7 +180,9 @@ and layout/ are those of the third pg_rise_sigma attempt (commit cfc97e4, thresh
 units of w=2.3u l=10u). A moved run passes when every row value of its unmoved run is there
 and lies within 0.5 % of it, or within 0.5 mV, 0.05 nA or 0.05 dB where that is larger.
 
-All 390 runs finished, and no figure moved outside its tolerance. The run took 3,968 s of
+All 390 runs finished, and no figure moved outside its tolerance. The target also reads
+every run's ngspice log for a stopped simulation. That check came after this run, and read
+its folders again afterwards with none found. The run took 3,968 s of
 run time, 18 minutes on 7 cores. Each line gives the largest move of any row value as a
 share of its tolerance.
 

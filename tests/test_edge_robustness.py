@@ -1,6 +1,7 @@
 import pytest
 
-from analysis.edge_robustness import allowed, compare, deck_parameter, read_values, spice_number, variants
+from analysis.edge_robustness import (allowed, compare, deck_parameter, read_values, spice_number, stopped_runs,
+                                      variants)
 
 DECK = "title\n.param cstore=1n\n.param tmax=20u\n.param tedge=1u\nCSTORE vstore 0 {cstore}\n"
 
@@ -92,3 +93,13 @@ def test_a_row_that_a_moved_run_lacks_is_missing():
     reference = {("a", "tt"): (1.0, "V"), ("a", "ss_cold"): (1.1, "V")}
     missing, outside, _ = compare(reference, {("a", "tt"): (1.0, "V")})
     assert missing == [("a", "ss_cold")] and outside == []
+
+
+def test_a_stopped_run_is_found_and_an_empty_folder_fails(tmp_path):
+    for run, text in [("tt", "vrise_v = 1.2\n"), ("ss_cold", "doAnalyses: TRAN:  Timestep too small; time = 0.03\n"),
+                      ("ff_hot", "tran simulation(s) aborted\n")]:
+        (tmp_path / "threshold" / run).mkdir(parents=True)
+        (tmp_path / "threshold" / run / "run.log").write_text(text)
+    assert stopped_runs(tmp_path) == ["threshold/ff_hot", "threshold/ss_cold"]
+    with pytest.raises(ValueError, match="no run logs"):
+        stopped_runs(tmp_path / "threshold" / "tt")
