@@ -181,8 +181,8 @@ units of w=2.3u l=10u). A moved run passes when every row value of its unmoved r
 and lies within 0.5 % of it, or within 0.5 mV, 0.05 nA or 0.05 dB where that is larger.
 
 All 390 runs finished, and no figure moved outside its tolerance. The target also reads
-every run's ngspice log for a stopped simulation. That check came after this run, and read
-its folders again afterwards with none found. The run took 3,968 s of
+every run's ngspice log for a stopped simulation. That check was added after this run and
+then read its 390 logs, with no stop among them. The run took 3,968 s of
 run time, 18 minutes on 7 cores. Each line gives the largest move of any row value as a
 share of its tolerance.
 
