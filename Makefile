@@ -21,7 +21,7 @@ SIM_CORES := $(call least,2,$(CORES))
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all venv model guard edge-robustness model-range layout nofill picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires datasheet-runs datasheet-data plots strong-field cm-sweep clean
+.PHONY: all venv model guard edge-robustness contributions pooled-sigma model-range layout nofill picture sizing held-ceiling function check test signoff pending cputime opposite-state dead-reference creep half-slope step-check crossings scaled-wires datasheet-runs datasheet-data plots strong-field cm-sweep clean
 
 all: layout model guard sizing function
 
@@ -193,6 +193,15 @@ edge-robustness: layout guard $(VENV)/stamp
 	$(PYTHON) -m analysis.edge_robustness --cores $(CORES) \
 	  --copy hysteresis_fault:build/robustness/copies/hysteresis:threshold \
 	  --copy attempt_3:build/robustness/copies/attempt_3:draw
+
+# Each device group's share of the rising threshold's spread at ss_cold, from schematic runs that
+# keep one group's mismatch at a time, seeds 1 and 2. Recorded in doc/mismatch.rst.
+contributions: guard $(VENV)/stamp
+	$(PYTHON) -m analysis.contributions --cores $(CORES)
+
+# pg_rise_sigma, extracted, on the fixed seed and three more; writes doc/pooled_sigma.rst.
+pooled-sigma: layout guard $(VENV)/stamp
+	$(PYTHON) -m analysis.pooled_sigma --cores $(CORES)
 
 # held on the extracted multiplier with its wire capacitors scaled by the capacitor corner
 scaled-wires: layout guard $(VENV)/stamp

@@ -7,7 +7,11 @@ power-good thresholds of the detector on a slow storage triangle
 * slope through the threshold window 1.0 to 1.5 V, in mV/us
 .param slope=0.03
 .param t_window={500/slope}
-.csparam t_stop={430u+2*t_window*1u}
+
+* The foot holds 0.8 V for ten time constants of the store, so that a falling
+* threshold down to 0.8 V is read and not cut off by the end of the run.
+.param thold=10u
+.csparam t_stop={430u+2*t_window*1u+thold}
 
 * largest step away from the edges
 .param tmax=20u

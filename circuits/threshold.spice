@@ -33,27 +33,39 @@ XC_MIDDLE lower vsense cap_cmim w=5.7u l=5.7u                      ; 50 fF, the 
 XC_BOTTOM lower gnd cap_cmim w=5u l=5u                             ; 38 fF
 
 * reference level
-* The mirror is two series pairs of unit devices in parallel, as in the
-* reference, and the diode is large, because both set the threshold directly.
-XMP_REF1 ref1 pbias vstore vstore sg13_hv_pmos w=1u l=5u
-XMP_REF2 vref pbias ref1 vstore sg13_hv_pmos w=1u l=5u
-XMP_REF3 ref2 pbias vstore vstore sg13_hv_pmos w=1u l=5u
-XMP_REF4 vref pbias ref2 vstore sg13_hv_pmos w=1u l=5u
+* The reference's mirror arrangement, four series stacks of four units in
+* parallel, so the copy of its current holds by construction.
+XMP_REF1 ref1_1 pbias vstore vstore sg13_hv_pmos w=1u l=5u
+XMP_REF2 ref1_2 pbias ref1_1 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF3 ref1_3 pbias ref1_2 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF4 vref pbias ref1_3 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF5 ref2_1 pbias vstore vstore sg13_hv_pmos w=1u l=5u
+XMP_REF6 ref2_2 pbias ref2_1 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF7 ref2_3 pbias ref2_2 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF8 vref pbias ref2_3 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF9 ref3_1 pbias vstore vstore sg13_hv_pmos w=1u l=5u
+XMP_REF10 ref3_2 pbias ref3_1 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF11 ref3_3 pbias ref3_2 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF12 vref pbias ref3_3 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF13 ref4_1 pbias vstore vstore sg13_hv_pmos w=1u l=5u
+XMP_REF14 ref4_2 pbias ref4_1 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF15 ref4_3 pbias ref4_2 vstore sg13_hv_pmos w=1u l=5u
+XMP_REF16 vref pbias ref4_3 vstore sg13_hv_pmos w=1u l=5u
 
 * PTAT resistor
 * Ten identical bent units in series, as drawn, six above sense and four below.
-* Units of l=100.81u b=12 give 42.70 Mohm in all at the typical resistor corner,
+* Units of l=103.3u b=12 give 42.70 Mohm in all at the typical resistor corner,
 * and the lower section takes 40 % of the PTAT term.
-XR_PTAT_UPPER1 vref ptat_upper1 gnd rhigh w=0.5u l=100.81u b=12        ; PTAT term near 0.3 V, sets the centre
-XR_PTAT_UPPER2 ptat_upper1 ptat_upper2 gnd rhigh w=0.5u l=100.81u b=12
-XR_PTAT_UPPER3 ptat_upper2 ptat_upper3 gnd rhigh w=0.5u l=100.81u b=12
-XR_PTAT_UPPER4 ptat_upper3 ptat_upper4 gnd rhigh w=0.5u l=100.81u b=12
-XR_PTAT_UPPER5 ptat_upper4 ptat_upper5 gnd rhigh w=0.5u l=100.81u b=12
-XR_PTAT_UPPER6 ptat_upper5 sense gnd rhigh w=0.5u l=100.81u b=12
-XR_PTAT_LOWER1 sense ptat_lower1 gnd rhigh w=0.5u l=100.81u b=12
-XR_PTAT_LOWER2 ptat_lower1 ptat_lower2 gnd rhigh w=0.5u l=100.81u b=12
-XR_PTAT_LOWER3 ptat_lower2 ptat_lower3 gnd rhigh w=0.5u l=100.81u b=12
-XR_PTAT_LOWER4 ptat_lower3 diode gnd rhigh w=0.5u l=100.81u b=12
+XR_PTAT_UPPER1 vref ptat_upper1 gnd rhigh w=0.5u l=103.3u b=12        ; PTAT term near 0.3 V, sets the centre
+XR_PTAT_UPPER2 ptat_upper1 ptat_upper2 gnd rhigh w=0.5u l=103.3u b=12
+XR_PTAT_UPPER3 ptat_upper2 ptat_upper3 gnd rhigh w=0.5u l=103.3u b=12
+XR_PTAT_UPPER4 ptat_upper3 ptat_upper4 gnd rhigh w=0.5u l=103.3u b=12
+XR_PTAT_UPPER5 ptat_upper4 ptat_upper5 gnd rhigh w=0.5u l=103.3u b=12
+XR_PTAT_UPPER6 ptat_upper5 sense gnd rhigh w=0.5u l=103.3u b=12
+XR_PTAT_LOWER1 sense ptat_lower1 gnd rhigh w=0.5u l=103.3u b=12
+XR_PTAT_LOWER2 ptat_lower1 ptat_lower2 gnd rhigh w=0.5u l=103.3u b=12
+XR_PTAT_LOWER3 ptat_lower2 ptat_lower3 gnd rhigh w=0.5u l=103.3u b=12
+XR_PTAT_LOWER4 ptat_lower3 diode gnd rhigh w=0.5u l=103.3u b=12
 
 * reference diode
 XMN_DIODE1 diode1 diode gnd gnd sg13_hv_nmos w=4u l=10u          ; two 10 um units act as one of 20 um

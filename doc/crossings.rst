@@ -5,8 +5,8 @@ The sign-off corners pair slow devices with cold and fast devices with hot, and 
 passives with the transistors. These runs take each block's shortest bench to the other
 combinations that the specification's ranges allow. They are configured in
 review/crossings.toml, outside signoff/ so that CI does not run them, and ``make
-crossings`` runs them. Every figure below is from one such run, with the multiplier
-extracted from its layout and every other block from its schematic. The held bench runs
+crossings`` runs them. Every figure below is from one such run, with every block
+extracted from its layout. The held bench runs
 at -25 dBm with the storage node at 1.2 V, the startup bench on its 10 us ramp, and the
 threshold bench without mismatch.
 
@@ -61,71 +61,78 @@ Results
      - at least 150
      - 16.2
      - 86.5
-     - 190.2
+     - 223.7
      - 11.3
      - 210.0
    * - loop, peak_gain_db
      - at most -3
-     - -9.00
-     - -8.75
-     - -8.70
-     - -8.68
-     - -9.05
+     - -10.68
+     - -10.39
+     - -10.34
+     - -10.32
+     - -10.74
    * - startup, iref_na
      - at least 1
-     - 7.52
-     - 8.99
-     - 13.07
-     - 9.01
-     - 7.51
+     - 7.39
+     - 8.79
+     - 12.74
+     - 8.82
+     - 7.37
    * - startup, pg_max_v
      - at most 0.3
-     - 0.150
-     - 0.155
-     - 0.097
-     - 0.214
-     - 0.093
+     - 0.090
+     - 0.096
+     - 0.061
+     - 0.131
+     - 0.057
    * - quiescent, iq_na
      - at most 100 (tt only)
-     - 43.0
-     - stopped
-     - 75.5
-     - 49.7
-     - 41.0 (pg high)
+     - 42.5
+     - 45.4 (pg high)
+     - 74.1
+     - 48.8
+     - 40.6 (pg high)
+   * - quiescent at 1.1 V, iq_na
+     - at most 100 (tt only)
+     -
+     - 51.1
+     -
+     -
+     - 45.5
    * - threshold, vrise_v
      - 1.05 to 1.45
-     - 1.256
-     - 1.162
-     - 1.175
-     - 1.303
-     - 1.118
+     - 1.267
+     - 1.169
+     - 1.181
+     - 1.309
+     - 1.128
    * - threshold, vfall_v
      - at least 1.02
-     - 1.112
-     - 1.049
-     - 1.033
-     - 1.189
-     - none above 0.98
+     - 1.122
+     - 1.056
+     - 1.040
+     - 1.195
+     - 0.931
    * - threshold, hyst_mv
      - at least 100
-     - 144.5
+     - 144.6
      - 112.6
-     - 141.6
-     - 114.0
-     - none
+     - 141.3
+     - 114.1
+     - 197.6
    * - switchload, drop_mv
      - at most 50
-     - 28.8
-     - 18.5
-     - 19.4
-     - 29.5
-     - 19.4
+     - 27.3
+     - 17.4
+     - 18.3
+     - 27.9
+     - 18.3
    * - switchload, leak_na
      - at most 1
-     - 0.0040
-     - 0.0027
+     - 0.0043
+     - 0.0010
      - 0.052
-     - 0.00001
+     - 0.00002
      - 0.052
 
 Misses
@@ -137,20 +144,24 @@ analysis in doc/attempts/held_current_analysis.rst covers these crossings too. A
 ff_passives_slow the fast devices and the slow capacitors nearly cancel in Ck, and the
 held current rises to 210 nA.
 
-At ff_passives_slow the rising threshold is 1.118 V, inside its window, but pg had not
-fallen when the storage triangle reached its lowest point of about 0.98 V, so the falling
-threshold lies below the 1.02 V of the pg_fall row. The rhigh PTAT term runs high with wcs
-resistors while the fast devices lower the diode term, and the comparator's hysteresis is
-largest at 70 C. The case stands in signoff/pending. The quiescent run at that crossing
-holds 1.2 V above the rising threshold, so pg is high there and the figure includes the
-comparator in spend.
+At ff_passives_slow the rising threshold is 1.128 V, inside its window, and the falling
+threshold 0.931 V, under the 1.02 V of the pg_fall row. The threshold bench's foot now holds
+0.8 V, so this is the first measured figure there (earlier runs cut it off near 0.98 V).
+The hysteresis there is 197.6 mV against 141.3 mV at ff_hot. One schematic run at that
+crossing with ready, decide, vsense and vref saved showed ready high throughout and vsense
+crossing vref on the way down within 1.5 mV of the rising threshold, so the extra
+hysteresis is the comparator's own, at a store near 0.94 V. Its cause inside the
+comparator was not traced.
 
-The quiescent run at ff_cold stopped with a time step too small on vstore at 0.98 ms, on
-the ramp, and gave no figure. The storage node is then at 1.175 V, just past the rising
-threshold of that crossing (1.162 V), so the run stopped on the pg edge with its 1 nF store,
-and it would have read the detector in spend had it gone on. ``make crossings`` therefore
-also holds the storage node at 1.1 V, below the rising threshold, at ff_cold and at
-ff_passives_slow. There the quiescent bench reads 51.9 nA at ff_cold and 46.0 nA at
-ff_passives_slow, with pg low, schematic (one signoff sim of each at vhold=1.1). The
-threshold bench passes the same pg edge at ff_cold on its 100 nF store (vrise_v 1.162 V,
-vfall_v 1.049 V).
+Lifting the falling threshold to 1.02 V would take about 90 mV more PTAT term at that
+crossing and about 70 mV at the cold corners, if the comparator's hysteresis stayed as it
+is. That would put the rising threshold at ss_passives_fast near 1.38 V and the ss_cold
+mismatch samples up to about 1.37 V, leaving about 70 mV of the 130 mV by which every
+rising threshold now clears its window for the divider's tap error. With the cause of the
+extra hysteresis unknown, such a lift might not move the falling threshold as computed, so
+the thresholds stay where the mirror change left them and the case stands in
+signoff/pending.
+
+At ff_cold and ff_passives_slow the rising threshold lies below 1.2 V, so the quiescent
+run at 1.2 V reads the detector with pg high. ``make crossings`` therefore also holds the
+storage node at 1.1 V there, with pg low, which reads 51.1 and 45.5 nA.

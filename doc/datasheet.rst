@@ -35,6 +35,10 @@ Design
    * - reference
      - sg13_hv, rhigh
      - Self-biased subthreshold beta multiplier with a start-up branch, about 7 nA at tt.
+       Its PMOS mirror and NMOS diode are four stacks of four 1 by 5 um units against a
+       pair of sixteen units, and the threshold generator's mirror is the same arrangement
+       of the same unit, so the copied current holds by construction
+       (doc/mismatch.rst).
    * - threshold
      - sg13_hv, three sg13_lv_pmos diodes, rhigh, cap_cmim
      - Drives the mirrored reference current into one diode and a PTAT rhigh term (vref),
@@ -67,16 +71,18 @@ extraction of each block.
      - 53.6 fF, 7.7 fF of it from rf to the substrate
      - five stages in a row, coupling capacitors on the rf trunk above, hold capacitors below
    * - reference
-     - 3754.5 um2
-     - 348.9 fF, most of it on the resistor bodies
-     - PMOS mirror units and the NMOS diode and pair units interleaved with dummies at the row
-       ends, the PTAT resistor as six identical bent units
+     - 6524.7 um2
+     - 597.6 fF, most of it on the resistor bodies
+     - the PMOS mirror in two rows of sixteen units, the diode's and the output's stacks
+       in mirror-symmetric order, the NMOS diode's stacks among the pair's units in two
+       symmetric rows, dummies at every row end, the PTAT resistor as eight identical bent
+       units
    * - threshold
-     - 10826.9 um2
-     - 974.0 fF, most of it on the resistor bodies
+     - 11312.0 um2
+     - 1007.9 fF, most of it on the resistor bodies
      - the three divider diodes side by side with a dummy at each end, each in its own
-       n-well, their MIMs beside them, the mirror units interleaved, both PTAT sections as
-       ten identical bent units,
+       n-well, their MIMs beside them, the mirror as four rows of one four-unit stack
+       each with dummies at the row ends, both PTAT sections as ten identical bent units,
        six above the sense tap and four below
    * - comparator
      - 619.2 um2
@@ -88,7 +94,7 @@ extraction of each block.
      - the pass device as four fingers in one n-well with its tie around it, the 8 fF pg hold
        capacitor beside the driver
 
-The detector is 15385 um2, more than half of it the threshold generator's PTAT resistor. Each
+The detector is 18640 um2, about half of it the threshold generator's PTAT resistor. Each
 block's MIMs and the multiplier's rf trunk carry the kit's no-fill markers in the copies
 that go to the chip (``make nofill``). signoff's extraction cannot take those markers, so
 the signed-off GDS has none. The extraction has no n-well junction capacitance. Every well
@@ -258,73 +264,73 @@ corner.
      - extracted
    * - net_current (recorded), 1.2 V
      - recorded
-     - 111.9
-     - -23.5
-     - 122.3
+     - 112.5
+     - -23.2
+     - 123.5
      - recorded
      - extracted
    * - net_at_threshold, 1.45 V
      - above 0 nA
-     - 83.6
-     - -23.1
-     - 78.3
-     - -23.1 nA at ss_cold, unmet
+     - 84.2
+     - -22.8
+     - 79.6
+     - -22.8 nA at ss_cold, unmet
      - extracted
    * - quiescent, 1.2 V, tt
      - at most 100 nA
-     - 43.8
+     - 43.1
      -
      -
-     - 56.2 nA at tt
+     - 56.9 nA at tt
      - extracted
    * - pg_rise
      - 1.05 to 1.45 V
-     - 1.215
-     - 1.262
-     - 1.180
-     - 0.130 V at ff_hot
+     - 1.219
+     - 1.267
+     - 1.181
+     - 0.131 V at ff_hot
      - extracted
    * - pg_fall
      - at least 1.02 V
-     - 1.090
-     - 1.147
-     - 1.038
-     - 0.018 V at ff_hot
+     - 1.094
+     - 1.152
+     - 1.040
+     - 0.020 V at ff_hot
      - extracted
    * - pg_hysteresis
      - at least 100 mV
      - 125.2
-     - 115.4
-     - 141.6
-     - 15.4 mV at ss_cold
+     - 115.5
+     - 141.3
+     - 15.5 mV at ss_cold
      - extracted
    * - pg_rise_mismatch, 30 samples, ss_cold
      - 1.05 to 1.45 V
      -
-     - 1.204 to 1.310
+     - 1.231 to 1.298
      -
-     - 0.140 V
+     - 0.152 V
      - extracted
    * - pg_rise_sigma, 30 samples, ss_cold
      - at most 30 mV
      -
-     - 30.86
+     - 13.89
      -
-     - -0.86 mV, unmet
+     - 16.11 mV
      - extracted
    * - pg_edge_level (project row), function run
      - at least 1.05 V
-     - 1.569
-     - 1.558
-     - 1.469
-     - 0.419 V at ff_hot
+     - 1.535
+     - 1.523
+     - 1.447
+     - 0.397 V at ff_hot
      - extracted
    * - reference_starts, 10 us and 1 ms ramps
      - at least 1 nA
-     - 7.62
-     - 5.17
-     - 13.07
-     - 4.17 nA at ss_cold
+     - 7.47
+     - 5.09
+     - 12.74
+     - 4.09 nA at ss_cold
      - extracted
    * - reference_settled (project row), same ramps
      - at least 0.5 of settled
@@ -335,10 +341,10 @@ corner.
      - extracted
    * - pg_low_below_0v9, same ramps
      - at most 0.3 V
-     - 0.094
-     - 0.116
-     - 0.060
-     - 0.184 V at ss_cold
+     - 0.097
+     - 0.120
+     - 0.061
+     - 0.180 V at ss_cold
      - extracted
    * - pg_low_creep, 40 ms ramp
      - at most 0.3 V
@@ -349,38 +355,38 @@ corner.
      - extracted
    * - reference_loop
      - at most -3 dB
-     - -8.92
-     - -9.03
-     - -8.70
-     - 5.70 dB at ff_hot
+     - -10.58
+     - -10.71
+     - -10.35
+     - 7.35 dB at ff_hot
      - extracted
    * - function_typical and function, -20 dBm, 2 pF from 1.0 V
      - at most 10 us
-     - 2.11
-     - 3.61
-     - 1.71
-     - 6.39 us at ss_cold
+     - 1.97
+     - 3.39
+     - 1.61
+     - 6.61 us at ss_cold
      - extracted
    * - detector_draw, vstore 2.5 V
      - at most 150 nA
-     - 85.3
-     - 62.7
-     - 122.5
-     - 27.5 nA at ff_hot
+     - 84.6
+     - 62.3
+     - 121.0
+     - 29.0 nA at ff_hot
      - extracted
    * - tap_error_fast, 0.3 V/us
      - within 30 mV
-     - -3.1
-     - 9.0
-     - -11.0
-     - 19.0 mV at ff_hot
+     - -4.2
+     - 6.3
+     - -12.1
+     - 17.9 mV at ff_hot
      - extracted
    * - tap_error_slow, 1.0 to 1.45 V on the 1 ms ramp, ss_cold
      - within 30 mV
      -
-     - -17.7
+     - -13.8
      -
-     - 12.3 mV at ss_cold
+     - 16.2 mV at ss_cold
      - extracted
    * - lv_diode_stress, 10 us and 1 ms ramps
      - at most 1.5 V
@@ -469,15 +475,6 @@ net_at_threshold misses at ss_cold for the same reason: the multiplier gives a f
 at 1.45 V and -25 dBm there, below the detector's draw of about 27 nA. The model's charge run
 shows the consequence. At ss_cold and -25 dBm a 10 uF storage node stalls at 1.01 V, where the
 multiplier's current meets the detector's draw, and never reaches power-good.
-
-pg_rise_sigma misses at ss_cold by 0.86 mV: 30.86 mV over the 30 fixed-seed samples with
-the blocks extracted. It read 30.13 mV before the comparator's ready gate device was
-centred, which renumbered the extracted devices and so drew other samples. By the kit's
-mismatch figures the largest share is the threshold generator's PMOS mirror against the
-reference's. Three recorded attempts (doc/attempts/pg_rise_sigma_1.rst to _3.rst) made
-those units four times larger. At 2.3 by 10 um the spread fell to 23.9 mV, but the draw
-bench then stopped at a pg edge, so none is kept. Every sample's rising threshold lies
-inside 1.05 to 1.45 V (pg_rise_mismatch, 1.204 to 1.310 V).
 
 The stretch row held_current_30dbm misses at tt (1.13 nA), because at -30 dBm the rf
 amplitude stays near 0.4 V and the ten stages cannot reach 1.2 V with current to spare.

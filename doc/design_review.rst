@@ -397,8 +397,7 @@ Review of the drawn detector
 ----------------------------
 
 After the four detector blocks were drawn, CI ran on clean clones on another machine, and the
-stops at pg and ready edges were traced with ngspice under a floating-point trap. DD-2, DD-8
-and DD-9 concern pg_rise_sigma and its crossing, and come with that row's work.
+stops at pg and ready edges were traced with ngspice under a floating-point trap.
 
 .. list-table::
    :header-rows: 1
@@ -424,6 +423,23 @@ and DD-9 concern pg_rise_sigma and its crossing, and come with that row's work.
      - make edge-robustness, extracted: all 390 runs finish at every corner, the third
        attempt's draw bench and the hysteresis fault included, and no figure moves by more
        than 0.44 of its tolerance (doc/review_runs.rst). Fixed.
+   * - DD-2
+     - pg_rise_sigma read 30.13 mV against 30 mV, about 30.7 mV pooled over 120 samples,
+       with one seed in four passing. The first attempt met it but moved both thresholds
+       63 mV, because the threshold generator's mirror units changed while the
+       reference's did not. The 30.13 mV extracted against 20.2 mV on the schematics on
+       one seed were different draws, since signoff renumbers devices.
+     - high
+     - make contributions keeps one group's mismatch at a time (doc/mismatch.rst). The
+       reference's PMOS diode carried 47 % of the variance, its NMOS diode and pair 30 %,
+       the threshold generator's mirror 20 %. The PMOS mirror in both blocks and the
+       NMOS diode are four stacks of four 1 by 5 um units, the reference's unit, so the
+       copy holds by construction. The pair has sixteen units against the diode and the
+       reference's PTAT resistor eight units, which keeps the current. The threshold
+       generator's PTAT units are 2.5 % longer, which restores the thresholds.
+     - make pooled-sigma, extracted, ss_cold: 13.89 mV on the fixed seed, 13.91 mV pooled
+       over 120 samples, every sample from 1.231 to 1.303 V (doc/pooled_sigma.rst).
+       Fixed.
    * - DD-3
      - CI failed on a slower machine: a stress run passed its 10 minute time-out. CI
        started ten runs whatever the core count, and the switch's configuration reran the
@@ -468,6 +484,27 @@ and DD-9 concern pg_rise_sigma and its crossing, and come with that row's work.
        ramp.
      - make edge-robustness, extracted: the slow ramp at tt on 10 pF reads -27.39 mV of
        tap_error_slow and moves by at most 0.038 mV. Fixed.
+   * - DD-8
+     - The listed crossing at ff, 70 C with slow passives read below 0.98 V only because
+       the threshold triangle ended before the store reached its foot.
+     - medium
+     - The triangle's foot holds 0.8 V for ten time constants of the store, so a falling
+       threshold down to 0.8 V is read.
+     - make crossings, extracted: the falling threshold there reads 0.931 V against
+       1.02 V, with the rising one at 1.128 V and a hysteresis of 197.6 mV, 56 mV more than
+       at ff_hot and the comparator's own. The lift of about 90 mV that it needs would leave
+       the rising thresholds about 70 mV inside their window where they are now 130 mV
+       inside, and with the extra hysteresis untraced it might not move the falling
+       threshold as computed, so the crossing stays listed (doc/crossings.rst). Fixed as
+       a measurement, the miss listed.
+   * - DD-9
+     - A fixed-seed sigma of 24 mV from 30 samples still has about an 11 % chance of
+       reading over 30 mV on a redraw, and any netlist change redraws.
+     - medium
+     - The row is judged on the fixed seed at most 24 mV and on the sigma pooled over 120
+       samples at most 22.5 mV, with every sample inside the window, by make pooled-sigma.
+     - make pooled-sigma, extracted: seeds fixed, 2, 3 and 4 read 13.89, 18.22, 11.72 and
+       10.57 mV, 13.91 mV pooled. Fixed.
    * - DD-10
      - A virtual environment used only by .ci/run's own lines would leave signoff's model
        bench on the system's python3.

@@ -372,13 +372,21 @@ Time step too small at pg edges on the extracted detector
    model bench at tt, extracted.
 
 Rising threshold spread over its limit once extracted
-   pg_rise_sigma read 30.13 mV on the extracted blocks against 30 mV, where the same 30
-   samples on the schematics read 20.2 mV. By the kit's mismatch figures the largest
-   share is the threshold generator's four-unit PMOS mirror against the reference's.
-   Three attempts made every hv PMOS on pbias in the threshold generator four times
-   larger (doc/attempts). At 2.3 by 10 um the spread read 23.9 mV, but the draw bench
-   then stopped at a pg edge, so none is kept and the row is listed. Shown by the
-   threshold bench at ss_cold with 30 samples and a clean-clone run, extracted.
+   pg_rise_sigma read 30.13 mV on the extracted blocks against 30 mV, where the same seed
+   on the schematics read 20.2 mV. That was no contradiction: signoff renumbers devices,
+   so one seed draws different samples for a schematic and for its extracted netlist, and
+   a sigma from 30 samples has about 13 % standard error. Three more seeds put the
+   extracted design at about 30.7 mV pooled over 120 samples, on the limit. Three attempts
+   (doc/attempts) made the threshold generator's mirror units four times larger, which
+   left the reference's units as they were, so the copied current moved by 12 % with the
+   unit and both thresholds with it, or met the row while the draw bench stopped at a pg
+   edge. The runs that keep one group's mismatch at a time (doc/mismatch.rst) showed the
+   reference's PMOS diode as the largest share, because its offset reaches the copied
+   current twice, and the reference's NMOS diode and pair next. The PMOS mirror in both
+   blocks and the NMOS diode now use four stacks of four 1 by 5 um units, the same unit as
+   before, and the pair has sixteen units against the diode with a third more PTAT
+   resistor. Shown by make contributions on the schematics and make pooled-sigma,
+   extracted, at ss_cold.
 
 Held current lost under the no-fill markers
    With the kit's no-fill markers over the multiplier's capacitor rows and rf trunk, the
@@ -443,6 +451,14 @@ Quiescent bench through a pg edge
    through the edge and reads 46.15 nA with pg high. Shown by the quiescent bench in
    review/crossings.toml at ff_cold, extracted.
 
+Falling threshold cut off at the triangle's foot
+   At ff, 70 C with slow passives the falling threshold was listed as below 0.98 V,
+   because the threshold bench's triangle ended on its way down to 0.8 V and the store
+   never got under about 0.98 V: the falling threshold there was never measured. The
+   triangle's foot now holds 0.8 V for ten time constants of the store, and the falling
+   threshold at that crossing reads 0.936 V on the circuits before the mirror change.
+   Shown by the threshold bench in review/crossings.toml at ff_passives_slow, schematic.
+
 Build
 -----
 
@@ -460,6 +476,14 @@ Python packages refused by the system's interpreter
    make builds from requirements.txt, and its bin comes first on PATH for every step,
    so signoff's model bench runs in it too. .ci/run installs Debian's venv package
    where it is missing. Shown by .ci/run with /usr/bin first on PATH.
+
+Detector benches slower on the larger mirrors
+   With the mirrors and the NMOS diode at four stacks of four units, the extracted
+   reference and threshold generator hold 156 devices and 452 wiring capacitors against
+   86 and 264, and every detector bench ran about twice as long. The function run at
+   ss_cold took 1,152 s against 721 s and the net run at ff_hot 557 s against 312 s, so
+   their minutes of 75 and 40 no longer held five times the longest run. They are now
+   100 and 50, and the model bench's 40. Shown by make cputime after make check.
 
 Two fault builds in one temporary file
    In one clean-clone run the build of the coupling fault's model entry stopped in the

@@ -15,7 +15,7 @@ TAP_GAP = 0.8           # Activ from an n-well tie to its neighbours, the buried
 WELL_GAP = 1.5          # Activ from the start-up PMOS to the start-up NMOS, over twice NW.d1
 TRACK = 0.6             # Metal2 track pitch in the channels
 RISER = 0.8             # Metal3 riser pitch at the left edge
-UNITS = 6               # ptat resistor, identical bent units in series
+UNITS = 8               # ptat resistor, identical bent units in series
 UNIT_LENGTH = 83.32     # one leg, as the kit's model counts it
 UNIT_BENDS = 4
 LEG_PITCH = 0.68        # the kit's own poly space of 0.18 um between legs
@@ -37,14 +37,18 @@ RESISTOR_Y = 0.0
 TAP_Y = RESISTOR_Y + UNITS * UNIT_PITCH - LEG_PITCH + 1.2     # pSD 0.31 um off the EXTBlock (EXTB.c)
 NMOS_Y = TAP_Y + 1.4
 NMOS_CHANNEL_Y = NMOS_Y + 1.55
-STARTUP_CHANNEL_Y = NMOS_CHANNEL_Y + TRACK * len(NMOS_TRACKS)
+UPPER_NMOS_Y = NMOS_CHANNEL_Y + TRACK * len(NMOS_TRACKS) + 0.35     # its gate line clear of the tracks
+UPPER_NMOS_CHANNEL_Y = UPPER_NMOS_Y + 1.55
+STARTUP_CHANNEL_Y = UPPER_NMOS_CHANNEL_Y + TRACK * len(NMOS_TRACKS)
 STARTUP_Y = STARTUP_CHANNEL_Y + TRACK * len(STARTUP_TRACKS) - 0.05
 GATE_CHANNEL_Y = STARTUP_Y + 2.95                               # over the bleed device's gate
 PMOS_CHANNEL_Y = GATE_CHANNEL_Y + TRACK * len(GATE_TRACKS)
 PMOS_Y = PMOS_CHANNEL_Y + TRACK * len(PMOS_TRACKS) - 0.05
+UPPER_PMOS_CHANNEL_Y = PMOS_Y + 1.95                              # over the lower row's gate line
+UPPER_PMOS_Y = UPPER_PMOS_CHANNEL_Y + TRACK * len(PMOS_TRACKS) - 0.05
 RISERS = ["source", "gnd", "nbias", "pbias", "vstore", "gate", "kick"]
 LEFT = -1.0 - RISER * len(RISERS)
-RIGHT = 84.38
+RIGHT = 108.38
 
 
 def tracks(bottom, nets):
@@ -52,29 +56,50 @@ def tracks(bottom, nets):
 
 
 nmos_channel = tracks(NMOS_CHANNEL_Y, NMOS_TRACKS)
+upper_nmos_channel = tracks(UPPER_NMOS_CHANNEL_Y, NMOS_TRACKS)
 startup_channel = tracks(STARTUP_CHANNEL_Y, STARTUP_TRACKS)
 gate_channel = tracks(GATE_CHANNEL_Y, GATE_TRACKS)
 pmos_channel = tracks(PMOS_CHANNEL_Y, PMOS_TRACKS)
-CHANNELS = [nmos_channel, startup_channel, gate_channel, pmos_channel]
+upper_pmos_channel = tracks(UPPER_PMOS_CHANNEL_Y, PMOS_TRACKS)
+CHANNELS = [
+    nmos_channel, upper_nmos_channel, startup_channel, gate_channel, pmos_channel, upper_pmos_channel,
+]
+
+
+def stack(first, last, inner, gate):
+    """The four units of a series stack from its first net to its last, left to right."""
+    nets = [first] + [f"{inner}{step}" for step in (1, 2, 3)] + [last]
+    return [(left, right, gate) for left, right in zip(nets, nets[1:])]
+
+
+def pair(count):
+    """Single units of the nmos pair, turned alternately so that neighbours share their strips."""
+    turns = [("source", "pbias", "nbias"), ("pbias", "source", "nbias")]
+    return [turns[index % 2] for index in range(count)]
+
 
 # mirror rows, left strip, right strip and gate of each unit, dummies at both ends
-PMOS_UNITS = [
-    ("vstore", "vstore", "vstore"),
-    ("vstore", "pdiode1", "pbias"), ("pdiode1", "pbias", "pbias"),
-    ("vstore", "pout1", "pbias"), ("pout1", "nbias", "pbias"),
-    ("nbias", "pout2", "pbias"), ("pout2", "vstore", "pbias"),
-    ("pbias", "pdiode2", "pbias"), ("pdiode2", "vstore", "pbias"),
-    ("vstore", "vstore", "vstore"),
+# Each row is symmetric about its middle and holds its two kinds in equal numbers, so the
+# diode and output stacks of the pmos rows, and the diode stacks and pair units of the nmos
+# rows, share one centroid.
+PMOS_DUMMY = [("vstore", "vstore", "vstore")]
+PMOS_ROWS = [
+    PMOS_DUMMY
+    + stack("vstore", "pbias", "pdiode1_", "pbias") + stack("nbias", "vstore", "pout1_", "pbias")
+    + stack("vstore", "nbias", "pout2_", "pbias") + stack("pbias", "vstore", "pdiode2_", "pbias")
+    + PMOS_DUMMY,
+    PMOS_DUMMY
+    + stack("vstore", "nbias", "pout3_", "pbias") + stack("pbias", "vstore", "pdiode3_", "pbias")
+    + stack("vstore", "pbias", "pdiode4_", "pbias") + stack("nbias", "vstore", "pout4_", "pbias")
+    + PMOS_DUMMY,
 ]
-NMOS_UNITS = [
-    ("gnd", "gnd", "gnd"),
-    ("source", "pbias", "nbias"), ("pbias", "source", "nbias"),
-    ("gnd", "ndiode1", "nbias"), ("ndiode1", "nbias", "nbias"),
-    ("source", "pbias", "nbias"), ("pbias", "source", "nbias"),
-    ("source", "pbias", "nbias"), ("pbias", "source", "nbias"),
-    ("nbias", "ndiode2", "nbias"), ("ndiode2", "gnd", "nbias"),
-    ("source", "pbias", "nbias"), ("pbias", "source", "nbias"),
-    ("gnd", "gnd", "gnd"),
+NMOS_DUMMY = [("gnd", "gnd", "gnd")]
+NMOS_ROWS = [
+    NMOS_DUMMY
+    + pair(2) + stack("gnd", "nbias", f"ndiode{first}_", "nbias")
+    + pair(4) + stack("nbias", "gnd", f"ndiode{first + 1}_", "nbias")
+    + pair(2) + NMOS_DUMMY
+    for first in (1, 3)
 ]
 
 # start-up row, kind, w, l, left strip, right strip and gate
@@ -193,16 +218,17 @@ def gate_lines(units, y, up):
         box("Metal1", min(edges), middle - 0.13, max(edges), middle + 0.13)
 
 
-# pmos mirror row, the n-well tie along its top
-pmos, _ = row([("pmosHV", 1.0, 5.0) + unit for unit in PMOS_UNITS], 1.0, PMOS_Y)
+# pmos mirror rows, the n-well tie along their top
+for units, y, channel in zip(PMOS_ROWS, (PMOS_Y, UPPER_PMOS_Y), (pmos_channel, upper_pmos_channel)):
+    pmos, _ = row([("pmosHV", 1.0, 5.0) + unit for unit in units], 1.0, y)
+    jumpers(pmos, y)
+    stubs(pmos, y + 0.1, channel)
+    gate_lines(pmos, y, up=True)
 tie_end = right_edge(pmos[-1]) + 0.5
-place("ntap1", {"w": f"{tie_end:.2f}u", "l": "1u"}, 0.0, PMOS_Y + 1.9)
-stub(0.3, PMOS_Y + 2.4, pmos_channel["vstore"])
-box("NWell", -0.62, PMOS_Y - 0.62, tie_end + 0.62, PMOS_Y + 3.52)
-box("ThickGateOx", -0.62, PMOS_Y - 0.62, tie_end + 0.62, PMOS_Y + 3.52)
-jumpers(pmos, PMOS_Y)
-stubs(pmos, PMOS_Y + 0.1, pmos_channel)
-gate_lines(pmos, PMOS_Y, up=True)
+place("ntap1", {"w": f"{tie_end:.2f}u", "l": "1u"}, 0.0, UPPER_PMOS_Y + 1.9)
+stub(0.3, UPPER_PMOS_Y + 2.4, upper_pmos_channel["vstore"])
+box("NWell", -0.62, PMOS_Y - 0.62, tie_end + 0.62, UPPER_PMOS_Y + 3.52)
+box("ThickGateOx", -0.62, PMOS_Y - 0.62, tie_end + 0.62, UPPER_PMOS_Y + 3.52)
 
 # start-up row
 startup, taps = row(STARTUP_UNITS, 0.0, STARTUP_Y)
@@ -217,14 +243,15 @@ for x, w, l, left, right, gate in startup:
     middle = gate_contact(x + 0.34 + l / 2, STARTUP_Y + w, up=True)
     stub(x + 0.34 + l / 2, middle, gate_channel[gate])
 
-# nmos mirror row
-nmos, _ = row([("nmosHV", 1.0, 5.0) + unit for unit in NMOS_UNITS], 0.0, NMOS_Y)
-box("ThickGateOx", -0.27, NMOS_Y - 0.62, right_edge(nmos[-1]) + 0.27, NMOS_Y + 1.27)
-jumpers(nmos, NMOS_Y)
-stubs(nmos, NMOS_Y + 0.9, nmos_channel)
-gate_lines(nmos, NMOS_Y, up=False)
+# nmos mirror rows
+for units, y, channel in zip(NMOS_ROWS, (NMOS_Y, UPPER_NMOS_Y), (nmos_channel, upper_nmos_channel)):
+    nmos, _ = row([("nmosHV", 1.0, 5.0) + unit for unit in units], 0.0, y)
+    jumpers(nmos, y)
+    stubs(nmos, y + 0.9, channel)
+    gate_lines(nmos, y, up=False)
+box("ThickGateOx", -0.27, NMOS_Y - 0.62, right_edge(nmos[-1]) + 0.27, UPPER_NMOS_Y + 1.27)
 
-# substrate tie under the nmos row
+# substrate tie under the nmos rows
 place("ptap1", {"w": f"{RIGHT - LEFT:.2f}u", "l": "0.5u"}, LEFT, TAP_Y)
 
 # ptat resistor, turned so that its legs run left to right

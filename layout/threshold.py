@@ -10,10 +10,10 @@ box, via, place, label = drawing.box, drawing.via, drawing.place, drawing.label
 
 # PTAT resistor field, identical bent rhigh units side by side, upper section first
 LEG_PITCH = 0.68            # poly width and the 0.18 um poly space of the kit's own meander
-UNIT_LENGTH = 100.81        # one leg, as the model and the PCell take l
+UNIT_LENGTH = 103.3         # one leg, as the model and the PCell take l
 UNIT_BENDS = 12
 UNIT_PITCH = (UNIT_BENDS + 1) * LEG_PITCH
-UNIT_REACH = 102.13         # the PCell pushes both contact heads 0.7 um out of the meander
+UNIT_REACH = 104.62         # the PCell's extent along the legs, 0.66 um past l at each end
 UPPER_UNITS = 6
 LOWER_UNITS = 4
 UNITS = UPPER_UNITS + LOWER_UNITS
@@ -47,13 +47,18 @@ VSENSE_JUNCTION = (37.3, VSENSE_TRACK)
 LOWER_JUNCTION = (46.6, LOWER_TRACK)
 GROUND_STRAP_X = 47.9
 
-# hv PMOS group over the hv NMOS group
-PMOS_X = 50.5
+# hv PMOS group over the hv NMOS group, four mirror rows between dummies and the ready row
+PMOS_X = 50.5               # left dummy
+HV_UNIT = 5.68              # one unit's active
 HV_PITCH = 5.38             # series units share their inner diffusion
+HV_GAP = 0.32               # Activ between a dummy and its row, so that their pSD merges
 HV_ROW = 1.36               # rows share their gate columns, their poly just touching
-PAIR_A_Y = 111.3
-PAIR_B_Y = PAIR_A_Y + HV_ROW
-READY_Y = PAIR_A_Y + 2 * HV_ROW
+STACK_X = PMOS_X + HV_UNIT + HV_GAP
+RIGHT_DUMMY_X = STACK_X + 3 * HV_PITCH + HV_UNIT + HV_GAP
+REF_Y = 111.3
+REF_ROWS = [REF_Y + row * HV_ROW for row in range(4)]
+REF_TOP = REF_ROWS[-1] + 1.0
+READY_Y = REF_ROWS[-1] + HV_ROW + 0.24   # its poly 0.24 um clear of the dummies' gate columns (Gat.b)
 PMOS_RAIL_Y = READY_Y + 2.2
 NMOS_X = 63.0
 NMOS_PITCH = 10.38
@@ -78,7 +83,8 @@ def gate_contact(x, y):
 
 
 def hv_strip(boundary):
-    return PMOS_X + boundary * HV_PITCH + 0.15
+    """The Metal1 strip between two series units, counted from the mirror stacks' vstore end."""
+    return STACK_X + boundary * HV_PITCH + 0.15
 
 
 def nmos_strip(boundary):
@@ -190,21 +196,27 @@ box("Metal5", GROUND_STRAP_X - 0.3, GROUND_TRACK - 0.3, GROUND_STRAP_X + 0.3, BO
 stack("Metal3", "Metal5", GROUND_STRAP_X, GROUND_TRACK)
 
 # hv PMOS rows
-# Pair A runs vstore, REF1, ref1, REF2, vref; pair B the other way, vref, REF4, ref2, REF3,
-# vstore, and then MP_SENSE to starved, so each column holds one unit of each pair.
-for row_y, units in ((PAIR_A_Y, 2), (PAIR_B_Y, 3), (READY_Y, 4)):
-    for unit in range(units):
-        place("pmosHV", {"w": "1u", "l": "5u", "ng": "1"}, PMOS_X + unit * HV_PITCH, row_y)
-taps = (PMOS_X - 1.4, PMOS_X + 4 * HV_PITCH + 0.7)
+# Each mirror row is one series stack from vstore at the left to vref at the right, REF1 to REF4
+# in the bottom row, so each column holds one unit of each stack. The ready row runs MP_SENSE
+# from starved to vstore over the left dummies, then the ready stack from vstore to ready.
+hv_unit = {"w": "1u", "l": "5u", "ng": "1"}
+for row_y in REF_ROWS:
+    for x in [PMOS_X, RIGHT_DUMMY_X] + [STACK_X + unit * HV_PITCH for unit in range(4)]:
+        place("pmosHV", hv_unit, x, row_y)
+for unit in range(-1, 4):
+    place("pmosHV", hv_unit, STACK_X + unit * HV_PITCH, READY_Y)
+taps = (PMOS_X - 1.4, RIGHT_DUMMY_X + HV_UNIT + 0.4)
 for tap_x in taps:
-    place("ntap1", {"w": "1u", "l": f"{READY_Y + 1.0 - PAIR_A_Y:.2f}u"}, tap_x, PAIR_A_Y)
+    place("ntap1", {"w": "1u", "l": f"{READY_Y + 1.0 - REF_Y:.2f}u"}, tap_x, REF_Y)
 pmos_left, pmos_right = taps[0] - 0.62, taps[1] + 1.62
-box("NWell", pmos_left, PAIR_A_Y - 0.62, pmos_right, READY_Y + 1.62)
+box("NWell", pmos_left, REF_Y - 0.62, pmos_right, READY_Y + 1.62)
 box("ThickGateOx", pmos_left, DIODE_Y + 4.4, pmos_right, READY_Y + 1.62)   # one oxide with the NMOS group's (TGO.e)
 
-# pbias: one poly bar over the gate columns
-box("GatPoly", PMOS_X + 0.34, READY_Y + 1.18, PMOS_X + 3 * HV_PITCH + 5.34, READY_Y + 1.48)
-pbias_x = PMOS_X + 2 * HV_PITCH + 2.5
+# pbias: one poly bar over the ready row, its gate columns down through the mirror rows
+box("GatPoly", hv_strip(-1) + 0.19, READY_Y + 1.18, hv_strip(3) + 5.19, READY_Y + 1.48)
+for unit in range(4):
+    box("GatPoly", hv_strip(unit) + 0.19, REF_TOP + 0.17, hv_strip(unit) + 5.19, READY_Y - 0.17)
+pbias_x = STACK_X + 2 * HV_PITCH + 2.5
 gate_contact(pbias_x, READY_Y + 1.33)
 stack("Metal1", "Metal3", pbias_x, READY_Y + 1.33)
 box("Metal3", pbias_x - 0.145, READY_Y + 1.33, pbias_x + 0.145, PMOS_RAIL_Y + 0.8)
@@ -214,39 +226,44 @@ label("Metal3", "pbias", pbias_x, PMOS_RAIL_Y + 0.6)
 box("Metal3", pbias_x + 1.0, PMOS_RAIL_Y, pbias_x + 1.3, PMOS_RAIL_Y + 0.8)
 label("Metal3", "nbias", pbias_x + 1.15, PMOS_RAIL_Y + 0.6)
 
-# vstore: both taps, the sources at the left, REF3's source in pair B, and down to the track
+# dummies: both strips through the rows, the gate column contacted under them on one bar
+for dummy_x in (PMOS_X, RIGHT_DUMMY_X):
+    box("GatPoly", dummy_x + 0.34, REF_Y - 0.48, dummy_x + 5.34, REF_Y - 0.18)
+    gate_contact(dummy_x + 2.84, REF_Y - 0.33)
+    for strip in (dummy_x + 0.15, dummy_x + 5.53):
+        box("Metal1", strip - 0.08, REF_Y - 0.41, strip + 0.08, REF_TOP)
+    box("Metal1", dummy_x + 0.07, REF_Y - 0.41, dummy_x + 5.61, REF_Y - 0.25)
+
+# vstore: the stacks' sources through all rows, the dummies, both taps, and down to the track
+box("Metal1", hv_strip(0) - 0.08, REF_Y - 0.41, hv_strip(0) + 0.08, READY_Y + 1.0)
+box("Metal1", PMOS_X + 5.45, REF_Y - 0.41, hv_strip(0) + 0.08, REF_Y - 0.25)
+for row_y in REF_ROWS:
+    box("Metal1", taps[0] + 0.5, row_y + 0.35, PMOS_X + 0.23, row_y + 0.65)
+    box("Metal1", RIGHT_DUMMY_X + 5.45, row_y + 0.35, taps[1] + 0.5, row_y + 0.65)
 for tap_x in taps:
     box("Metal1", tap_x + 0.08, READY_Y + 0.5, tap_x + 0.92, PMOS_RAIL_Y + 0.1)
     via("Metal1", "Metal2", tap_x + 0.5, PMOS_RAIL_Y)
-for row_y in (PAIR_A_Y, READY_Y):
-    box("Metal1", PMOS_X - 0.48, row_y + 0.35, PMOS_X + 0.23, row_y + 0.65)
-via("Metal1", "Metal2", hv_strip(2), PAIR_B_Y + 0.5)
-box("Metal2", hv_strip(2) - 0.145, PAIR_B_Y + 0.5, hv_strip(2) + 0.145, PMOS_RAIL_Y)
 box("Metal2", taps[0] + 0.3, PMOS_RAIL_Y - 0.1, taps[1] + 0.7, PMOS_RAIL_Y + 0.1)
 vstore_x = taps[0] + 0.5
-stack("Metal1", "Metal3", vstore_x, PAIR_A_Y + 0.3)
+stack("Metal1", "Metal3", vstore_x, REF_Y + 0.3)
 box("Metal3", gaps[0], VSTORE_TRACK - 0.15, vstore_x + 0.145, VSTORE_TRACK + 0.15)
-box("Metal3", vstore_x - 0.145, VSTORE_TRACK, vstore_x + 0.145, PAIR_A_Y + 0.3)
+box("Metal3", vstore_x - 0.145, VSTORE_TRACK, vstore_x + 0.145, REF_Y + 0.3)
 label("Metal3", "vstore", vstore_x, BAND_Y)
 
-# vref: pair B's drain down past pair A, pair A's drain below, down the group's side to the field's first segment
-vref_x = hv_strip(0)
-via("Metal1", "Metal2", vref_x, PAIR_B_Y + 0.5)
-box("Metal2", vref_x - 0.145, BAND_Y + 0.5, vref_x + 0.145, PAIR_B_Y + 0.5)
-box("Metal1", hv_strip(2) - 0.08, PAIR_A_Y - 0.7, hv_strip(2) + 0.08, PAIR_A_Y + 0.1)
-via("Metal1", "Metal2", hv_strip(2), PAIR_A_Y - 0.6)
-box("Metal2", vref_x, PAIR_A_Y - 0.7, hv_strip(2), PAIR_A_Y - 0.5)
-stack("Metal2", "Metal4", vref_x, BAND_Y + 0.5)
-box("Metal4", vref_x - 0.15, VREF_TRACK - 0.15, vref_x + 0.15, BAND_Y + 0.5)
+# vref: the stacks' drains through the mirror rows, down on Metal4 past the NMOS group to the field's first segment
+vref_x = hv_strip(4)
+box("Metal1", vref_x - 0.08, REF_Y, vref_x + 0.08, REF_TOP)
+stack("Metal1", "Metal4", vref_x, REF_Y + 0.5)
+box("Metal4", vref_x - 0.15, VREF_TRACK - 0.15, vref_x + 0.15, REF_Y + 0.5)
 box("Metal4", 0.1, VREF_TRACK - 0.15, vref_x + 0.15, VREF_TRACK + 0.15)
 box("Metal4", 0.1, HEAD_TOP, 0.4, VREF_TRACK)
 stack("Metal1", "Metal4", 0.25, HEAD_TOP)
-label("Metal2", "vref", vref_x, BAND_Y + 2.0)
+label("Metal4", "vref", vref_x, BAND_Y + 2.0)
 
 # starved: MP_SENSE's drain over on Metal4 to MN_SENSE2's drain and MN_READY's gate
-stack("Metal1", "Metal4", hv_strip(3), PAIR_B_Y + 0.5)
-box("Metal4", hv_strip(3), PAIR_B_Y + 0.35, nmos_strip(2) + 0.15, PAIR_B_Y + 0.65)
-box("Metal4", nmos_strip(2) - 0.15, SENSE_Y + 0.5, nmos_strip(2) + 0.15, PAIR_B_Y + 0.65)
+stack("Metal1", "Metal4", hv_strip(-1), READY_Y + 0.5)
+box("Metal4", hv_strip(-1), READY_Y + 0.35, nmos_strip(2) + 0.15, READY_Y + 0.65)
+box("Metal4", nmos_strip(2) - 0.15, SENSE_Y + 0.5, nmos_strip(2) + 0.15, READY_Y + 0.65)
 stack("Metal1", "Metal4", nmos_strip(2), SENSE_Y + 0.5)
 
 # hv NMOS rows

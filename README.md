@@ -40,25 +40,25 @@ are not met are listed in signoff/pending with their reasons.
 | held_current, held at 1.2 V, -25 dBm | at least 150 nA | 155.6 | 5.3 | 190.1 | met at tt and ff_hot |
 | held_current_typical (project row), tt alone | at least 150 nA | 155.6 | | | met |
 | held_current_30dbm (stretch) | at least 40 nA | 1.13 | | | missed |
-| net_current (recorded), held at 1.2 V | | 111.9 | -23.5 | 122.3 (pg high) | recorded |
-| net_at_threshold, held at 1.45 V | above 0 nA | 83.6 | -23.1 | 78.3 | met at tt and ff_hot |
-| quiescent at 1.2 V | at most 100 nA | 43.8 | | | met |
-| pg_rise | 1.05 to 1.45 V | 1.215 | 1.262 | 1.180 | met |
-| pg_fall | at least 1.02 V | 1.090 | 1.147 | 1.038 | met |
-| pg_hysteresis | at least 100 mV | 125.2 | 115.4 | 141.6 | met |
-| pg_rise_mismatch, 30 samples | 1.05 to 1.45 V | | 1.204 to 1.310 | | met |
-| pg_rise_sigma, 30 samples | at most 30 mV | | 30.86 | | missed |
-| reference_starts, 10 us and 1 ms ramps | at least 1 nA | 7.62 | 5.17 | 13.07 | met |
+| net_current (recorded), held at 1.2 V | | 112.5 | -23.2 | 123.5 (pg high) | recorded |
+| net_at_threshold, held at 1.45 V | above 0 nA | 84.2 | -22.8 | 79.6 | met at tt and ff_hot |
+| quiescent at 1.2 V | at most 100 nA | 43.1 | | | met |
+| pg_rise | 1.05 to 1.45 V | 1.219 | 1.267 | 1.181 | met |
+| pg_fall | at least 1.02 V | 1.094 | 1.152 | 1.040 | met |
+| pg_hysteresis | at least 100 mV | 125.2 | 115.5 | 141.3 | met |
+| pg_rise_mismatch, 30 samples | 1.05 to 1.45 V | | 1.231 to 1.298 | | met |
+| pg_rise_sigma, 30 samples | at most 30 mV | | 13.89 | | met |
+| reference_starts, 10 us and 1 ms ramps | at least 1 nA | 7.47 | 5.09 | 12.74 | met |
 | reference_settled (project row), same ramps | at least half the settled current | 1.00 | 1.00 | 1.00 | met |
-| pg_low_below_0v9, same ramps | at most 0.3 V | 0.094 | 0.116 | 0.060 | met |
+| pg_low_below_0v9, same ramps | at most 0.3 V | 0.097 | 0.120 | 0.061 | met |
 | pg_low_creep, 40 ms ramp to 1.1 V | at most 0.3 V | 0.025 | 0.046 | 0.027 | met |
-| reference_loop | at most -3 dB | -8.92 | -9.03 | -8.70 | met |
-| function_typical, -20 dBm, 2 pF from 1.0 V | at most 10 us | 2.11 | | | met |
-| function | at most 10 us | 2.11 | 3.61 | 1.71 | met |
-| pg_edge_level (project row), function run | at least 1.05 V | 1.569 | 1.558 | 1.469 | met |
-| detector_draw at vstore 2.5 V | at most 150 nA | 85.3 | 62.7 | 122.5 | met |
-| tap_error_fast, 0.3 V/us | within 30 mV | -3.1 | 9.0 | -11.0 | met |
-| tap_error_slow, 1.0 to 1.45 V on the 1 ms ramp | within 30 mV | | -17.7 | | met |
+| reference_loop | at most -3 dB | -10.58 | -10.71 | -10.35 | met |
+| function_typical, -20 dBm, 2 pF from 1.0 V | at most 10 us | 1.97 | | | met |
+| function | at most 10 us | 1.97 | 3.39 | 1.61 | met |
+| pg_edge_level (project row), function run | at least 1.05 V | 1.535 | 1.523 | 1.447 | met |
+| detector_draw at vstore 2.5 V | at most 150 nA | 84.6 | 62.3 | 121.0 | met |
+| tap_error_fast, 0.3 V/us | within 30 mV | -4.2 | 6.3 | -12.1 | met |
+| tap_error_slow, 1.0 to 1.45 V on the 1 ms ramp | within 30 mV | | -13.8 | | met |
 | lv_diode_stress, 10 us and 1 ms ramps | at most 1.5 V | 1.088 | 1.275 | 0.865 | met |
 | switch_drop at 10 uA, vstore 1.05 V | at most 50 mV | 21.9 | 27.9 | 18.3 | met |
 | switch_leakage at vstore 2.5 V | at most 1 nA | 0.0006 | 0.00002 | 0.052 | met |
@@ -79,8 +79,10 @@ while Ck moves away from the inductor, so the held current collapses there. The 
 wire capacitors do not follow the capacitor corner, so the ff_hot figure reads optimistic:
 `make scaled-wires` gives 16.1 nA at ff_hot and 0.165 nA at ss_cold with the wire
 capacitors scaled by 0.9 and 1.1. doc/attempts/held_current_analysis.rst gives the bound
-and the sweep behind these figures. pg_rise_sigma misses by 0.86 mV on the extracted
-blocks, with three recorded attempts in doc/attempts.
+and the sweep behind these figures. pg_rise_sigma reads 13.89 mV on the fixed seed and
+13.91 mV pooled over 120 samples of four seeds (`make pooled-sigma`, doc/pooled_sigma.rst),
+because the mirrors that set the PTAT term use one unit on both sides and every large term
+of the spread got four times its area (doc/mismatch.rst).
 
 The model (model/, Verilog-A compiled by OpenVAF) is fitted at each corner by the model
 bench from the extracted multiplier's held runs over the range it is used for, never at the
@@ -139,8 +141,8 @@ Each bench's minutes in signoff/lesrec.toml is at least five times its longest r
 
 `make check` ends in SIGNOFF OPEN at present, because the rows and parts in
 signoff/pending are not met or not built yet. Longer runs have their own targets, and
-their results are kept in doc/review_runs.rst, doc/crossings.rst,
-doc/design_review.rst and doc/attempts/.
+their results are kept in doc/review_runs.rst, doc/crossings.rst, doc/mismatch.rst,
+doc/pooled_sigma.rst, doc/design_review.rst and doc/attempts/.
 
 | Target | Run |
 |---|---|
@@ -158,6 +160,8 @@ doc/design_review.rst and doc/attempts/.
 | `make half-slope` | the threshold bench at tt at its own slope and at half of it |
 | `make cputime` | the run time of each bench and of each configuration from the last `make check`, their sum, and the wall time that `make signoff` would take on 2 cores |
 | `make edge-robustness` | each detector bench at every corner with its store moved by 1 % and its largest step halved, the tap bench's recorded failing case, the hysteresis fault's threshold runs and the draw bench on the third pg_rise_sigma attempt's circuits (doc/review_runs.rst) |
+| `make contributions` | the threshold bench at ss_cold on the schematics with one device group's mismatch at a time, each group's share of the rising threshold's spread (doc/mismatch.rst) |
+| `make pooled-sigma` | pg_rise_sigma, extracted, on the fixed seed and seeds 2 to 4, with every sample's range, into doc/pooled_sigma.rst |
 | `make model-range` | the model against the extracted transistors at thirteen points that its fit never uses, at every corner (doc/model_range.rst) |
 | `make datasheet-runs` | held current against input power at each corner and against the inductor value at tt, into doc/data/ |
 | `make datasheet-data` | the model bench's I-V sweeps and charge curves and the threshold runs of the last `make check`, into doc/data/ |
@@ -190,8 +194,8 @@ simulations starts no more at once than CORES, which defaults to the machine's c
 | layout/ | one klayout.db script a block, their module of drawing helpers draw.py, the picture script, and the script that scales the extracted wire capacitors |
 | benches/ | ngspice decks, one a figure group, and edge_guard.va, the time-step guard that the detector benches load |
 | model/ | the Verilog-A models, their decks and fit.py, the model bench's command |
-| analysis/ | the sizing script rectenna.py, the run-time summary cputime.py and the datasheet's run and table scripts |
+| analysis/ | the sizing script rectenna.py, the run-time summary cputime.py, the edge robustness, mismatch share and pooled sigma runs, and the datasheet's run and table scripts |
 | signoff/ | lesrec.toml and one configuration a drawn block, their locked limits files, and pending |
 | review/ | configurations and patches that CI does not run: the crossings, the scaled wire capacitors, the strong-field and Cm sweeps, the inductor sweep and the model's range |
 | tests/ | pytest for the Python code, cases/ for its inputs, and faults/ for deliberate test patches |
-| doc/ | the datasheet with its plots, plot script and tables (data/), the design review, the failures met, the review runs, the crossings, the model's range, the layout pictures, and the recorded attempts and analysis of unmet rows (attempts/) |
+| doc/ | the datasheet with its plots, plot script and tables (data/), the design review, the failures met, the review runs, the crossings, the mismatch shares and pooled sigma, the model's range, the layout pictures, and the recorded attempts and analysis of unmet rows (attempts/) |
