@@ -244,3 +244,13 @@ pg_low_below_0v9 on the 10 us ramp from 0.0916, 0.1117 and 0.0589 V to 0.0941, 0
 With the centred device the comparator's extraction renumbers its devices, which redraws
 the 30 samples: pg_rise_sigma reads 30.86 mV and single samples move by up to 19 mV, while
 every corner figure stays within its tolerance.
+
+The run above was on the smaller mirrors. ``make edge-robustness`` was run again on the
+mirrors of four stacks of four units, the pair of sixteen and the recentred thresholds, with
+the same 390 runs. All finished, no log showed a stopped simulation, and no figure moved
+outside its tolerance. The largest moves were 0.25 mV of tap_error_fast at ss_cold with the
+store 1 % smaller (0.50 of the tolerance), 0.18 mV of pg_hysteresis at ff_hot on the
+hysteresis fault's copy with the step halved (0.35), and 0.11 mV of the slow tap ramp at tt
+with the step halved (0.23). Every other bench moved by under 0.07 of its tolerance. The run
+took 7,698 s of run time, 40 minutes on 8 cores, about twice the first, as the larger
+extracted blocks make every detector bench slower.
