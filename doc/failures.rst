@@ -483,8 +483,8 @@ Detector benches slower on the larger mirrors
    86 and 264, and every detector bench ran about twice as long. The function run at
    ss_cold took 1,152 s against 721 s and the net run at ff_hot 557 s against 312 s, so
    their minutes of 75 and 40 no longer held five times the longest run. They are now
-   100 and 60, and the model bench's 40, against 1,009, 600 and 376 s in the clean-clone
-   run. Shown by make cputime after make check and after that run.
+   120 and 60, and the model bench's 45, against at most 1,237, 600 and 432 s in two
+   clean-clone runs. Shown by make cputime after make check and after each of those runs.
 
 Two fault builds in one temporary file
    In one clean-clone run the build of the coupling fault's model entry stopped in the

@@ -99,41 +99,42 @@ planted missing via is caught by LVS, the planted hysteresis fault (schematic an
 script alike) by pg_hysteresis at every corner, and the planted coupling capacitor on gnd
 (likewise) by held_current_typical and by model_held_current at tt.
 
-The clean-clone `.ci/run` that made these figures took 29.2 minutes on 8 cores (124 minutes
-of CPU), with /usr/bin first on PATH and HOME empty. The run time of each bench, each run on
-one core, is from `make cputime` after that run. The benches of all configurations summed
-7,084 s, and `make cputime` estimates 3,543 s of simulation on 2 cores, where `make signoff`
-runs the configurations in turn on both. The other configurations' benches took 64 s
-(comparator), 207 s (multiplier), 69 s (reference, on the reference alone), 46 s (switch, on
-the switch alone) and 70 s (threshold).
+The clean-clone `.ci/run` that made these figures took 33.4 minutes on 8 cores (134 minutes
+of CPU), with /usr/bin first on PATH and HOME empty. An earlier clean-clone run of the same
+circuits and benches took 29.2 minutes, so this machine's run time varies by about a seventh.
+The run time of each bench, each run on one core, is from `make cputime` after the later
+run. The benches of all configurations summed 7,593 s, and `make cputime` estimates 3,797 s
+of simulation on 2 cores, where `make signoff` runs the configurations in turn on both. The
+other configurations' benches took 54 s (comparator), 204 s (multiplier), 54 s (reference,
+on the reference alone), 17 s (switch, on the switch alone) and 83 s (threshold).
 
 The detector benches take about twice as long as with the smaller mirrors, whose
 clean-clone run summed 4,676 s over all configurations in 21.5 minutes, because the
 extracted reference and threshold generator now hold 156 devices and 452 wiring capacitors
-against 86 and 264 (doc/failures.rst). Before the time-step guard, the clean-clone record at 2182756
-gave 7,329 s for the whole IP's benches alone, and the switch's configuration reran the
-function bench at tt. On this machine the detector benches (threshold, stress, startup,
+against 86 and 264 (doc/failures.rst). Before the time-step guard, the clean-clone record at
+2182756 gave 7,329 s for the whole IP's benches alone, and the switch's configuration reran
+the function bench at tt. On this machine the detector benches (threshold, stress, startup,
 creep, loop, tap, draw, quiescent and switchload at every corner, with the 30 samples) took
 3,846 s on the decks before the guard and 607 s after it, with the smaller mirrors.
 
 | Bench | Runs | Total (s) | Longest (s) | Longest run |
 |---|---|---|---|---|
-| function | 3 | 2184 | 1009 | ss_cold, closing at 3.39 us |
-| net | 6 | 1933 | 600 | ff_hot, run twice because 1.2 V is above its rising threshold |
-| model | 3 | 1071 | 376 | tt, ten held runs, the detector run and the model runs |
-| threshold | 33 | 424 | 15 | ss_cold, sample 21 |
-| loop | 3 | 318 | 110 | tt |
-| stress | 6 | 240 | 57 | ss_cold, 1 ms ramp |
-| held | 4 | 135 | 39 | tt, -30 dBm |
-| creep | 3 | 130 | 51 | ss_cold |
-| tap | 4 | 99 | 39 | ss_cold, 1 ms ramp |
-| startup | 6 | 72 | 14 | tt, 1 ms ramp |
-| draw | 3 | 15 | 5 | tt |
-| quiescent | 1 | 5 | 5 | tt |
+| function | 3 | 2492 | 1237 | ss_cold, closing at 3.39 us |
+| net | 6 | 2043 | 575 | ff_hot, run twice because 1.2 V is above its rising threshold |
+| model | 3 | 1215 | 432 | ff_hot, ten held runs, the detector run and the model runs |
+| threshold | 33 | 350 | 17 | ss_cold, sample 28 |
+| loop | 3 | 295 | 100 | tt |
+| stress | 6 | 265 | 58 | ff_hot, 1 ms ramp |
+| creep | 3 | 189 | 84 | ss_cold |
+| held | 4 | 124 | 32 | ff_hot |
+| tap | 4 | 112 | 41 | ss_cold, 1 ms ramp |
+| startup | 6 | 70 | 16 | ff_hot, 1 ms ramp |
+| draw | 3 | 18 | 6 | ff_hot |
 | switchload | 3 | 4 | 2 | ff_hot |
+| quiescent | 1 | 4 | 4 | tt |
 
-Each bench's minutes in signoff/lesrec.toml is at least five times its longest run here
-(function 100, net 60, model 40).
+Each bench's minutes in signoff/lesrec.toml is at least five times the longer of its
+longest runs in the two clean-clone runs (function 120, net 60, model 45).
 
 ## Use
 
