@@ -6,10 +6,8 @@ import shutil
 import subprocess
 import sys
 
-from analysis.edge_robustness import read_values
-from analysis.mismatch import pooled, quiet, sample_values
+from analysis.mismatch import pooled, quiet, threshold_samples
 
-CONFIG = "signoff/lesrec.toml"
 CELLS = ("reference", "threshold", "comparator", "switch")
 
 # the devices whose mismatch each run keeps, by cell and instance name
@@ -29,6 +27,7 @@ GROUPS = {
     "comparator loads and rest": ("comparator", r"X(?!MN_IN[PN])\w+"),
     "switch": ("switch", r"X\w+"),
 }
+
 
 def prepare(root, folder, keep):
     """A copy of the tree under folder whose cells keep the mismatch of keep alone, or of every
@@ -51,16 +50,7 @@ def prepare(root, folder, keep):
     cell, pattern = keep
     for name in CELLS:
         path = folder / f"circuits/{name}.spice"
-        path.write_text(quiet(path.read_text(), pattern if name == cell else r"(?!)"))
-
-
-def run(folder, seed, cores):
-    out = pathlib.Path(folder) / f"seed_{seed}"
-    command = ["signoff", "sim", "-j", str(cores), "--out", str(out.relative_to(folder)), CONFIG, "threshold",
-               "--corner", "ss_cold", "--schematic", "--seed", str(seed)]
-    with open(f"{out}.log", "w") as log:
-        subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return sample_values(read_values(out / "spec/values.csv"))
+        path.write_text(quiet(path.read_text(), pattern if name == cell else r"(?!)", keep_any=name == cell))
 
 
 def main(argv=None):
@@ -78,7 +68,8 @@ def main(argv=None):
         folder = pathlib.Path(arguments.folder).resolve() / re.sub(r"\W+", "_", name)
         prepare(".", folder, keep)
         try:
-            sets = [list(run(folder, seed, arguments.cores).values()) for seed in arguments.seeds]
+            sets = [list(threshold_samples(f"seed_{seed}", arguments.cores, seed, schematic=True, root=folder).values())
+                    for seed in arguments.seeds]
             figure = pooled(sets)
         except ValueError as error:
             print(f"{name}: no figure ({error})", flush=True)

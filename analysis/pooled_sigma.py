@@ -1,30 +1,12 @@
 import argparse
 import pathlib
-import subprocess
 import sys
 
-from analysis.edge_robustness import read_values, stopped_runs
-from analysis.mismatch import pooled, sample_values, sigma
+from analysis.mismatch import pooled, sigma, threshold_samples
 
-CONFIG = "signoff/lesrec.toml"
 WINDOW = (1.05, 1.45)
 FIXED_LIMIT = 0.024
 POOLED_LIMIT = 0.0225
-
-
-def run(seed, cores, folder):
-    """The rising threshold of each ss_cold sample of one seed, extracted, by sample."""
-    out = pathlib.Path(folder) / ("fixed" if seed is None else f"seed_{seed}")
-    command = ["signoff", "sim", "-j", str(cores), "--out", str(out), CONFIG, "threshold", "--corner", "ss_cold"]
-    if seed is not None:
-        command += ["--seed", str(seed)]
-    out.parent.mkdir(parents=True, exist_ok=True)
-    with open(f"{out}.log", "w") as log:
-        subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-    stopped = stopped_runs(out / "spec")
-    if stopped:
-        raise ValueError(f"stopped runs {', '.join(stopped)}")
-    return sample_values(read_values(out / "spec/values.csv"))
 
 
 def record(results):
@@ -87,7 +69,8 @@ def main(argv=None):
     for seed in [None] + arguments.seeds:
         name = "fixed" if seed is None else str(seed)
         try:
-            results.append((name, run(seed, arguments.cores, arguments.folder)))
+            out = pathlib.Path(arguments.folder) / ("fixed" if seed is None else f"seed_{seed}")
+            results.append((name, threshold_samples(out, arguments.cores, seed)))
         except ValueError as error:
             print(f"seed {name}: no figure ({error})")
             return 1

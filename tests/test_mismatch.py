@@ -78,3 +78,33 @@ def test_record_misses_on_a_sample_outside_the_window():
 def test_record_needs_the_fixed_seed():
     with pytest.raises(ValueError, match="fixed seed"):
         record([("2", spread(1.25, 0.01))])
+
+
+def test_quiet_refuses_a_group_that_matches_no_device():
+    with pytest.raises(ValueError, match="no device matches"):
+        quiet(CELL, r"XMP_REF\d+")
+    assert "mm_ok=0" in quiet(CELL, r"(?!)", keep_any=False)
+
+
+def fake_run(tmp_path, count, log="transient done\n"):
+    """A stand-in for signoff sim that writes one run log and count samples."""
+    def run(command, cwd, stdout, stderr):
+        out = tmp_path / command[command.index("--out") + 1]
+        (out / "spec/threshold/ss_cold_sample_1").mkdir(parents=True)
+        (out / "spec/threshold/ss_cold_sample_1/run.log").write_text(log)
+        rows = [f"pg_rise_mismatch,ss_cold sample {index},{1.2 + index / 1000},V,configured" for index in range(count)]
+        (out / "spec/values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(rows) + "\n")
+    return run
+
+
+def test_threshold_samples_reads_thirty_and_fails_on_fewer_or_a_stop(tmp_path, monkeypatch):
+    import analysis.mismatch as mismatch
+    monkeypatch.setattr(mismatch.subprocess, "run", fake_run(tmp_path, 30))
+    samples = mismatch.threshold_samples("good", 1, seed=2, root=tmp_path)
+    assert len(samples) == 30 and samples["ss_cold sample 3"] == pytest.approx(1.203)
+    monkeypatch.setattr(mismatch.subprocess, "run", fake_run(tmp_path, 29))
+    with pytest.raises(ValueError, match="29 samples"):
+        mismatch.threshold_samples("short", 1, root=tmp_path)
+    monkeypatch.setattr(mismatch.subprocess, "run", fake_run(tmp_path, 30, "Timestep too small\n"))
+    with pytest.raises(ValueError, match="stopped runs"):
+        mismatch.threshold_samples("stopped", 1, root=tmp_path)
