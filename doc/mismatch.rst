@@ -168,7 +168,8 @@ unit, against 18 units and about 0.45 pF before. The plan's budget of about 1 pF
 stood for the start-up time, so the start-up run now sets it. On the 10 us ramp, where the
 store is up before the bias moves, ready rises 40, 88 and 20 us after the store reaches
 1.0 V at tt, ss_cold and ff_hot, against 110, 170 and 62 us before the change, inside the
-plan's 200 us (startup bench, extracted). On the 1 ms ramp ready rises 246 us after 1.0 V
+plan's 200 us (startup bench, extracted, in make check after the change and in the
+clean-clone run before it). On the 1 ms ramp ready rises 246 us after 1.0 V
 at ss_cold, against 283 us before, while the store is still climbing. The larger gate load
 costs no start-up time, and why the start-up got faster was not traced further.
 
@@ -276,7 +277,8 @@ Schematic and extracted draws
 signoff renumbers devices, so one seed draws different samples for a schematic and for its
 extracted netlist. The design before the change read 20.2 mV on the schematics and 30.13
 mV extracted on the fixed seed, and over four seeds 24.1 mV pooled on the schematics
-against about 30.7 mV extracted. The extracted netlists run as schematics read 28.5 mV
-pooled over four seeds. The gap between 24.1 and 28.5 mV is about two standard errors
+(signoff sim of the threshold bench at ss_cold, the fixed seed and seeds 2 to 4) against
+about 30.7 mV extracted (the design review's four seeds). The extracted netlists, copied
+into a scratch tree as its schematics, read 28.5 mV pooled over seeds 1 to 4. The gap between 24.1 and 28.5 mV is about two standard errors
 and was not traced further. After the change the extracted figure, 13.91 mV pooled over
 four seeds, lies close to the schematics' 13.22 mV over seeds 1 and 2.
