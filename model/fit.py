@@ -43,6 +43,12 @@ RANGE_POINTS = (
 # Below this the transistors' current is leakage, and the range error is read in nA.
 RANGE_FLOOR = 1e-9
 
+# A held run has settled when its last window of 1000 cycles differs from the one before by at
+# most this share of the current, with a floor for a multiplier that only leaks. At 0.2 % a tail
+# that falls by a quarter of what is left each window still holds under 1 % of the figure.
+SETTLE_SHARE = 0.002
+SETTLE_FLOOR = 1e-12
+
 # block files that the command's netlist holds, dropped from the decks' own includes
 BLOCK_FILES = ("multiplier.spice", "reference.spice", "threshold.spice", "comparator.spice", "switch.spice")
 
@@ -63,6 +69,7 @@ class HeldPoint:
     amplitude: float
     resistance: float
     capacitance: float
+    drift: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -252,9 +259,13 @@ def read_figures(text, names):
 
 
 def held_point(level, vstore, text):
-    figures = read_figures(text, ("iout_na", "vin_v", "rin_kohm", "ck_ff"))
+    figures = read_figures(text, ("iout_na", "drift_na", "vin_v", "rin_kohm", "ck_ff"))
     return HeldPoint(level, vstore, figures["iout_na"] * 1e-9, figures["vin_v"],
-                     figures["rin_kohm"] * 1e3, figures["ck_ff"] * 1e-15)
+                     figures["rin_kohm"] * 1e3, figures["ck_ff"] * 1e-15, figures["drift_na"] * 1e-9)
+
+
+def settled(point, share=SETTLE_SHARE, floor=SETTLE_FLOOR):
+    return abs(point.drift) <= share * abs(point.current) + floor
 
 
 def detector_fit(text):
@@ -391,8 +402,9 @@ def main(arguments=()):
     def transistors(level, vstore, name):
         deck = prepare(held, {"prf_dbm": level, "vhold": vstore}, header, netlist)
         point = held_point(level, vstore, simulate(deck, folder, name))
-        print(f"point {name}: {point.current * 1e9:.4g} nA, vin {point.amplitude:.4g} V, "
-              f"rin {point.resistance / 1e3:.4g} kOhm, ck {point.capacitance * 1e15:.4g} fF", flush=True)
+        print(f"point {name}: {point.current * 1e9:.4g} nA, drift {point.drift * 1e9:.3g} nA, "
+              f"vin {point.amplitude:.4g} V, rin {point.resistance / 1e3:.4g} kOhm, "
+              f"ck {point.capacitance * 1e15:.4g} fF", flush=True)
         return point
 
     sweep = [transistors(HELD_LEVEL, vstore, f"sweep_{vstore:.1f}") for vstore in SWEEP_VOLTAGES]
@@ -418,6 +430,12 @@ def main(arguments=()):
     print(f"transistor_na = {judged.current * 1e9:.6g}")
     if judged.current > 0:
         print(f"error_pct = {error_pct(model_current, judged.current):.6g}")
+        if settled(judged):
+            print(f"settled_error_pct = {error_pct(model_current, judged.current):.6g}")
+        else:
+            print(f"model: no settled_error_pct, the judged held run moved {judged.drift * 1e9:.4g} nA over its "
+                  f"last window of 1000 cycles, more than {100 * SETTLE_SHARE:g} % of {judged.current * 1e9:.4g} nA",
+                  file=sys.stderr)
     else:
         print(f"model: no error_pct, the extracted multiplier delivers {judged.current * 1e9:.4g} nA "
               f"at {HELD_VOLTAGE} V and {HELD_LEVEL} dBm", file=sys.stderr)

@@ -136,6 +136,31 @@ def test_held_point_reads_the_bench_output():
     assert point.capacitance == pytest.approx(38.289e-15, rel=1e-4)
 
 
+def test_held_point_reads_the_last_window_drift():
+    point = fit.held_point(-25, 1.2, (CASES / "held_tt.log").read_text())
+    assert point.drift == pytest.approx(-0.1475e-9, rel=1e-4)
+
+
+def test_settled_takes_a_share_of_the_current_in_either_direction():
+    # 0.1 % and 0.3 % of 155.56 nA, each way
+    for sign in (1, -1):
+        assert fit.settled(fit.HeldPoint(-25, 1.2, 155.56e-9, 0.57, 2e5, 38e-15, sign * 0.156e-9))
+        assert not fit.settled(fit.HeldPoint(-25, 1.2, 155.56e-9, 0.57, 2e5, 38e-15, sign * 0.467e-9))
+    # a tail still falling by 0.2 nA a window at 5.16 nA has not settled
+    assert not fit.settled(fit.HeldPoint(-25, 1.2, 5.16e-9, 0.5, 2e5, 38e-15, -0.2e-9))
+    # a multiplier that only leaks is judged on the floor
+    assert fit.settled(fit.HeldPoint(-25, 1.4, -2e-13, 0.5, 2e5, 38e-15, 5e-13))
+    assert not fit.settled(fit.HeldPoint(-25, 1.4, -2e-13, 0.5, 2e5, 38e-15, 5e-12))
+
+
+def test_held_point_without_drift_fails():
+    text = (CASES / "held_tt.log").read_text()
+    with pytest.raises(fit.SimulationError):
+        fit.held_point(-25, 1.2, text.replace("drift_na = -0.1475", "drift_na = -0..1475"))
+    with pytest.raises(fit.SimulationError):
+        fit.held_point(-25, 1.2, text.replace("drift_na", "drift_xx"))
+
+
 def test_missing_or_garbled_output_fails():
     text = (CASES / "held_tt.log").read_text()
     with pytest.raises(fit.SimulationError):
