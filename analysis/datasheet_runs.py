@@ -54,7 +54,7 @@ def figures(log_text):
 
 def reason_without_current(values, printed):
     if "drift_na" in values:
-        return f"not settled, iout drifted {values['drift_na']:g} nA between the two 1000-cycle windows"
+        return f"not settled within its windows, iout moved {values['drift_na']:g} nA over the last 1000 cycles"
     said = [line.strip() for line in printed.splitlines() if line.strip()]
     faults = [line for line in said if line.startswith(("held ", "SIGNOFF", "signoff"))]
     if faults:

@@ -20,6 +20,23 @@ held output current of the multiplier at 1.2 V
 .param fdrive={atan(pi*frf*step)/(pi*step)}
 .csparam tstep={step}
 .csparam period={1/fdrive}
+.csparam amplitude={va}
+
+* settling windows
+* A run has settled when each of its last two changes from window to window of 1000 cycles is
+* at most 0.2 % of the current, and the tail that they leave, if it falls geometrically, is at
+* most 1 %, each with 1 pA for a multiplier that only leaks. At ss_cold the tail falls by about
+* a tenth a window, so a change of 0.2 % alone would leave 2 %.
+.param window_cycles=1000
+.param windows_max=40
+.param settle_share=0.002
+.param settle_tail=0.01
+.param settle_floor=1e-12
+.csparam cycles={window_cycles}
+.csparam windows={windows_max}
+.csparam share={settle_share}
+.csparam tail_share={settle_tail}
+.csparam floor={settle_floor}
 
 * antenna
 VRF source gnd sin(0 {va} {fdrive})
@@ -34,26 +51,110 @@ XMULT rf vstore gnd multiplier
 * storage held
 VHOLD vstore gnd {vhold}
 
+* output charge in nC, integrated by the simulator
+* The held current carries microamps at the carrier around nanoamps on average, and a window
+* whose ends pass through text with six digits misses a part of a step, which reads as tens
+* of picoamps. So each window is read from this integral at two crossings of the source of
+* the same phase, where the carrier's part of the charge is the same.
+BCHARGE gnd charge I={i(vhold)}
+CCHARGE charge gnd 1n
+RCHARGE charge gnd 1e12
+
 * Nodes start near their settled levels at tt, k vhold / 10 with the coupled nodes 28 mV lower
-* because their diodes keep the n-well on the source. The chain then settles in a few hundred cycles.
+* because their diodes keep the n-well on the source. Every held figure is read from this start.
 .ic v(xmult.node1)={0.1*vhold-0.025} v(xmult.node2)={0.2*vhold+0.003} v(xmult.node3)={0.3*vhold-0.025}
 .ic v(xmult.node4)={0.4*vhold+0.003} v(xmult.node5)={0.5*vhold-0.025} v(xmult.node6)={0.6*vhold+0.003}
 .ic v(xmult.node7)={0.7*vhold-0.025} v(xmult.node8)={0.8*vhold+0.003} v(xmult.node9)={0.9*vhold-0.025}
+.ic v(charge)=0
 
 .options method=trap
 
 .control
-save v(rf) i(vrf) i(vhold)
-let tstop = 3000*period
+save v(rf) i(vrf) v(source) v(charge)
 
+* Each window runs from a rising crossing of half the source amplitude to the one a window
+* of whole cycles later, and the run pauses half a cycle after it.
+let window = cycles*period
+let tstop = (windows + 1)*window
+let level = 0.5*amplitude
+let tnext = window + 0.5*period
+let count = 0
+let settled = 0
+let complete = 1
+let previous = -1e30
+let drift = 1e30
+let drift_before = 1e30
+let iout_window = -1e30
+stop when time > $&tnext
 tran $&tstep $&tstop 0 $&tstep
 
-* two windows of 1000 whole cycles
-let t1 = 1000*period
-let t2 = 2000*period
-let t3 = 3000*period
+while settled = 0
 
-* rf fundamental from whole-cycle averages
+  * A run that stopped short of the window is not measured.
+  let tend = time[length(time) - 1]
+  if tend < tnext - 0.1*period
+    let complete = 0
+    echo "run stopped at $&tend s, short of the window's end"
+    break
+  end
+
+  * current over the window
+  let count = count + 1
+  let first = (count - 1)*cycles + 1
+  let last = count*cycles + 1
+  let tfrom = -1e30
+  let tto = -1e30
+  let qfrom = -1e30
+  let qto = -1e30
+  meas tran tfrom when v(source)=$&level rise=$&first
+  meas tran tto when v(source)=$&level rise=$&last
+  meas tran qfrom find v(charge) when v(source)=$&level rise=$&first
+  meas tran qto find v(charge) when v(source)=$&level rise=$&last
+  if tfrom < 0 or tto < 0 or qfrom < -1e29 or qto < -1e29
+    let complete = 0
+    echo "no crossing of the source at the ends of window $&count"
+    break
+  end
+  let iout_window = 1e-9*(qto - qfrom)/(tto - tfrom)
+  let window_na = 1e9*iout_window
+  echo "window_na = $&window_na"
+  let drift_before = drift
+  let drift = iout_window - previous
+  let previous = iout_window
+
+  * The first window holds the start, so it is never one of the three.
+  * A change as large as the one before leaves a tail with no end, and one of the other sign
+  * leaves none past itself.
+  let tolerance = share*abs(iout_window) + floor
+  let tail_tolerance = tail_share*abs(iout_window) + floor
+  let tail = 1e30
+  if count >= 4
+    let tail = abs(drift)
+    if drift*drift_before > 0
+      let tail = 1e30
+      if abs(drift) < abs(drift_before)
+        let ratio = drift/drift_before
+        let tail = abs(drift)*ratio/(1 - ratio)
+      end
+    end
+  end
+  if abs(drift) <= tolerance and abs(drift_before) <= tolerance and tail <= tail_tolerance
+    let settled = 1
+  end
+
+  * next window
+  if settled = 0
+    if count >= windows
+      break
+    end
+    delete all
+    let tnext = tnext + window
+    stop when time > $&tnext
+    resume
+  end
+end
+
+* rf fundamental from whole-cycle averages over the last window
 let iin = -i(vrf)
 let dvdt = deriv(v(rf))
 let power = v(rf)*iin
@@ -62,32 +163,29 @@ let charge = iin*dvdt
 let slope = dvdt*dvdt
 
 * A failed meas leaves these marks in place, and nothing is printed for them.
-let iout_early = -1e30
-let iout_late = -1e30
 let power_mean = -1e30
 let square_mean = -1e30
 let charge_mean = -1e30
 let slope_mean = -1e30
+if complete = 1 and count >= 4
+  meas tran power_mean avg power from=$&tfrom to=$&tto
+  meas tran square_mean avg square from=$&tfrom to=$&tto
+  meas tran charge_mean avg charge from=$&tfrom to=$&tto
+  meas tran slope_mean avg slope from=$&tfrom to=$&tto
 
-* A run that stopped early is not measured, because meas reads a window past the end as zero.
-* The stop time passes through text with six digits, so it is compared to a tenth of a cycle.
-let tend = time[length(time) - 1]
-if tend > t3 - 0.1*period
-  meas tran iout_early avg i(vhold) from=$&t1 to=$&t2
-  meas tran iout_late avg i(vhold) from=$&t2 to=$&t3
-  meas tran power_mean avg power from=$&t2 to=$&t3
-  meas tran square_mean avg square from=$&t2 to=$&t3
-  meas tran charge_mean avg charge from=$&t2 to=$&t3
-  meas tran slope_mean avg slope from=$&t2 to=$&t3
-end
-
-* output current once settled
-if iout_early > -1e29 and iout_late > -1e29
-  let drift = (iout_late - iout_early)*1e9
-  echo "drift_na = $&drift"
-  let iout = iout_late*1e9
-  let tolerance = 0.5 + 0.02*abs(iout)
-  if abs(drift) < tolerance
+  * The current carries its name only once the run has settled.
+  let drift_na = drift*1e9
+  let drift_before_na = drift_before*1e9
+  let cycles_run = count*cycles
+  echo "cycles_run = $&cycles_run"
+  echo "drift_before_na = $&drift_before_na"
+  echo "drift_na = $&drift_na"
+  if tail < 1e29
+    let tail_na = tail*1e9
+    echo "tail_na = $&tail_na"
+  end
+  if settled = 1
+    let iout = iout_window*1e9
     echo "iout_na = $&iout"
   end
 end

@@ -43,10 +43,12 @@ RANGE_POINTS = (
 # Below this the transistors' current is leakage, and the range error is read in nA.
 RANGE_FLOOR = 1e-9
 
-# A held run has settled when its last window of 1000 cycles differs from the one before by at
-# most this share of the current, with a floor for a multiplier that only leaks. At 0.2 % a tail
-# that falls by a quarter of what is left each window still holds under 1 % of the figure.
+# A held run has settled when each of its last two changes from window to window of 1000 cycles
+# is at most the first share of the current, and the tail that they leave, if it falls
+# geometrically, at most the second, each with a floor for a multiplier that only leaks. The held
+# bench stops on the same rule, and the model bench judges its output again.
 SETTLE_SHARE = 0.002
+SETTLE_TAIL = 0.01
 SETTLE_FLOOR = 1e-12
 
 # block files that the command's netlist holds, dropped from the decks' own includes
@@ -70,6 +72,7 @@ class HeldPoint:
     resistance: float
     capacitance: float
     drift: float = 0.0
+    drift_before: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -259,13 +262,27 @@ def read_figures(text, names):
 
 
 def held_point(level, vstore, text):
-    figures = read_figures(text, ("iout_na", "drift_na", "vin_v", "rin_kohm", "ck_ff"))
+    figures = read_figures(text, ("iout_na", "drift_na", "drift_before_na", "vin_v", "rin_kohm", "ck_ff"))
     return HeldPoint(level, vstore, figures["iout_na"] * 1e-9, figures["vin_v"],
-                     figures["rin_kohm"] * 1e3, figures["ck_ff"] * 1e-15, figures["drift_na"] * 1e-9)
+                     figures["rin_kohm"] * 1e3, figures["ck_ff"] * 1e-15, figures["drift_na"] * 1e-9,
+                     figures["drift_before_na"] * 1e-9)
 
 
-def settled(point, share=SETTLE_SHARE, floor=SETTLE_FLOOR):
-    return abs(point.drift) <= share * abs(point.current) + floor
+def settling_tail(before, last):
+    """What a tail still adds after the last window if it keeps falling by the ratio of the last two
+    changes: none past the last change where they differ in sign, and no end where they do not fall."""
+    if last * before <= 0:
+        return abs(last)
+    if abs(last) >= abs(before):
+        return math.inf
+    ratio = last / before
+    return abs(last) * ratio / (1 - ratio)
+
+
+def settled(point, share=SETTLE_SHARE, tail=SETTLE_TAIL, floor=SETTLE_FLOOR):
+    tolerance = share * abs(point.current) + floor
+    return (abs(point.drift) <= tolerance and abs(point.drift_before) <= tolerance
+            and settling_tail(point.drift_before, point.drift) <= tail * abs(point.current) + floor)
 
 
 def detector_fit(text):
@@ -402,7 +419,8 @@ def main(arguments=()):
     def transistors(level, vstore, name):
         deck = prepare(held, {"prf_dbm": level, "vhold": vstore}, header, netlist)
         point = held_point(level, vstore, simulate(deck, folder, name))
-        print(f"point {name}: {point.current * 1e9:.4g} nA, drift {point.drift * 1e9:.3g} nA, "
+        print(f"point {name}: {point.current * 1e9:.4g} nA, drift {point.drift_before * 1e9:.3g} and "
+              f"{point.drift * 1e9:.3g} nA, "
               f"vin {point.amplitude:.4g} V, rin {point.resistance / 1e3:.4g} kOhm, "
               f"ck {point.capacitance * 1e15:.4g} fF", flush=True)
         return point
@@ -433,9 +451,10 @@ def main(arguments=()):
         if settled(judged):
             print(f"settled_error_pct = {error_pct(model_current, judged.current):.6g}")
         else:
-            print(f"model: no settled_error_pct, the judged held run moved {judged.drift * 1e9:.4g} nA over its "
-                  f"last window of 1000 cycles, more than {100 * SETTLE_SHARE:g} % of {judged.current * 1e9:.4g} nA",
-                  file=sys.stderr)
+            print(f"model: no settled_error_pct, the judged held run moved {judged.drift_before * 1e9:.4g} and "
+                  f"{judged.drift * 1e9:.4g} nA over its last two windows of 1000 cycles at "
+                  f"{judged.current * 1e9:.4g} nA, over {100 * SETTLE_SHARE:g} % a window or a tail of "
+                  f"{100 * SETTLE_TAIL:g} %", file=sys.stderr)
     else:
         print(f"model: no error_pct, the extracted multiplier delivers {judged.current * 1e9:.4g} nA "
               f"at {HELD_VOLTAGE} V and {HELD_LEVEL} dBm", file=sys.stderr)

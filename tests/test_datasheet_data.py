@@ -19,7 +19,7 @@ def model_folder(tmp_path):
 def test_held_voltage_reads_each_run_in_voltage_order(tmp_path):
     rows = datasheet_data.held_voltage(model_folder(tmp_path), "tt")
     assert [row[1] for row in rows] == [0.2, 0.5, 0.8, 1.0, 1.2, 1.4]
-    assert all(row[2] == pytest.approx(155.561) for row in rows)
+    assert all(row[2] == pytest.approx(155.528) for row in rows)
 
 
 def test_held_voltage_fails_on_a_missing_run(tmp_path):

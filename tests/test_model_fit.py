@@ -130,35 +130,69 @@ def test_error_is_relative_to_the_transistors_in_both_orders():
 
 def test_held_point_reads_the_bench_output():
     point = fit.held_point(-25, 1.2, (CASES / "held_tt.log").read_text())
-    assert point.current == pytest.approx(155.56e-9, rel=1e-4)
-    assert point.amplitude == pytest.approx(0.566058, rel=1e-5)
-    assert point.resistance == pytest.approx(199.704e3, rel=1e-5)
+    assert point.current == pytest.approx(155.528e-9, rel=1e-5)
+    assert point.amplitude == pytest.approx(0.566063, rel=1e-5)
+    assert point.resistance == pytest.approx(199.284e3, rel=1e-5)
     assert point.capacitance == pytest.approx(38.289e-15, rel=1e-4)
 
 
-def test_held_point_reads_the_last_window_drift():
+def test_held_point_reads_the_last_two_changes():
     point = fit.held_point(-25, 1.2, (CASES / "held_tt.log").read_text())
-    assert point.drift == pytest.approx(-0.1475e-9, rel=1e-4)
+    assert point.drift_before == pytest.approx(-0.151414e-9, rel=1e-5)
+    assert point.drift == pytest.approx(-0.026973e-9, rel=1e-5)
+    assert fit.settled(point)
+
+
+def test_settling_tail_of_a_geometric_fall():
+    # changes of 0.4 then 0.2 nA leave 0.2 nA more, each way
+    assert fit.settling_tail(-0.4, -0.2) == pytest.approx(0.2)
+    assert fit.settling_tail(0.4, 0.2) == pytest.approx(0.2)
+    # a ratio of 0.9 leaves nine times the last change
+    assert fit.settling_tail(0.01, 0.009) == pytest.approx(0.081)
+    # a change of the other sign is noise, and a change that does not fall has no end
+    assert fit.settling_tail(-0.3, 0.1) == pytest.approx(0.1)
+    assert fit.settling_tail(0.1, 0.1) == math.inf
+    assert fit.settling_tail(0.1, 0.2) == math.inf
+
+
+def held(current, before, last):
+    return fit.HeldPoint(-25, 1.2, current, 0.57, 2e5, 38e-15, last, before)
 
 
 def test_settled_takes_a_share_of_the_current_in_either_direction():
-    # 0.1 % and 0.3 % of 155.56 nA, each way
+    # 0.1 % and 0.3 % of 155.56 nA, each way, after a change of the other sign
     for sign in (1, -1):
-        assert fit.settled(fit.HeldPoint(-25, 1.2, 155.56e-9, 0.57, 2e5, 38e-15, sign * 0.156e-9))
-        assert not fit.settled(fit.HeldPoint(-25, 1.2, 155.56e-9, 0.57, 2e5, 38e-15, sign * 0.467e-9))
-    # a tail still falling by 0.2 nA a window at 5.16 nA has not settled
-    assert not fit.settled(fit.HeldPoint(-25, 1.2, 5.16e-9, 0.5, 2e5, 38e-15, -0.2e-9))
-    # a multiplier that only leaks is judged on the floor
-    assert fit.settled(fit.HeldPoint(-25, 1.4, -2e-13, 0.5, 2e5, 38e-15, 5e-13))
-    assert not fit.settled(fit.HeldPoint(-25, 1.4, -2e-13, 0.5, 2e5, 38e-15, 5e-12))
+        assert fit.settled(held(155.56e-9, -sign * 0.05e-9, sign * 0.156e-9))
+        assert not fit.settled(held(155.56e-9, -sign * 0.05e-9, sign * 0.467e-9))
+        assert not fit.settled(held(155.56e-9, -sign * 0.467e-9, sign * 0.05e-9))
+
+
+def test_settled_refuses_a_pause_and_a_slow_tail():
+    # a window that pauses on the way down after a large change
+    assert not fit.settled(held(5.0e-9, -0.25e-9, -0.0085e-9))
+    # 0.17 % a window falling by a tenth each window leaves 1.5 %
+    assert not fit.settled(held(1.16e-9, 0.0021e-9, 0.0019e-9))
+    # the same tail a few windows on leaves 0.02 %
+    assert fit.settled(held(1.17e-9, 0.0004e-9, 0.0002e-9))
+
+
+def test_settled_takes_a_tail_of_one_percent():
+    # 0.15 % a window at a ratio of 0.8 leaves 0.6 %, and at a ratio of 0.9 1.35 %
+    assert fit.settled(held(100e-9, -0.1875e-9, -0.15e-9))
+    assert not fit.settled(held(100e-9, -0.1667e-9, -0.15e-9))
+
+
+def test_settled_judges_a_leaking_multiplier_on_the_floor():
+    assert fit.settled(held(-2e-13, 4e-13, -3e-13))
+    assert not fit.settled(held(-2e-13, 4e-13, -5e-12))
 
 
 def test_held_point_without_drift_fails():
     text = (CASES / "held_tt.log").read_text()
     with pytest.raises(fit.SimulationError):
-        fit.held_point(-25, 1.2, text.replace("drift_na = -0.1475", "drift_na = -0..1475"))
+        fit.held_point(-25, 1.2, text.replace("drift_na = -0.026973", "drift_na = -0..026973"))
     with pytest.raises(fit.SimulationError):
-        fit.held_point(-25, 1.2, text.replace("drift_na", "drift_xx"))
+        fit.held_point(-25, 1.2, text.replace("drift_before_na", "drift_xx"))
 
 
 def test_missing_or_garbled_output_fails():
