@@ -13,7 +13,7 @@ tag while power-good is high.
 
 The IP needs no supply, bias or clock of its own. It holds 150 nA into a storage node held at
 1.2 V from -25 dBm of available power at the typical corner, and charges 10 uF from 0 V to
-power-good in about a minute there (model, 60.6 s).
+power-good in about a minute there (model, 60.4 s).
 
 Design
 ------
@@ -243,24 +243,24 @@ corner.
      - Source
    * - held_current, 1.2 V, -25 dBm
      - at least 150 nA
-     - 155.6
-     - 5.3
-     - 190.1
-     - -144.7 nA at ss_cold, unmet
+     - 155.5
+     - 4.78
+     - 190.2
+     - -145.2 nA at ss_cold, unmet
      - extracted
    * - held_current_typical (project row), tt alone
      - at least 150 nA
-     - 155.6
+     - 155.5
      -
      -
-     - 5.6 nA at tt
+     - 5.5 nA at tt
      - extracted
    * - held_current_30dbm (stretch), tt
      - at least 40 nA
-     - 1.13
+     - 1.15
      -
      -
-     - -38.87 nA at tt, unmet
+     - -38.85 nA at tt, unmet
      - extracted
    * - net_current (recorded), 1.2 V
      - recorded
@@ -418,23 +418,30 @@ corner.
      - extracted
    * - model_agreement, 1.2 V, -25 dBm
      - at most 15 %
-     - 0.66
-     - 12.49
-     - 3.62
-     - 2.51 % at ss_cold
+     - 0.47
+     - 11.78
+     - 3.61
+     - 3.22 % at ss_cold
+     - model against extracted
+   * - model_agreement_settled (project row), against a settled held run
+     - at most 15 %
+     - 0.47
+     - 11.78
+     - 3.61
+     - 3.22 % at ss_cold
      - model against extracted
    * - model_held_current, tt
      - at least 150 nA
-     - 156.6
+     - 156.3
      -
      -
-     - 6.6 nA at tt
+     - 6.3 nA at tt
      - model
    * - charge_time (recorded), 10 uF from 0 V, -25 dBm
      - recorded
-     - 60.6 s
-     - stalls at 1.01 V
-     - 53.4 s
+     - 60.4 s
+     - stalls at 1.05 V
+     - 53.2 s
      - recorded
      - model
 
@@ -450,7 +457,7 @@ diode drop rises by about 90 mV, so the rf amplitude stays near 0.53 V where 150
 would need about 0.65 V. doc/attempts/held_current_analysis.rst gives the bound and the
 sizing sweep, and four recorded attempts stand. At ff_hot the row is met on the extracted
 netlist, but the extracted wire capacitors do not follow the capacitor corner, and with them
-scaled by 0.9 the held current reads 16.1 nA (``make scaled-wires``).
+scaled by 0.9 the held current reads 16.2 nA (``make scaled-wires``).
 
 The available power that each corner needs for 150 nA at 1.2 V, interpolated on a
 logarithmic current scale between the held runs of doc/data/held_power.csv, is:
@@ -473,10 +480,10 @@ logarithmic current scale between the held runs of doc/data/held_power.csv, is:
 
 net_at_threshold misses at ss_cold for the same reason: the multiplier gives a few nanoamps
 at 1.45 V and -25 dBm there, below the detector's draw of about 27 nA. The model's charge run
-shows the consequence. At ss_cold and -25 dBm a 10 uF storage node stalls at 1.01 V, where the
+shows the consequence. At ss_cold and -25 dBm a 10 uF storage node stalls at 1.05 V, where the
 multiplier's current meets the detector's draw, and never reaches power-good.
 
-The stretch row held_current_30dbm misses at tt (1.13 nA), because at -30 dBm the rf
+The stretch row held_current_30dbm misses at tt (1.15 nA), because at -30 dBm the rf
 amplitude stays near 0.4 V and the ten stages cannot reach 1.2 V with current to spare.
 
 Curves
@@ -559,7 +566,12 @@ model at each corner from the five extracted blocks:
 1. The held bench runs the extracted multiplier at -25 dBm with the storage node held at
    0.2, 0.5, 0.8, 1.0 and 1.4 V, and at -30, -27, -23 and -20 dBm with it at 1.2 V, always
    with the bench's own inductor and pad. This covers the range that the model is used for,
-   and the fit never uses the judged point, 1.2 V at -25 dBm.
+   and the fit never uses the judged point, 1.2 V at -25 dBm. Each run starts the chain's
+   nodes near the levels that they hold at tt, and goes on in windows of 1000 cycles until
+   its last two changes are each within 0.2 % of the current and the tail that they leave,
+   if it falls geometrically, is within 1 %. At ss_cold that takes 14,000 cycles at the
+   judged point and 20,000 at 1.4 V, and at tt and ff_hot 4,000 to 11,000. A run that
+   does not settle within 40 windows prints no current, and the bench stops.
 2. Equation (16) is fitted to the nine currents, relative to their size, against the rf
    amplitude of each run: the coupling ratio, the diode drop at 150 nA, the slope factor
    and the stage's transfer capacitance in the series term. The fitted transfer capacitance
@@ -593,49 +605,49 @@ Fitted at each corner in the clean-clone run named in the specification:
      - ss_cold
      - ff_hot
    * - coupling ratio
-     - 0.8952
-     - 0.8408
-     - 0.8728
+     - 0.8943
+     - 0.9452
+     - 0.8735
    * - diode drop at 150 nA
      - 0.378 V
-     - 0.438 V
+     - 0.484 V
      - 0.271 V
    * - slope factor
-     - 1.341
-     - 1.391
-     - 1.252
+     - 1.346
+     - 1.224
+     - 1.249
    * - transfer capacitance
-     - 4.33 fF
-     - 13.10 fF
-     - 4.25 fF
+     - 4.40 fF
+     - 2.26 fF
+     - 4.20 fF
    * - divider (1 + Cs/Cc)^2
      - 1.119
      - 1.099
      - 1.129
    * - Ck with the pad
-     - 38.04 fF
+     - 38.01 fF
      - 39.42 fF
      - 36.60 fF
    * - rf loss
-     - 0.074 uS
-     - 0.029 uS
-     - 0.311 uS
+     - 0.088 uS
+     - 0.048 uS
+     - 0.307 uS
    * - model held current
-     - 156.6 nA
-     - 5.97 nA
-     - 183.3 nA
+     - 156.3 nA
+     - 5.34 nA
+     - 183.4 nA
    * - extracted held current
-     - 155.6 nA
-     - 5.31 nA
-     - 190.1 nA
+     - 155.5 nA
+     - 4.78 nA
+     - 190.2 nA
    * - rising and falling threshold
-     - 1.217 and 1.088 V
-     - 1.265 and 1.144 V
-     - 1.182 and 1.037 V
+     - 1.222 and 1.092 V
+     - 1.270 and 1.149 V
+     - 1.183 and 1.038 V
    * - 10 uF to power-good
-     - 60.6 s
-     - stalls at 1.01 V
-     - 53.4 s
+     - 60.4 s
+     - stalls at 1.05 V
+     - 53.2 s
 
 Changes from the 90 nm original
 -------------------------------

@@ -62,6 +62,31 @@ Extracted Ck above the estimate
    away from the coupled nodes, which gave 38.1 fF. Shown by the held bench on the
    extracted multiplier at tt.
 
+Held current read before the chain settled
+   At ss_cold the held bench accepted its third window of 1000 cycles when it lay within
+   0.5 nA and 2 % of the second, and read 5.31 nA while the chain was still falling by
+   about 2 % a window. Settled, the extracted chain there gives 4.78 nA after 14,000
+   cycles. The model bench took its fit points and its judged point from the same bench,
+   so the model was fitted to unsettled currents (2.81 nA at 1.4 V against 2.39 nA
+   settled), and its 5.97 nA read 12.49 % above the unsettled figure and 24.9 % above the
+   settled one. The held bench now runs on, up to 40 windows, until its last two
+   changes are each within 0.2 % of the current and the geometric tail that they leave
+   is within 1 %, and prints no current otherwise. The model bench judges each run again
+   by the same rule, and its row model_agreement_settled fails where the judged run has
+   not settled. Refitted from the settled points, the model agrees within 11.78 % at
+   ss_cold. Shown by the model bench at ss_cold.
+
+Held windows cut through the carrier's current
+   While the held bench ran on past 3,000 cycles, its windows at -30 dBm read a sawtooth
+   of about 2 % that repeated every five windows, and past 10 us swings of 20 %. The
+   window ends reached meas as text with six digits, so each window gained or lost part
+   of a step, and the current into the held source carries microamps at the carrier
+   around its nanoamps. Five windows of 1000 cycles hold 204,484.007 steps of 10 ps, so
+   the cut repeats every five windows, and past 10 us six digits no longer resolve a step. The bench now integrates the held
+   current on a charge node and reads each window between two rising crossings of the
+   source at half its amplitude, where the carrier's part of the charge is the same.
+   Shown by the held bench at tt and ss_cold at -30 dBm, run for 40 windows.
+
 Reference and threshold generator
 ---------------------------------
 

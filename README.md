@@ -29,6 +29,12 @@ ff_hot ff 70 C). Every figure is extracted: each bench simulates the five blocks
 from their layouts, with the top level's estimated wire loads from circuits/lesrec.spice,
 except the model rows, which are the Verilog-A model fitted at the corner. RF benches
 integrate with the trapezoidal rule at 10 ps on a carrier pre-warped to the step. The
+held bench starts the chain near its typical levels and runs on in windows of 1000 cycles,
+up to 40, until its last two changes are each within 0.2 % of the current and the tail that
+they leave, if it falls geometrically, is within 1 %. It reads each window from the output
+charge between two crossings of the source of the same phase. At ss_cold that takes 14,000
+cycles. The net bench still reads two windows of 500 cycles after the first 1000 and does
+not wait for the chain, so its ss_cold figures hold a multiplier that has not settled. The
 detector benches bound their time step at the pg and ready edges with benches/edge_guard.va,
 because the kit's compiled PSP103 has no voltage limiting and a long step across a
 regenerative edge runs its Newton iterate to NaN. `make edge-robustness` shows every figure
@@ -37,9 +43,9 @@ are not met are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| held_current, held at 1.2 V, -25 dBm | at least 150 nA | 155.6 | 5.3 | 190.1 | met at tt and ff_hot |
-| held_current_typical (project row), tt alone | at least 150 nA | 155.6 | | | met |
-| held_current_30dbm (stretch) | at least 40 nA | 1.13 | | | missed |
+| held_current, held at 1.2 V, -25 dBm | at least 150 nA | 155.5 | 4.78 | 190.2 | met at tt and ff_hot |
+| held_current_typical (project row), tt alone | at least 150 nA | 155.5 | | | met |
+| held_current_30dbm (stretch) | at least 40 nA | 1.15 | | | missed |
 | net_current (recorded), held at 1.2 V | | 112.5 | -23.2 | 123.5 (pg high) | recorded |
 | net_at_threshold, held at 1.45 V | above 0 nA | 84.2 | -22.8 | 79.6 | met at tt and ff_hot |
 | quiescent at 1.2 V | at most 100 nA | 43.1 | | | met |
@@ -63,9 +69,10 @@ are not met are listed in signoff/pending with their reasons.
 | switch_drop at 10 uA, vstore 1.05 V | at most 50 mV | 21.9 | 27.9 | 18.3 | met |
 | switch_leakage at vstore 2.5 V | at most 1 nA | 0.0006 | 0.00002 | 0.052 | met |
 | switch_reverse (recorded), vload 0.3 V above a 1.0 V store | | 44.2 | 2.4 | 763.9 | recorded |
-| model_agreement, model against extracted at 1.2 V, -25 dBm | at most 15 % | 0.66 | 12.49 | 3.62 | met |
-| model_held_current, model at 1.2 V, -25 dBm | at least 150 nA | 156.6 | | | met |
-| charge_time (recorded), model, 10 uF from 0 V at -25 dBm | | 60.6 s | stalls at 1.01 V | 53.4 s | recorded |
+| model_agreement, model against extracted at 1.2 V, -25 dBm | at most 15 % | 0.47 | 11.78 | 3.61 | met |
+| model_agreement_settled (project row), the same against a settled held run | at most 15 % | 0.47 | 11.78 | 3.61 | met |
+| model_held_current, model at 1.2 V, -25 dBm | at least 150 nA | 156.3 | | | met |
+| charge_time (recorded), model, 10 uF from 0 V at -25 dBm | | 60.4 s | stalls at 1.05 V | 53.2 s | recorded |
 
 The four drawn detector blocks pass their own configurations: signoff/reference.toml
 (reference_starts, on the reference alone), threshold.toml (pg_rise), comparator.toml
@@ -77,7 +84,7 @@ inductor has one value, 110.7 nH, tuned to the extracted multiplier at tt, and t
 figure holds only within about 0.7 % of it. At ss_cold the diode drop rises by about 90 mV
 while Ck moves away from the inductor, so the held current collapses there. The extracted
 wire capacitors do not follow the capacitor corner, so the ff_hot figure reads optimistic:
-`make scaled-wires` gives 16.1 nA at ff_hot and 0.165 nA at ss_cold with the wire
+`make scaled-wires` gives 16.2 nA at ff_hot and 0.016 nA at ss_cold with the wire
 capacitors scaled by 0.9 and 1.1. doc/attempts/held_current_analysis.rst gives the bound
 and the sweep behind these figures. pg_rise_sigma reads 13.89 mV on the fixed seed and
 13.91 mV pooled over 120 samples of four seeds (`make pooled-sigma`, doc/pooled_sigma.rst),
@@ -90,7 +97,7 @@ judged point, and from a slow run of the extracted detector. Its rf form, run wi
 carrier and the bench's inductor, and its envelope form agree within 0.002 %. `make
 model-range` compares it with the transistors at thirteen points off its fit
 (doc/model_range.rst, worst -6.5 %, 15.5 % and -6.3 % at tt, ss_cold and ff_hot). At
-ss_cold the storage node stalls at 1.01 V, where the multiplier's current meets the
+ss_cold the storage node stalls at 1.05 V, where the multiplier's current meets the
 detector's draw, so no charge time is printed there. doc/datasheet.rst is the integrator's
 reference, with the blocks' areas, the model's constants and the main curves.
 
@@ -134,7 +141,8 @@ creep, loop, tap, draw, quiescent and switchload at every corner, with the 30 sa
 | quiescent | 1 | 4 | 4 | tt |
 
 Each bench's minutes in signoff/lesrec.toml is at least five times the longer of its
-longest runs in the two clean-clone runs (function 120, net 60, model 45).
+longest runs in the two clean-clone runs (function 120, net 60), and the model bench's
+80 minutes is five times its 934 s at ss_cold in a run of the model bench alone.
 
 ## Use
 
