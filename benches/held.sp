@@ -90,9 +90,11 @@ tran $&tstep $&tstop 0 $&tstep
 
 while settled = 0
 
-  * A run that stopped short of the window is not measured.
+  * A run that stopped short of the window is not measured. The pause time passes through
+  * text with six digits, up to 50 ps early past 10 us, and the window's last crossing lies
+  * 0.42 cycles before it.
   let tend = time[length(time) - 1]
-  if tend < tnext - 0.1*period
+  if tend < tnext - 0.25*period
     let complete = 0
     echo "run stopped at $&tend s, short of the window's end"
     break
