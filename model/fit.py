@@ -428,6 +428,10 @@ def main(arguments=()):
     sweep = [transistors(HELD_LEVEL, vstore, f"sweep_{vstore:.1f}") for vstore in SWEEP_VOLTAGES]
     rf_points = [transistors(level, HELD_VOLTAGE, f"rf_{abs(level):.0f}dbm") for level in RF_LEVELS]
     judged = transistors(HELD_LEVEL, HELD_VOLTAGE, "judged")
+    moving = [point for point in sweep + rf_points if not settled(point)]
+    if moving:
+        raise SimulationError("the fit takes settled held runs only, and these moved: " + ", ".join(
+            f"{point.level:g} dBm at {point.vstore:g} V" for point in moving))
 
     # fit
     inductance, quality = bench_inductor(ROOT / "circuits" / "inductor.spice")
