@@ -455,15 +455,15 @@ about 16 leaves a half-power bandwidth of about 6 % in capacitance. At ss_cold t
 capacitance rises to 39.7 fF against the 38.1 fF that the inductor resonates, and the lv
 diode drop rises by about 90 mV, so the rf amplitude stays near 0.53 V where 150 nA at 1.2 V
 would need about 0.65 V. doc/attempts/held_current_analysis.rst gives the bound and the
-sizing sweep, and four recorded attempts stand.
+sizing sweep, and four recorded attempts stand. At ff_hot the row is met on the extracted
+netlist, but the extracted wire capacitors do not follow the capacitor corner, and with them
+scaled by 0.9 the held current reads 16.2 nA (``make scaled-wires``).
 
 Every held figure starts the chain's nodes near the levels that they hold at tt and is read
 once the run has settled, which at ss_cold gives 4.78 nA after 14,000 cycles. Started from
 its DC operating point instead, the extracted chain at ss_cold stays near 0.3 nA for about
 20,000 cycles and then climbs, to 2.54 nA after 40,000 cycles and still rising, so that run
-settles to no figure within the bench's 40 windows (held bench by hand, extracted). At ff_hot the row is met on the extracted
-netlist, but the extracted wire capacitors do not follow the capacitor corner, and with them
-scaled by 0.9 the held current reads 16.2 nA (``make scaled-wires``).
+reaches no figure within the bench's 40 windows (held bench by hand, extracted).
 
 The available power that each corner needs for 150 nA at 1.2 V, interpolated on a
 logarithmic current scale between the held runs of doc/data/held_power.csv, is:
