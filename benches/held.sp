@@ -25,18 +25,19 @@ held output current of the multiplier at 1.2 V
 * settling windows
 * A run has settled when each of its last two changes from window to window of 1000 cycles is
 * at most 0.2 % of the current, and the tail that they leave, if it falls geometrically, is at
-* most 1 %, each with 1 pA for a multiplier that only leaks. At ss_cold the tail falls by about
-* a tenth a window, so a change of 0.2 % alone would leave 2 %.
+* most 1 %. At ss_cold the tail falls by about a tenth a window, so a change of 0.2 % alone
+* would leave 2 %. A multiplier that only leaks, under 1 nA, has settled once its last two
+* changes are each at most 0.2 % of 1 nA, because its slow tail of picoamps tells nothing.
 .param window_cycles=1000
 .param windows_max=40
 .param settle_share=0.002
 .param settle_tail=0.01
-.param settle_floor=1e-12
+.param settle_leak=1e-9
 .csparam cycles={window_cycles}
 .csparam windows={windows_max}
 .csparam share={settle_share}
 .csparam tail_share={settle_tail}
-.csparam floor={settle_floor}
+.csparam leak={settle_leak}
 
 * antenna
 VRF source gnd sin(0 {va} {fdrive})
@@ -127,8 +128,8 @@ while settled = 0
   * The first window holds the start, so it is never one of the three.
   * A change as large as the one before leaves a tail with no end, and one of the other sign
   * leaves none past itself.
-  let tolerance = share*abs(iout_window) + floor
-  let tail_tolerance = tail_share*abs(iout_window) + floor
+  let tolerance = share*abs(iout_window)
+  let tail_tolerance = tail_share*abs(iout_window)
   let tail = 1e30
   if count >= 4
     let tail = abs(drift)
@@ -141,6 +142,9 @@ while settled = 0
     end
   end
   if abs(drift) <= tolerance and abs(drift_before) <= tolerance and tail <= tail_tolerance
+    let settled = 1
+  end
+  if abs(iout_window) <= leak and abs(drift) <= share*leak and abs(drift_before) <= share*leak and count >= 4
     let settled = 1
   end
 

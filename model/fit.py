@@ -45,11 +45,12 @@ RANGE_FLOOR = 1e-9
 
 # A held run has settled when each of its last two changes from window to window of 1000 cycles
 # is at most the first share of the current, and the tail that they leave, if it falls
-# geometrically, at most the second, each with a floor for a multiplier that only leaks. The held
-# bench stops on the same rule, and the model bench judges its output again.
+# geometrically, at most the second. A multiplier that only leaks, under the leakage level, has
+# settled once both changes are within the first share of that level. The held bench stops on the
+# same rule, and the model bench judges its output again.
 SETTLE_SHARE = 0.002
 SETTLE_TAIL = 0.01
-SETTLE_FLOOR = 1e-12
+SETTLE_LEAK = 1e-9
 
 # block files that the command's netlist holds, dropped from the decks' own includes
 BLOCK_FILES = ("multiplier.spice", "reference.spice", "threshold.spice", "comparator.spice", "switch.spice")
@@ -279,10 +280,12 @@ def settling_tail(before, last):
     return abs(last) * ratio / (1 - ratio)
 
 
-def settled(point, share=SETTLE_SHARE, tail=SETTLE_TAIL, floor=SETTLE_FLOOR):
-    tolerance = share * abs(point.current) + floor
-    return (abs(point.drift) <= tolerance and abs(point.drift_before) <= tolerance
-            and settling_tail(point.drift_before, point.drift) <= tail * abs(point.current) + floor)
+def settled(point, share=SETTLE_SHARE, tail=SETTLE_TAIL, leak=SETTLE_LEAK):
+    changes = max(abs(point.drift), abs(point.drift_before))
+    if abs(point.current) <= leak and changes <= share * leak:
+        return True
+    return (changes <= share * abs(point.current)
+            and settling_tail(point.drift_before, point.drift) <= tail * abs(point.current))
 
 
 def detector_fit(text):

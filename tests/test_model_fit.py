@@ -182,9 +182,14 @@ def test_settled_takes_a_tail_of_one_percent():
     assert not fit.settled(held(100e-9, -0.1667e-9, -0.15e-9))
 
 
-def test_settled_judges_a_leaking_multiplier_on_the_floor():
-    assert fit.settled(held(-2e-13, 4e-13, -3e-13))
-    assert not fit.settled(held(-2e-13, 4e-13, -5e-12))
+def test_settled_reads_a_leaking_multiplier_to_two_picoamps():
+    # under 1 nA a slow tail is not followed, but each change must stay within 2 pA
+    assert fit.settled(held(0.06e-9, -0.8e-12, -1.7e-12))
+    assert fit.settled(held(-0.2e-12, 0.4e-12, -0.3e-12))
+    assert not fit.settled(held(0.06e-9, -0.8e-12, -4e-12))
+    assert not fit.settled(held(0.06e-9, 4e-12, 1e-12))
+    # from 1 nA up the share and the tail hold again
+    assert not fit.settled(held(1.16e-9, 0.0021e-9, 0.0019e-9))
 
 
 def test_held_point_without_drift_fails():
