@@ -31,7 +31,8 @@ except the model rows, which are the Verilog-A model fitted at the corner. RF be
 integrate with the trapezoidal rule at 10 ps on a carrier pre-warped to the step. The
 held bench starts the chain near its typical levels and runs on in windows of 1000 cycles,
 up to 40, until its last two changes are each within 0.2 % of the current and the tail that
-they leave, if it falls geometrically, is within 1 %. It reads each window from the output
+they leave, if it falls geometrically, is within 1 %, or under 1 nA until each change is
+within 2 pA. It reads each window from the output
 charge between two crossings of the source of the same phase. At ss_cold that takes 14,000
 cycles. The net bench still reads two windows of 500 cycles after the first 1000 and does
 not wait for the chain, so its ss_cold figures hold a multiplier that has not settled. The
