@@ -244,7 +244,7 @@ corner.
    * - held_current, 1.2 V, -25 dBm
      - at least 150 nA
      - 155.5
-     - 4.78
+     - 4.77
      - 190.2
      - -145.2 nA at ss_cold, unmet
      - extracted
@@ -419,16 +419,16 @@ corner.
    * - model_agreement, 1.2 V, -25 dBm
      - at most 15 %
      - 0.47
-     - 11.78
+     - 12.11
      - 3.61
-     - 3.22 % at ss_cold
+     - 2.89 % at ss_cold
      - model against extracted
    * - model_agreement_settled (project row), against a settled held run
      - at most 15 %
      - 0.47
-     - 11.78
+     - 12.11
      - 3.61
-     - 3.22 % at ss_cold
+     - 2.89 % at ss_cold
      - model against extracted
    * - model_held_current, tt
      - at least 150 nA
@@ -460,7 +460,7 @@ netlist, but the extracted wire capacitors do not follow the capacitor corner, a
 scaled by 0.9 the held current reads 16.2 nA (``make scaled-wires``).
 
 Every held figure starts the chain's nodes near the levels that they hold at tt and is read
-once the run has settled, which at ss_cold gives 4.78 nA after 14,000 cycles. Started from
+once the run has settled, which at ss_cold gives 4.77 nA after 15,000 cycles. Started from
 its DC operating point instead, the extracted chain at ss_cold stays near 0.3 nA for about
 20,000 cycles and then climbs, to 2.54 nA after 40,000 cycles and still rising, so that run
 reaches no figure within the bench's 40 windows (held bench by hand, extracted).
@@ -576,8 +576,8 @@ model at each corner from the five extracted blocks:
    nodes near the levels that they hold at tt, and goes on in windows of 1000 cycles until
    its last two changes are each within 0.2 % of the current and the tail that they leave,
    if it falls geometrically, is within 1 %, or, for a current under 1 nA, until each
-   change is within 2 pA. At ss_cold that takes 14,000 cycles at the judged point and
-   20,000 at 1.4 V, and at tt and ff_hot 4,000 to 11,000. A run that does not settle
+   change is within 2 pA. At ss_cold that takes 15,000 cycles at the judged point and
+   21,000 at 1.4 V, and at tt and ff_hot 4,000 to 11,000. A run that does not settle
    within 40 windows prints no current, and the bench stops.
 2. Equation (16) is fitted to the nine currents, relative to their size, against the rf
    amplitude of each run: the coupling ratio, the diode drop at 150 nA, the slope factor
@@ -613,7 +613,7 @@ Fitted at each corner in the clean-clone run named in the specification:
      - ff_hot
    * - coupling ratio
      - 0.8943
-     - 0.9452
+     - 0.9450
      - 0.8735
    * - diode drop at 150 nA
      - 0.378 V
@@ -641,11 +641,11 @@ Fitted at each corner in the clean-clone run named in the specification:
      - 0.307 uS
    * - model held current
      - 156.3 nA
-     - 5.34 nA
+     - 5.35 nA
      - 183.4 nA
    * - extracted held current
      - 155.5 nA
-     - 4.78 nA
+     - 4.77 nA
      - 190.2 nA
    * - rising and falling threshold
      - 1.222 and 1.092 V

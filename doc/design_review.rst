@@ -514,7 +514,7 @@ stops at pg and ready edges were traced with ngspice under a floating-point trap
      - The same run: the model bench printed model_agreement 0.66, 12.49 and 3.62 % at tt,
        ss_cold and ff_hot, and the coupling fault's model entry was caught. Fixed.
    * - DD-11
-     - At ss_cold model_agreement was judged on an unsettled held run, 5.31 nA against 4.78 nA settled.
+     - At ss_cold model_agreement was judged on an unsettled held run, 5.31 nA against 4.77 nA settled.
      - high
      - Held runs go on until settled, read between carrier crossings. Model refitted.
-     - Model bench, ss_cold: 11.78 %. Fixed.
+     - Model bench, ss_cold: 12.11 %. Fixed.

@@ -65,15 +65,15 @@ Extracted Ck above the estimate
 Held current read before the chain settled
    At ss_cold the held bench accepted its third window of 1000 cycles when it lay within
    0.5 nA and 2 % of the second, and read 5.31 nA while the chain was still falling by
-   about 2 % a window. Settled, the extracted chain there gives 4.78 nA after 14,000
+   about 2 % a window. Settled, the extracted chain there gives 4.77 nA after 15,000
    cycles. The model bench took its fit points and its judged point from the same bench,
    so the model was fitted to unsettled currents (2.81 nA at 1.4 V against 2.39 nA
-   settled), and its 5.97 nA read 12.49 % above the unsettled figure and 24.9 % above the
+   settled), and its 5.97 nA read 12.49 % above the unsettled figure and 25.0 % above the
    settled one. The held bench now runs on, up to 40 windows, until its last two
    changes are each within 0.2 % of the current and the geometric tail that they leave
    is within 1 %, and prints no current otherwise. The model bench judges each run again
    by the same rule, and its row model_agreement_settled fails where the judged run has
-   not settled. Refitted from the settled points, the model agrees within 11.78 % at
+   not settled. Refitted from the settled points, the model agrees within 12.11 % at
    ss_cold. Shown by the model bench at ss_cold.
 
 Held windows cut through the carrier's current

@@ -33,7 +33,7 @@ held bench starts the chain near its typical levels and runs on in windows of 10
 up to 40, until its last two changes are each within 0.2 % of the current and the tail that
 they leave, if it falls geometrically, is within 1 %, or under 1 nA until each change is
 within 2 pA. It reads each window from the output
-charge between two crossings of the source of the same phase. At ss_cold that takes 14,000
+charge between two crossings of the source of the same phase. At ss_cold that takes 15,000
 cycles. The net bench still reads two windows of 500 cycles after the first 1000 and does
 not wait for the chain, so its ss_cold figures hold a multiplier that has not settled. The
 detector benches bound their time step at the pg and ready edges with benches/edge_guard.va,
@@ -44,7 +44,7 @@ are not met are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| held_current, held at 1.2 V, -25 dBm | at least 150 nA | 155.5 | 4.78 | 190.2 | met at tt and ff_hot |
+| held_current, held at 1.2 V, -25 dBm | at least 150 nA | 155.5 | 4.77 | 190.2 | met at tt and ff_hot |
 | held_current_typical (project row), tt alone | at least 150 nA | 155.5 | | | met |
 | held_current_30dbm (stretch) | at least 40 nA | 1.15 | | | missed |
 | net_current (recorded), held at 1.2 V | | 112.5 | -23.2 | 123.5 (pg high) | recorded |
@@ -70,8 +70,8 @@ are not met are listed in signoff/pending with their reasons.
 | switch_drop at 10 uA, vstore 1.05 V | at most 50 mV | 21.9 | 27.9 | 18.3 | met |
 | switch_leakage at vstore 2.5 V | at most 1 nA | 0.0006 | 0.00002 | 0.052 | met |
 | switch_reverse (recorded), vload 0.3 V above a 1.0 V store | | 44.2 | 2.4 | 763.9 | recorded |
-| model_agreement, model against extracted at 1.2 V, -25 dBm | at most 15 % | 0.47 | 11.78 | 3.61 | met |
-| model_agreement_settled (project row), the same against a settled held run | at most 15 % | 0.47 | 11.78 | 3.61 | met |
+| model_agreement, model against extracted at 1.2 V, -25 dBm | at most 15 % | 0.47 | 12.11 | 3.61 | met |
+| model_agreement_settled (project row), the same against a settled held run | at most 15 % | 0.47 | 12.11 | 3.61 | met |
 | model_held_current, model at 1.2 V, -25 dBm | at least 150 nA | 156.3 | | | met |
 | charge_time (recorded), model, 10 uF from 0 V at -25 dBm | | 60.4 s | stalls at 1.05 V | 53.2 s | recorded |
 
@@ -107,43 +107,34 @@ planted missing via is caught by LVS, the planted hysteresis fault (schematic an
 script alike) by pg_hysteresis at every corner, and the planted coupling capacitor on gnd
 (likewise) by held_current_typical and by model_held_current at tt.
 
-The clean-clone `.ci/run` that made these figures took 33.4 minutes on 8 cores (134 minutes
-of CPU), with /usr/bin first on PATH and HOME empty. An earlier clean-clone run of the same
-circuits and benches took 29.2 minutes, so this machine's run time varies by about a seventh.
-The run time of each bench, each run on one core, is from `make cputime` after the later
-run. The benches of all configurations summed 7,593 s, and `make cputime` estimates 3,797 s
-of simulation on 2 cores, where `make signoff` runs the configurations in turn on both. The
-other configurations' benches took 54 s (comparator), 204 s (multiplier), 54 s (reference,
-on the reference alone), 17 s (switch, on the switch alone) and 83 s (threshold).
-
-The detector benches take about twice as long as with the smaller mirrors, whose
-clean-clone run summed 4,676 s over all configurations in 21.5 minutes, because the
-extracted reference and threshold generator now hold 156 devices and 452 wiring capacitors
-against 86 and 264 (doc/failures.rst). Before the time-step guard, the clean-clone record at
-2182756 gave 7,329 s for the whole IP's benches alone, and the switch's configuration reran
-the function bench at tt. On this machine the detector benches (threshold, stress, startup,
-creep, loop, tap, draw, quiescent and switchload at every corner, with the 30 samples) took
-3,846 s on the decks before the guard and 607 s after it, with the smaller mirrors.
+The clean-clone `.ci/run` that made these figures took 34.8 minutes on 8 cores, with
+/usr/bin first on PATH and HOME empty. The run time of each bench, each run on one core, is
+from `make cputime` in that run. The benches of all configurations summed 8,270 s, and `make
+cputime` estimates 4,139 s of simulation on 2 cores, where `make signoff` runs the
+configurations in turn on both. The other configurations' benches took 58 s (comparator),
+454 s (multiplier), 45 s (reference, on the reference alone), 35 s (switch, on the switch
+alone) and 56 s (threshold). The held bench now runs on until the chain settles, which at
+ss_cold takes up to 21,000 cycles, so held and model take about three and two times as long
+as when they read a fixed 3,000 cycles (124 s and 1,215 s).
 
 | Bench | Runs | Total (s) | Longest (s) | Longest run |
 |---|---|---|---|---|
-| function | 3 | 2492 | 1237 | ss_cold, closing at 3.39 us |
-| net | 6 | 2043 | 575 | ff_hot, run twice because 1.2 V is above its rising threshold |
-| model | 3 | 1215 | 432 | ff_hot, ten held runs, the detector run and the model runs |
-| threshold | 33 | 350 | 17 | ss_cold, sample 28 |
-| loop | 3 | 295 | 100 | tt |
-| stress | 6 | 265 | 58 | ff_hot, 1 ms ramp |
-| creep | 3 | 189 | 84 | ss_cold |
-| held | 4 | 124 | 32 | ff_hot |
-| tap | 4 | 112 | 41 | ss_cold, 1 ms ramp |
-| startup | 6 | 70 | 16 | ff_hot, 1 ms ramp |
-| draw | 3 | 18 | 6 | ff_hot |
-| switchload | 3 | 4 | 2 | ff_hot |
-| quiescent | 1 | 4 | 4 | tt |
+| function | 3 | 2170 | 1044 | ss_cold |
+| model | 3 | 2069 | 978 | ss_cold, ten held runs, the detector run and the model runs |
+| net | 6 | 1824 | 523 | ff_hot, run twice because 1.2 V is above its rising threshold |
+| held | 4 | 381 | 167 | ss_cold, 15,000 cycles |
+| threshold | 33 | 327 | 13 | ss_cold, sample 7 |
+| loop | 3 | 266 | 93 | ss_cold |
+| stress | 6 | 262 | 55 | tt, 1 ms ramp |
+| creep | 3 | 148 | 58 | ss_cold |
+| tap | 4 | 96 | 39 | ss_cold, 1 ms ramp |
+| startup | 6 | 58 | 11 | ss_cold, 1 ms ramp |
+| draw | 3 | 14 | 5 | ss_cold |
+| switchload | 3 | 4 | 2 | ss_cold |
+| quiescent | 1 | 5 | 5 | tt |
 
-Each bench's minutes in signoff/lesrec.toml is at least five times the longer of its
-longest runs in the two clean-clone runs (function 120, net 60), and the model bench's
-80 minutes is five times its 934 s at ss_cold in a run of the model bench alone.
+Each bench's minutes in signoff/lesrec.toml is at least five times its longest run in this
+run and in the two clean-clone runs before it (function 120, model 90, net 60, held 20).
 
 ## Use
 
