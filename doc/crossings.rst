@@ -6,8 +6,9 @@ passives with the transistors. These runs take each block's shortest bench to th
 combinations that the specification's ranges allow. They are configured in
 review/crossings.toml, outside signoff/ so that CI does not run them, and ``make
 crossings`` runs them. Every figure below is from one such run, with every block
-extracted from its layout. The held bench runs
-at -25 dBm with the storage node at 1.2 V, the startup bench on its 10 us ramp, and the
+extracted from its layout, and the held row is from a later run of ``make crossings
+CROSSING_BENCHES=held`` on the held bench that runs on until the chain settles. The held
+bench runs at -25 dBm with the storage node at 1.2 V, the startup bench on its 10 us ramp, and the
 threshold bench without mismatch.
 
 .. list-table::
@@ -59,11 +60,11 @@ Results
      - ff_passives_slow
    * - held, iout_na
      - at least 150
-     - 16.2
-     - 86.5
-     - 223.7
-     - 11.3
-     - 210.0
+     - 15.8
+     - 86.6
+     - 223.8
+     - 11.1
+     - 209.9
    * - loop, peak_gain_db
      - at most -3
      - -10.68
