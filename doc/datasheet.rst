@@ -600,7 +600,8 @@ model at each corner from the five extracted blocks:
 
 ``make model-range`` compares the envelope form with the extracted transistors at thirteen
 points that the fit never uses, at every corner (doc/model_range.rst): the worst errors are
--6.5 % at tt, 15.5 % at ss_cold, where the transistors give 3.9 nA, and -6.3 % at ff_hot.
+-3.0 % at tt, 31.1 % at ss_cold, at -24 dBm and 1.2 V, where the transistors give 23.6 nA,
+and -6.9 % at ff_hot.
 
 Fitted at each corner in the clean-clone run named in the specification:
 

@@ -33,240 +33,241 @@ tree.
      - -25 dBm
      - 0.35 V
      - 276.6 nA
-     - 275.6 nA
-     - -0.344 %
+     - 275.4 nA
+     - -0.419 %
    * - tt
      - -25 dBm
      - 0.65 V
      - 231.8 nA
-     - 231.9 nA
-     - 0.0384 %
+     - 231.7 nA
+     - -0.0703 %
    * - tt
      - -25 dBm
      - 0.90 V
-     - 196.2 nA
-     - 196.8 nA
-     - 0.314 %
+     - 196.1 nA
+     - 196.5 nA
+     - 0.173 %
    * - tt
      - -25 dBm
      - 1.10 V
      - 168.8 nA
-     - 169.7 nA
-     - 0.534 %
+     - 169.4 nA
+     - 0.364 %
    * - tt
      - -25 dBm
      - 1.30 V
      - 142.6 nA
-     - 143.8 nA
-     - 0.816 %
+     - 143.4 nA
+     - 0.614 %
    * - tt
      - -29 dBm
      - 1.20 V
-     - 3.728 nA
-     - 3.487 nA
-     - -6.47 %
+     - 3.566 nA
+     - 3.52 nA
+     - -1.29 %
    * - tt
      - -28 dBm
      - 1.20 V
-     - 11.92 nA
-     - 11.3 nA
-     - -5.17 %
+     - 11.69 nA
+     - 11.34 nA
+     - -2.98 %
    * - tt
      - -24 dBm
      - 1.20 V
-     - 252.9 nA
-     - 255.7 nA
-     - 1.11 %
+     - 252.8 nA
+     - 255.3 nA
+     - 0.967 %
    * - tt
      - -22 dBm
      - 1.20 V
-     - 516.3 nA
-     - 520.4 nA
-     - 0.805 %
+     - 516.2 nA
+     - 520.1 nA
+     - 0.744 %
    * - tt
      - -21 dBm
      - 1.20 V
      - 683.8 nA
-     - 686.6 nA
-     - 0.416 %
+     - 686.4 nA
+     - 0.387 %
    * - tt
      - -28 dBm
      - 0.50 V
-     - 49.32 nA
-     - 47.76 nA
-     - -3.17 %
+     - 49.22 nA
+     - 47.75 nA
+     - -2.99 %
    * - tt
      - -22 dBm
      - 0.50 V
      - 639.6 nA
-     - 635.3 nA
-     - -0.676 %
+     - 635.2 nA
+     - -0.688 %
    * - tt
      - -20 dBm
      - 1.00 V
      - 916.4 nA
      - 911.3 nA
-     - -0.564 %
+     - -0.559 %
    * - ss_cold
      - -25 dBm
      - 0.35 V
-     - 50.54 nA
-     - 50.19 nA
-     - -0.688 %
+     - 50.08 nA
+     - 50.01 nA
+     - -0.137 %
    * - ss_cold
      - -25 dBm
      - 0.65 V
-     - 25.81 nA
-     - 25.95 nA
-     - 0.553 %
+     - 25.31 nA
+     - 25.98 nA
+     - 2.65 %
    * - ss_cold
      - -25 dBm
      - 0.90 V
-     - 13.14 nA
-     - 13.75 nA
-     - 4.64 %
+     - 12.56 nA
+     - 13.35 nA
+     - 6.31 %
    * - ss_cold
      - -25 dBm
      - 1.10 V
-     - 7.24 nA
-     - 7.934 nA
-     - 9.59 %
+     - 6.671 nA
+     - 7.338 nA
+     - 10 %
    * - ss_cold
      - -25 dBm
      - 1.30 V
-     - 3.866 nA
-     - 4.466 nA
-     - 15.5 %
+     - 3.397 nA
+     - 3.873 nA
+     - 14 %
    * - ss_cold
      - -29 dBm
      - 1.20 V
-     - 0.09911 nA
-     - 0.03762 nA
-     - -0.0615 nA
+     - 0.01106 nA
+     - 0.008382 nA
+     - -0.00268 nA
    * - ss_cold
      - -28 dBm
      - 1.20 V
-     - 0.146 nA
-     - 0.1099 nA
-     - -0.0361 nA
+     - 0.04713 nA
+     - 0.03283 nA
+     - -0.0143 nA
    * - ss_cold
      - -24 dBm
      - 1.20 V
-     - 24.08 nA
-     - 26.23 nA
-     - 8.94 %
+     - 23.6 nA
+     - 30.94 nA
+     - 31.1 %
    * - ss_cold
      - -22 dBm
      - 1.20 V
-     - 189.3 nA
-     - 208.4 nA
-     - 10.1 %
+     - 189.1 nA
+     - 225.1 nA
+     - 19 %
    * - ss_cold
      - -21 dBm
      - 1.20 V
-     - 337 nA
-     - 372.3 nA
-     - 10.5 %
+     - 336.8 nA
+     - 377.3 nA
+     - 12 %
    * - ss_cold
      - -28 dBm
      - 0.50 V
-     - 0.7348 nA
-     - 0.9265 nA
-     - 0.192 nA
+     - 0.6127 nA
+     - 0.3711 nA
+     - -0.242 nA
    * - ss_cold
      - -22 dBm
      - 0.50 V
-     - 333.7 nA
-     - 353 nA
-     - 5.78 %
+     - 333.5 nA
+     - 344.5 nA
+     - 3.28 %
    * - ss_cold
      - -20 dBm
      - 1.00 V
-     - 569.2 nA
-     - 617.8 nA
-     - 8.53 %
+     - 569 nA
+     - 593.2 nA
+     - 4.24 %
    * - ff_hot
      - -25 dBm
      - 0.35 V
-     - 346.1 nA
+     - 346.2 nA
      - 337.1 nA
-     - -2.61 %
+     - -2.62 %
    * - ff_hot
      - -25 dBm
      - 0.65 V
-     - 287.1 nA
-     - 280.6 nA
+     - 287.2 nA
+     - 280.7 nA
      - -2.26 %
    * - ff_hot
      - -25 dBm
      - 0.90 V
-     - 241.2 nA
-     - 235.1 nA
-     - -2.53 %
+     - 241.3 nA
+     - 235.2 nA
+     - -2.52 %
    * - ff_hot
      - -25 dBm
      - 1.10 V
-     - 206.7 nA
-     - 200.2 nA
-     - -3.17 %
+     - 206.8 nA
+     - 200.3 nA
+     - -3.16 %
    * - ff_hot
      - -25 dBm
      - 1.30 V
-     - 174 nA
-     - 166.8 nA
-     - -4.14 %
+     - 174.1 nA
+     - 166.9 nA
+     - -4.12 %
    * - ff_hot
      - -29 dBm
      - 1.20 V
-     - 10.74 nA
-     - 10.38 nA
-     - -3.36 %
+     - 10.73 nA
+     - 10.32 nA
+     - -3.8 %
    * - ff_hot
      - -28 dBm
      - 1.20 V
-     - 25.67 nA
-     - 24.05 nA
-     - -6.34 %
+     - 25.77 nA
+     - 23.99 nA
+     - -6.93 %
    * - ff_hot
      - -24 dBm
      - 1.20 V
-     - 294.8 nA
-     - 285.7 nA
-     - -3.11 %
+     - 294.9 nA
+     - 285.8 nA
+     - -3.09 %
    * - ff_hot
      - -22 dBm
      - 1.20 V
-     - 577.6 nA
-     - 559.2 nA
-     - -3.18 %
+     - 577.7 nA
+     - 559.3 nA
+     - -3.19 %
    * - ff_hot
      - -21 dBm
      - 1.20 V
      - 756.7 nA
-     - 730.4 nA
-     - -3.47 %
+     - 730.3 nA
+     - -3.49 %
    * - ff_hot
      - -28 dBm
      - 0.50 V
-     - 88.1 nA
-     - 84.77 nA
-     - -3.78 %
+     - 88.22 nA
+     - 84.73 nA
+     - -3.95 %
    * - ff_hot
      - -22 dBm
      - 0.50 V
-     - 731.8 nA
-     - 703.3 nA
-     - -3.89 %
+     - 731.9 nA
+     - 703.2 nA
+     - -3.92 %
    * - ff_hot
      - -20 dBm
      - 1.00 V
      - 1011 nA
-     - 968.2 nA
-     - -4.25 %
+     - 967.8 nA
+     - -4.28 %
 
-The worst errors are -6.5 % at tt (-29 dBm, 1.2 V), 15.5 % at ss_cold (-25 dBm, 1.3 V,
-where the transistors give 3.9 nA) and -6.3 % at ff_hot (-28 dBm, 1.2 V). At ss_cold the
-model reads high by 5 to 16 % above 0.9 V and from -24 dBm up, where the match is far off
-resonance and a few millivolts of rf amplitude change the current by that much. Below 1 nA
-at ss_cold it is within 0.2 nA. The judged point, from the same runs, reads 0.66 %, 12.5 %
-and 3.6 % (model_agreement).
+The worst errors are -3.0 % at tt (-28 dBm, 0.5 V), 31.1 % at ss_cold (-24 dBm, 1.2 V,
+where the transistors give 23.6 nA) and -6.9 % at ff_hot (-28 dBm, 1.2 V). At ss_cold the
+model reads high by 6 to 31 % above 0.9 V at -25 dBm and from -24 to -21 dBm at 1.2 V,
+where the match is far off resonance and a few millivolts of rf amplitude change the current
+by that much, and most at -24 dBm, a decibel from the judged point. Below 1 nA at ss_cold it
+is within 0.25 nA. The judged point, from the same runs, reads 0.47 %, 12.1 % and 3.6 %
+(model_agreement). Every held run of these figures ran on until it settled.

@@ -97,7 +97,7 @@ bench from the extracted multiplier's held runs over the range it is used for, n
 judged point, and from a slow run of the extracted detector. Its rf form, run with the
 carrier and the bench's inductor, and its envelope form agree within 0.002 %. `make
 model-range` compares it with the transistors at thirteen points off its fit
-(doc/model_range.rst, worst -6.5 %, 15.5 % and -6.3 % at tt, ss_cold and ff_hot). At
+(doc/model_range.rst, worst -3.0 %, 31.1 % and -6.9 % at tt, ss_cold and ff_hot). At
 ss_cold the storage node stalls at 1.05 V, where the multiplier's current meets the
 detector's draw, so no charge time is printed there. doc/datasheet.rst is the integrator's
 reference, with the blocks' areas, the model's constants and the main curves.
