@@ -32,11 +32,10 @@ integrate with the trapezoidal rule at 10 ps on a carrier pre-warped to the step
 held bench starts the chain near its typical levels and runs on in windows of 1000 cycles,
 up to 40, until its last two changes are each within 0.2 % of the current and the tail that
 they leave, if it falls geometrically, is within 1 %, or under 1 nA until each change is
-within 2 pA. It reads each window from the output
-charge between two crossings of the source of the same phase. At ss_cold that takes 15,000
-cycles. The net bench still reads two windows of 500 cycles after the first 1000 and does
-not wait for the chain, so its ss_cold figures hold a multiplier that has not settled. The
-detector benches bound their time step at the pg and ready edges with benches/edge_guard.va,
+within 2 pA. It reads each window from the output charge between two crossings of the
+source of the same phase. At ss_cold that takes 15,000 cycles. The net bench reads two
+windows of 500 cycles after the first 1000 and does not wait for the chain, so its ss_cold
+figures hold a multiplier that has not settled. The detector benches bound their time step at the pg and ready edges with benches/edge_guard.va,
 because the kit's compiled PSP103 has no voltage limiting and a long step across a
 regenerative edge runs its Newton iterate to NaN. `make edge-robustness` shows every figure
 unmoved with the store and the step changed. Rows that
