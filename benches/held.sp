@@ -55,8 +55,8 @@ VHOLD vstore gnd {vhold}
 * output charge in nC, integrated by the simulator
 * The held current carries microamps at the carrier around nanoamps on average, and a window
 * whose ends pass through text with six digits misses a part of a step, which reads as tens
-* of picoamps, and hundreds past 10 us. So each window is read from this integral at two crossings of the source of
-* the same phase, where the carrier's part of the charge is the same.
+* of picoamps, and hundreds past 10 us. So each window is read from this integral at two
+* crossings of the source of the same phase, where the carrier's part of the charge is the same.
 BCHARGE gnd charge I={i(vhold)}
 CCHARGE charge gnd 1n
 RCHARGE charge gnd 1e12

@@ -82,10 +82,29 @@ Held windows cut through the carrier's current
    window ends reached meas as text with six digits, so each window gained or lost part
    of a step, and the current into the held source carries microamps at the carrier
    around its nanoamps. Five windows of 1000 cycles hold 204,484.007 steps of 10 ps, so
-   the cut repeats every five windows, and past 10 us six digits no longer resolve a step. The bench now integrates the held
-   current on a charge node and reads each window between two rising crossings of the
-   source at half its amplitude, where the carrier's part of the charge is the same.
-   Shown by the held bench at tt and ss_cold at -30 dBm, run for 40 windows.
+   the cut repeats every five windows, and past 10 us six digits no longer resolve a step.
+   The bench now integrates the held current on a charge node and reads each window
+   between two rising crossings of the source at half its amplitude, where the carrier's
+   part of the charge is the same. Shown by the held bench at tt and ss_cold at -30 dBm,
+   run for 40 windows.
+
+Held run stopped short at its thirtieth pause
+   A held run from the operating point at ss_cold ended at its thirtieth window with "run
+   stopped short of the window's end", though the simulator had not stopped. Past 10 us
+   the pause time reaches ngspice as text with six digits, up to 50 ps early, and the
+   check allowed a tenth of a cycle, 41 ps. It now allows a quarter of a cycle, and the
+   window's last crossing still lies 0.42 cycles before the pause. Shown by the held bench
+   by hand at ss_cold.
+
+Leaking multiplier never settled
+   With the planted coupling capacitor on gnd the multiplier only leaks, tens of picoamps
+   that fall by about 3 % a window. Its geometric tail did not come within 1 % in the
+   windows it ran, so the held bench printed no current and the model bench stopped, and
+   a crash is no catch of the planted fault. A current under 1 nA now settles once each
+   of its last two changes is within 2 pA, and the fault is caught at tt, its row's only
+   corner, by the model's 0.0003 nA. At ss_cold and ff_hot some runs of the patched copy
+   still do not settle within 40 windows. Shown by the model bench on the patched copy at
+   every corner.
 
 Reference and threshold generator
 ---------------------------------

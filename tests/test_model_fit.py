@@ -192,20 +192,16 @@ def test_settled_reads_a_leaking_multiplier_to_two_picoamps():
     assert not fit.settled(held(1.16e-9, 0.0021e-9, 0.0019e-9))
 
 
-def test_held_point_without_drift_fails():
-    text = (CASES / "held_tt.log").read_text()
-    with pytest.raises(fit.SimulationError):
-        fit.held_point(-25, 1.2, text.replace("drift_na = -0.026973", "drift_na = -0..026973"))
-    with pytest.raises(fit.SimulationError):
-        fit.held_point(-25, 1.2, text.replace("drift_before_na", "drift_xx"))
-
-
 def test_missing_or_garbled_output_fails():
     text = (CASES / "held_tt.log").read_text()
     with pytest.raises(fit.SimulationError):
         fit.held_point(-25, 1.2, text.replace("iout_na", "iout_xx"))
     with pytest.raises(fit.SimulationError):
         fit.held_point(-25, 1.2, text.replace("ck_ff = 38.289", "ck_ff = 38..289"))
+    with pytest.raises(fit.SimulationError):
+        fit.held_point(-25, 1.2, text.replace("drift_na = -0.026973", "drift_na = -0..026973"))
+    with pytest.raises(fit.SimulationError):
+        fit.held_point(-25, 1.2, text.replace("drift_before_na", "drift_xx"))
     with pytest.raises(fit.SimulationError):
         fit.read_figures("iout_na = nan\n", ("iout_na",))
     with pytest.raises(fit.SimulationError):
