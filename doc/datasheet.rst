@@ -576,9 +576,9 @@ model at each corner from the five extracted blocks:
    nodes near the levels that they hold at tt, and goes on in windows of 1000 cycles until
    its last two changes are each within 0.2 % of the current and the tail that they leave,
    if it falls geometrically, is within 1 %, or, for a current under 1 nA, until each
-   change is within 2 pA. At ss_cold that takes 15,000 cycles at the judged point and
-   21,000 at 1.4 V, and at tt and ff_hot 4,000 to 11,000. A run that does not settle
-   within 40 windows prints no current, and the bench stops.
+   change is within 2 pA. In the clean-clone run that took 15,000 cycles at ss_cold at
+   the judged point and 21,000 at 1.4 V, and 4,000 to 11,000 at tt and ff_hot. A run that
+   does not settle within 40 windows prints no current, and the bench stops.
 2. Equation (16) is fitted to the nine currents, relative to their size, against the rf
    amplitude of each run: the coupling ratio, the diode drop at 150 nA, the slope factor
    and the stage's transfer capacitance in the series term. The fitted transfer capacitance
