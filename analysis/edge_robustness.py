@@ -10,8 +10,8 @@ from analysis.cputime import bench_times
 CONFIG = "signoff/lesrec.toml"
 
 # the detector benches and the parameter that holds each one's largest step
-BENCHES = {"threshold": "tmax", "draw": "tmax", "tap": "tmax", "startup": "tmax", "creep": "tmax",
-           "quiescent": "tmax", "stress": "step", "loop": "points"}
+BENCHES = {"threshold": "tmax", "edges": "tmax", "draw": "tmax", "tap": "tmax", "startup": "tmax",
+           "creep": "tmax", "quiescent": "tmax", "stress": "step", "loop": "points"}
 
 # The tap bench's slow ramp at tt on its 10 pF store once stopped at the pg edge.
 RECORDED = [("tap", "tap_slow_tt", ["--corner", "tt", "--at", "vstart=0", "--at", "vend=2.5", "--at", "tramp=1m"])]

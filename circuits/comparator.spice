@@ -49,6 +49,16 @@ XMP_NAND_READY pgb ready vstore vstore sg13_hv_pmos w=2u l=0.45u
 XMN_NAND_DECIDE pgb decide series gnd sg13_hv_nmos w=0.5u l=0.45u
 XMN_NAND_READY series ready gnd gnd sg13_hv_nmos w=0.5u l=4u
 
+* pgb keeper
+* decide crosses the gate's trip point at nanoamps, so without it pgb lingers mid-rail
+* and pg rings on its own and the switch driver's edges. Off while pg is high, it only
+* delays pg's rise until the gate pulls pgb past it, and then lets go, so pg rises once.
+* The long device on gnd sets its strength, near the ready pull-down's W/L. At four times
+* that the gate never wins and pg never rises. The device on pg is small, because its gate
+* couples pg to vstore while the store ramps.
+XMP_KEEP pgb pg keep vstore sg13_hv_pmos w=0.3u l=0.45u
+XMP_KEEP_LIMIT keep gnd vstore vstore sg13_hv_pmos w=0.3u l=2.4u
+
 * output driver
 * The pull-down holds pg low whenever ready is low, because pgb then follows vstore.
 XMP_OUT pg pgb vstore vstore sg13_hv_pmos w=1u l=0.45u

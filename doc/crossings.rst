@@ -7,7 +7,9 @@ combinations that the specification's ranges allow. They are configured in
 review/crossings.toml, outside signoff/ so that CI does not run them, and ``make
 crossings`` runs them. Every figure below is from one such run, with every block
 extracted from its layout, and the held row is from a later run of ``make crossings
-CROSSING_BENCHES=held`` on the held bench that runs on until the chain settles. The held
+CROSSING_BENCHES=held`` on the held bench that runs on until the chain settles. The
+startup, quiescent and threshold rows are from a rerun of those three benches after the
+comparator got its pgb keeper. The held
 bench runs at -25 dBm with the storage node at 1.2 V, the startup bench on its 10 us ramp, and the
 threshold bench without mismatch.
 
@@ -81,11 +83,11 @@ Results
      - 7.37
    * - startup, pg_max_v
      - at most 0.3
-     - 0.090
-     - 0.096
-     - 0.061
-     - 0.131
-     - 0.057
+     - 0.108
+     - 0.113
+     - 0.074
+     - 0.154
+     - 0.068
    * - quiescent, iq_na
      - at most 100 (tt only)
      - 42.5
@@ -103,7 +105,7 @@ Results
    * - threshold, vrise_v
      - 1.05 to 1.45
      - 1.267
-     - 1.169
+     - 1.168
      - 1.181
      - 1.309
      - 1.128
@@ -117,10 +119,10 @@ Results
    * - threshold, hyst_mv
      - at least 100
      - 144.6
-     - 112.6
-     - 141.3
-     - 114.1
-     - 197.6
+     - 112.5
+     - 141.4
+     - 114.0
+     - 197.9
    * - switchload, drop_mv
      - at most 50
      - 27.3
@@ -148,7 +150,7 @@ held current rises to 210 nA.
 At ff_passives_slow the rising threshold is 1.128 V, inside its window, and the falling
 threshold 0.931 V, under the 1.02 V of the pg_fall row. The threshold bench's foot now holds
 0.8 V, so this is the first measured figure there (earlier runs cut it off near 0.98 V).
-The hysteresis there is 197.6 mV against 141.3 mV at ff_hot. One schematic run at that
+The hysteresis there is 197.9 mV against 141.4 mV at ff_hot. One schematic run at that
 crossing with ready, decide, vsense and vref saved showed ready high throughout and vsense
 crossing vref on the way down within 1.5 mV of the rising threshold, so the extra
 hysteresis is the comparator's own, at a store near 0.94 V. Its cause inside the

@@ -48,7 +48,9 @@ Design
    * - comparator
      - sg13_hv
      - Two stages. While pg is high ten more input units join one side of the input pair,
-       which sets the hysteresis. An always-on pull-down holds pg low until ready.
+       which sets the hysteresis. An always-on pull-down holds pg low until ready. A weak
+       keeper holds pgb high until the ready gate pulls it past, so pg moves once at each
+       threshold.
    * - switch
      - sg13_hv
      - PMOS pass device with an hv inverter driver, gate held at vstore unless pg is high.
@@ -86,8 +88,9 @@ extraction of each block.
        six above the sense tap and four below
    * - comparator
      - 619.2 um2
-     - 55.4 fF
-     - input pair ABBA in one diffusion with dummies, the ten hysteresis units in a row below
+     - 57.2 fF
+     - input pair ABBA in one diffusion with dummies, the ten hysteresis units in a row below,
+       the pgb keeper above the ready gate
    * - switch
      - 184.1 um2
      - 9.3 fF

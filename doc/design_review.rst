@@ -437,8 +437,8 @@ stops at pg and ready edges were traced with ngspice under a floating-point trap
        copy holds by construction. The pair has sixteen units against the diode and the
        reference's PTAT resistor eight units, which keeps the current. The threshold
        generator's PTAT units are 2.5 % longer, which restores the thresholds.
-     - make pooled-sigma, extracted, ss_cold: 13.89 mV on the fixed seed, 13.91 mV pooled
-       over 120 samples, every sample from 1.231 to 1.303 V (doc/pooled_sigma.rst).
+     - make pooled-sigma, extracted, ss_cold: 12.08 mV on the fixed seed, 14.43 mV pooled
+       over 120 samples, every sample from 1.233 to 1.303 V (doc/pooled_sigma.rst).
        Fixed.
    * - DD-3
      - CI failed on a slower machine: a stress run passed its 10 minute time-out. CI
@@ -491,7 +491,7 @@ stops at pg and ready edges were traced with ngspice under a floating-point trap
      - The triangle's foot holds 0.8 V for ten time constants of the store, so a falling
        threshold down to 0.8 V is read.
      - make crossings, extracted: the falling threshold there reads 0.931 V against
-       1.02 V, with the rising one at 1.128 V and a hysteresis of 197.6 mV, 56 mV more than
+       1.02 V, with the rising one at 1.128 V and a hysteresis of 197.9 mV, 56 mV more than
        at ff_hot and the comparator's own. The lift of about 90 mV that it needs would leave
        the rising thresholds about 70 mV inside their window where they are now 130 mV
        inside, and with the extra hysteresis untraced it might not move the falling
@@ -503,8 +503,8 @@ stops at pg and ready edges were traced with ngspice under a floating-point trap
      - medium
      - The row is judged on the fixed seed at most 24 mV and on the sigma pooled over 120
        samples at most 22.5 mV, with every sample inside the window, by make pooled-sigma.
-     - make pooled-sigma, extracted: seeds fixed, 2, 3 and 4 read 13.89, 18.22, 11.72 and
-       10.57 mV, 13.91 mV pooled. Fixed.
+     - make pooled-sigma, extracted: seeds fixed, 2, 3 and 4 read 12.08, 18.21, 13.15 and
+       13.52 mV, 14.43 mV pooled. Fixed.
    * - DD-10
      - A virtual environment used only by .ci/run's own lines would leave signoff's model
        bench on the system's python3.
@@ -518,3 +518,8 @@ stops at pg and ready edges were traced with ngspice under a floating-point trap
      - high
      - Held runs go on until settled, read between carrier crossings. Model refitted.
      - Model bench, ss_cold: 12.11 %. Fixed.
+   * - DD-12
+     - On the schematics pg rose up to three times at the rising threshold, and no bench counted edges.
+     - medium
+     - Edge-count rows on both views. A weak pgb keeper in the comparator.
+     - Edges bench: one rise and one closing everywhere. Fixed.

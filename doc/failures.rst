@@ -210,6 +210,23 @@ Missing closure voided the function run
    closure, and the threshold bench has the same guard. Shown by the function bench at
    ss_cold.
 
+pg and the switch moved two or three times at the rising threshold
+   On the schematics pg rose through a quarter of vstore three times at tt and twice at
+   ss_cold, and the switch closed twice at both, on a storage triangle at 0.05 V/ms. 28 of
+   30 mismatch samples at ss_cold rose twice. The extracted blocks moved once at every
+   corner. decide crosses the ready gate's trip point at nanoamps, so pgb and pg sat
+   mid-rail in their linear region, and the output inverter's and the switch driver's
+   Miller kicks rang pg before it reached the 0.9 V at which the hysteresis switch takes
+   the tail current. The threshold bench reads only the first crossings, on the extracted
+   blocks, and no bench counted edges. Wire loads to gnd equal to the drawn comparator's
+   on each of its nets still rose twice at tt. A keeper nmos on pg did too, since it acts
+   only once pg is high. A keeper pmos of w=0.5u l=4u moved pg once, but its gate couples
+   pg to vstore, and pg on the 10 us start-up ramp at ss_cold rose from 0.120 to 0.242 V
+   (0.185 V at w=0.3u l=2.4u). The keeper is now a small pmos on pg in series with a long
+   one on gnd that sets its strength. pg and the switch move once at every corner and in
+   every sample on both views, the thresholds move by under 0.5 mV, and that start-up
+   figure reads 0.142 V. Shown by the edges bench, schematic and extracted.
+
 Whole IP benches
 ----------------
 

@@ -176,8 +176,11 @@ costs no start-up time, and why the start-up got faster was not traced further.
 After the change
 ----------------
 
-The same run on the changed circuits. The start-up, the ready detector and the switch
-read 0.00 mV again and are left out.
+The same run on the changed circuits, repeated after the comparator got its pgb keeper,
+which renumbers the devices and adds two to its loads and second stage. The start-up and
+the switch read 0.00 mV again and are left out. In that run the ready detector's 60 samples
+came out identical, which signoff leaves unmeasured, so its group has no figure and the
+target ends in an error. Before the keeper it read 0.00 mV.
 
 .. list-table::
    :header-rows: 1
@@ -191,13 +194,13 @@ read 0.00 mV again and are left out.
    * - every device
      -
      -
-     - 13.22
+     - 13.19
      - 24.18
      - 100 %
    * - reference PMOS diode
      - 16
      - 0.50
-     - 8.19
+     - 8.17
      - 16.63
      - 38.4 %
    * - reference PMOS output
@@ -209,13 +212,13 @@ read 0.00 mV again and are left out.
    * - reference NMOS diode
      - 16
      - 0.78
-     - 4.35
+     - 4.34
      - 10.70
      - 10.8 %
    * - reference NMOS pair
      - 16
      - 0.78
-     - 4.43
+     - 4.42
      - 7.69
      - 11.2 %
    * - reference PTAT resistor
@@ -227,7 +230,7 @@ read 0.00 mV again and are left out.
    * - threshold generator's mirror
      - 16
      - 0.50
-     - 5.81
+     - 5.80
      - 10.76
      - 19.3 %
    * - threshold generator's PTAT resistor
@@ -245,31 +248,31 @@ read 0.00 mV again and are left out.
    * - divider and its capacitors
      - 12
      - 0.90 a diode
-     - 1.73
+     - 1.72
      - 1.73
      - 1.7 %
    * - comparator pair
      - 8
      - 1.65 a side
-     - 3.89
+     - 3.88
      - 3.90
      - 8.7 %
    * - comparator loads and second stage
-     - 11
+     - 13
      -
-     - 4.23
+     - 4.22
      - 4.24
-     - 10.3 %
+     - 10.2 %
 
-The groups add in quadrature to 13.51 mV against 13.22 mV with every device. The PMOS
+The groups add in quadrature to 13.48 mV against 13.19 mV with every device. The PMOS
 groups' sigmas fell by half, as four times the area gives. The NMOS diode's fell to 0.41 and
 the pair's to 0.58 of before, by their fourfold and twofold areas and the third larger
 delta-Vgs. The groups that kept their sizes read the same, because they drew the same
 samples. The comparator now carries a
 fifth of the variance.
 
-The figure that the row is judged on is extracted: ``make pooled-sigma`` reads 13.89 mV on
-the fixed seed and 13.91 mV pooled over 120 samples (doc/pooled_sigma.rst).
+The figure that the row is judged on is extracted: ``make pooled-sigma`` reads 12.08 mV on
+the fixed seed and 14.43 mV pooled over 120 samples (doc/pooled_sigma.rst).
 
 Schematic and extracted draws
 -----------------------------
@@ -280,5 +283,5 @@ mV extracted on the fixed seed, and over four seeds 24.1 mV pooled on the schema
 (signoff sim of the threshold bench at ss_cold, the fixed seed and seeds 2 to 4) against
 about 30.7 mV extracted (the design review's four seeds). The extracted netlists, copied
 into a scratch tree as its schematics, read 28.5 mV pooled over seeds 1 to 4. The gap between 24.1 and 28.5 mV is about two standard errors
-and was not traced further. After the change the extracted figure, 13.91 mV pooled over
-four seeds, lies close to the schematics' 13.22 mV over seeds 1 and 2.
+and was not traced further. After the change the extracted figure, 14.43 mV pooled over
+four seeds, lies close to the schematics' 13.19 mV over seeds 1 and 2.

@@ -254,3 +254,10 @@ hysteresis fault's copy with the step halved (0.35), and 0.11 mV of the slow tap
 with the step halved (0.23). Every other bench moved by under 0.07 of its tolerance. The run
 took 7,698 s of run time, 40 minutes on 8 cores, about twice the first, as the larger
 extracted blocks make every detector bench slower.
+
+After the comparator got its pgb keeper, and the edges bench joined the target's benches,
+only the threshold and edges benches were run again, by ``python -m analysis.edge_robustness
+--benches threshold edges``, each with its 30 samples, 264 runs. All finished, no log
+showed a stopped simulation, and no figure moved outside its tolerance: the thresholds
+moved by at most 0.01 mV, and every count of the edges bench stayed the same. The other
+benches of the target were not run again on the keeper.

@@ -227,10 +227,45 @@ for x in (LOAD_X, MIRROR_X):
     vertical("Metal1", strip(x, 4, 0), ROW_D - 0.35, ROW_D)
     vertical("Metal1", strip(x, 4, 1), ROW_D + 4.0, NTAP_Y + 0.2)
 
+# pgb keeper
+# Above the ready gate's pmos in one diffusion: vstore on the left strip, which the first tie
+# runs through, the limit on gnd, keep, the switch on pg and pgb on the right strip. pgb runs
+# down to its track on Metal2. The gates are contacted above, the limit's to the substrate tie
+# on Metal3 and the switch's to the output's pmos on Metal2.
+KEEP_Y = 18.75
+LIMIT_X = SERIES_X
+KEEP_X = LIMIT_X + pitch(2.4)
+device("pmosHV", 0.3, 2.4, LIMIT_X, KEEP_Y)
+device("pmosHV", 0.3, 0.45, KEEP_X, KEEP_Y)
+keep_gate_y = KEEP_Y + 0.65
+limit_gate_x = gate(LIMIT_X, 2.4, 0)
+keep_gate_x = gate(KEEP_X, 0.45, 0)
+box("GatPoly", limit_gate_x - 1.2, KEEP_Y + 0.3, limit_gate_x + 1.2, KEEP_Y + 0.82)
+box("GatPoly", keep_gate_x - 0.225, KEEP_Y + 0.3, keep_gate_x + 0.225, KEEP_Y + 0.82)
+poly_contact(limit_gate_x, keep_gate_y)
+stack(limit_gate_x, keep_gate_y)
+stack(limit_gate_x, RAIL_CA + 0.25)
+trunk(limit_gate_x, RAIL_CA + 0.25, keep_gate_y)
+poly_contact(keep_gate_x, keep_gate_y)
+via("Metal1", "Metal2", keep_gate_x, keep_gate_y)
+horizontal("Metal2", keep_gate_y, keep_gate_x, PG_X + 0.1)
+via("Metal1", "Metal2", PG_X, ROW_D + 0.5)
+vertical("Metal2", PG_X, ROW_D + 0.5, keep_gate_y + 0.1)
+keep_pgb_x = strip(KEEP_X, 0.45, 1)
+via("Metal1", "Metal2", keep_pgb_x, KEEP_Y + 0.15)
+for x in (strip(KEEP_X, 0.45, 0), keep_pgb_x):
+    vertical("Metal1", x, KEEP_Y, KEEP_Y + 0.65)                # M1.d area of the narrow strips
+via("Metal1", "Metal2", keep_pgb_x, TRACK["pgb"])
+vertical("Metal2", keep_pgb_x, TRACK["pgb"], KEEP_Y + 0.15)
+horizontal("Metal2", TRACK["pgb"], keep_pgb_x, OUT_GATE_X - 0.5)
+
 # n-well and its tie on vstore
+# The second tie turns under the keeper onto the first.
 place("ntap1", {"w": f"{RIGHT}u", "l": "1u"}, LOGIC_X, NTAP_Y)
-for x, top in ((LOGIC_X + 0.98, 0.5), (READY_X + 0.415, 2.0), (LOGIC_X + 5.36, 1.0)):
+for x, top in ((LOGIC_X + 0.98, 0.5), (LOGIC_X + 5.36, 1.0)):
     vertical("Metal1", x, ROW_D + top, NTAP_Y + 0.2)
+vertical("Metal1", READY_X + 0.415, ROW_D + 2.0, ROW_D + 2.38)
+horizontal("Metal1", ROW_D + 2.3, LOGIC_X + 0.98, READY_X + 0.495)
 box("NWell", LOGIC_X - 0.62, ROW_D - 0.62, RIGHT + 0.62, NTAP_Y + 1.62)
 
 label("Metal1", "vstore", LOGIC_X + 1.0, NTAP_Y + 0.5)

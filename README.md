@@ -27,7 +27,9 @@ Every figure below is from one `.ci/run` on a clean clone of this tree, which ru
 run` on each configuration in signoff/, at the corner named (tt 27 C, ss_cold ss 0 C,
 ff_hot ff 70 C). Every figure is extracted: each bench simulates the five blocks extracted
 from their layouts, with the top level's estimated wire loads from circuits/lesrec.spice,
-except the model rows, which are the Verilog-A model fitted at the corner. RF benches
+except the model rows, which are the Verilog-A model fitted at the corner, and the rows
+marked schematic, which signoff/schematic.toml judges on the schematics with their junction
+areas and estimated wire loads. RF benches
 integrate with the trapezoidal rule at 10 ps on a carrier pre-warped to the step. The
 held bench starts the chain near its typical levels and runs on in windows of 1000 cycles,
 up to 40, until its last two changes are each within 0.2 % of the current and the tail that
@@ -38,7 +40,8 @@ windows of 500 cycles after the first 1000 and does not wait for the chain, so i
 figures hold a multiplier that has not settled. The detector benches bound their time step at the pg and ready edges with benches/edge_guard.va,
 because the kit's compiled PSP103 has no voltage limiting and a long step across a
 regenerative edge runs its Newton iterate to NaN. `make edge-robustness` shows every figure
-unmoved with the store and the step changed. Rows that
+unmoved with the store and the step changed (its last whole run was on the comparator
+before its pgb keeper, doc/review_runs.rst). Rows that
 are not met are listed in signoff/pending with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -77,7 +80,9 @@ are not met are listed in signoff/pending with their reasons.
 The four drawn detector blocks pass their own configurations: signoff/reference.toml
 (reference_starts, on the reference alone), threshold.toml (pg_rise), comparator.toml
 (pg_hysteresis, with the planted hysteresis fault caught) and switch.toml (switch_drop, on
-the switch alone) each end in SIGNOFF PASS with DRC, LVS and extraction.
+the switch alone) each end in SIGNOFF PASS with DRC, LVS and extraction. signoff/schematic.toml,
+with its own limits file, runs the threshold and edges benches on the schematics and ends in
+SIGNOFF PASS.
 
 The held current at tt is the design's principal figure and its principal risk. The
 inductor has one value, 110.7 nH, tuned to the extracted multiplier at tt, and the typical
@@ -86,8 +91,8 @@ while Ck moves away from the inductor, so the held current collapses there. The 
 wire capacitors do not follow the capacitor corner, so the ff_hot figure reads optimistic:
 `make scaled-wires` gives 16.2 nA at ff_hot and 0.016 nA at ss_cold with the wire
 capacitors scaled by 0.9 and 1.1. doc/attempts/held_current_analysis.rst gives the bound
-and the sweep behind these figures. pg_rise_sigma reads 13.89 mV on the fixed seed and
-13.91 mV pooled over 120 samples of four seeds (`make pooled-sigma`, doc/pooled_sigma.rst),
+and the sweep behind these figures. pg_rise_sigma reads 12.08 mV on the fixed seed and
+14.43 mV pooled over 120 samples of four seeds (`make pooled-sigma`, doc/pooled_sigma.rst),
 because the mirrors that set the PTAT term use one unit on both sides and every large term
 of the spread got four times its area (doc/mismatch.rst).
 
@@ -197,8 +202,8 @@ simulations starts no more at once than CORES, which defaults to the machine's c
 | layout/ | one klayout.db script a block, their module of drawing helpers draw.py, the picture script, and the script that scales the extracted wire capacitors |
 | benches/ | ngspice decks, one a figure group, and edge_guard.va, the time-step guard that the detector benches load |
 | model/ | the Verilog-A models, their decks and fit.py, the model bench's command |
-| analysis/ | the sizing script rectenna.py, the run-time summary cputime.py, the edge robustness, mismatch share and pooled sigma runs, and the datasheet's run and table scripts |
-| signoff/ | lesrec.toml and one configuration a drawn block, their locked limits files, and pending |
+| analysis/ | the sizing script rectenna.py, the edges bench's edge count edges.py, the run-time summary cputime.py, the edge robustness, mismatch share and pooled sigma runs, and the datasheet's run and table scripts |
+| signoff/ | lesrec.toml and one configuration a drawn block, their locked limits files, schematic.toml with its own limits for the rows on the schematics, and pending |
 | review/ | configurations and patches that CI does not run: the crossings, the scaled wire capacitors, the strong-field and Cm sweeps, the inductor sweep and the model's range |
 | tests/ | pytest for the Python code, cases/ for its inputs, and faults/ for deliberate test patches |
 | doc/ | the datasheet with its plots, plot script and tables (data/), the design review, the failures met, the review runs, the crossings, the mismatch shares and pooled sigma, the model's range, the layout pictures, and the recorded attempts and analysis of unmet rows (attempts/) |
