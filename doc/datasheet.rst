@@ -179,9 +179,9 @@ The thresholds in the specification table are those of a slow storage ramp, as i
 application, where a 10 uF store rises in seconds. On a fast ramp pg rises after the
 comparator's decision delay, so the storage level at the pg edge lies above the rising
 threshold by about the slope times that delay. In the function run, -20 dBm into 2 pF from
-1.0 V, the store rises at 0.265, 0.151 and 0.268 V/us from 1.05 V to the pg edge and pg rises at
-1.569, 1.558 and 1.469 V (tt, ss_cold, ff_hot, extracted), against rising thresholds of
-1.215, 1.262 and 1.180 V on the slow ramp. The row pg_edge_level holds that level at or above 1.05 V at every corner, so pg
+1.0 V, the store rises at 0.244, 0.133 and 0.247 V/us from 1.05 V to the pg edge and pg rises at
+1.511, 1.486 and 1.425 V (tt, ss_cold, ff_hot, extracted), against rising thresholds of
+1.219, 1.267 and 1.181 V on the slow ramp. The row pg_edge_level holds that level at or above 1.05 V at every corner, so pg
 never rises below the threshold window.
 
 Application circuit
@@ -230,7 +230,8 @@ Specification
 The figures are from one ``.ci/run`` on a clean clone of this tree: the sign-off command's
 run of signoff/lesrec.toml at tt (27 C), ss_cold (slow, 0 C) and ff_hot (fast, 70 C).
 Extracted means the five blocks from their layouts, with the top level's estimated wire
-loads, and model means the Verilog-A model fitted at that corner. The margin is to the
+loads, schematic means the same run of signoff/schematic.toml on the blocks' schematics, and
+model means the Verilog-A model fitted at that corner. The margin is to the
 limit at the worst corner, and a row with several conditions shows its worst at each
 corner.
 
@@ -302,32 +303,74 @@ corner.
      - extracted
    * - pg_hysteresis
      - at least 100 mV
-     - 125.2
+     - 125.1
      - 115.5
-     - 141.3
+     - 141.4
      - 15.5 mV at ss_cold
      - extracted
    * - pg_rise_mismatch, 30 samples, ss_cold
      - 1.05 to 1.45 V
      -
-     - 1.231 to 1.298
+     - 1.239 to 1.289
      -
-     - 0.152 V
+     - 0.161 V
      - extracted
    * - pg_rise_sigma, 30 samples, ss_cold
      - at most 30 mV
      -
-     - 13.89
+     - 12.08
      -
-     - 16.11 mV
+     - 17.92 mV
      - extracted
    * - pg_edge_level (project row), function run
      - at least 1.05 V
-     - 1.535
-     - 1.523
-     - 1.447
-     - 0.397 V at ff_hot
+     - 1.511
+     - 1.486
+     - 1.425
+     - 0.375 V at ff_hot
      - extracted
+   * - pg_single_rise (project row), pg rises on a 0.05 V/ms triangle through both thresholds
+     - exactly 1
+     - 1
+     - 1
+     - 1
+     - met
+     - extracted
+   * - switch_single_close (project row), switch closings on the same triangle
+     - exactly 1
+     - 1
+     - 1
+     - 1
+     - met
+     - extracted
+   * - pg_single_rise_mismatch and switch_single_close_mismatch (project rows), 30 samples
+     - exactly 1
+     -
+     - 1 in every sample
+     -
+     - met
+     - extracted
+   * - pg_rise
+     - 1.05 to 1.45 V
+     - 1.219
+     - 1.267
+     - 1.181
+     - 0.131 V at ff_hot
+     - schematic
+   * - pg_hysteresis
+     - at least 100 mV
+     - 124.3
+     - 114.3
+     - 140.8
+     - 14.3 mV at ss_cold
+     - schematic
+   * - the four edge rows above
+     - exactly 1
+     - 1
+     - 1
+     - 1
+     - met, 1 in every sample
+     - schematic
    * - reference_starts, 10 us and 1 ms ramps
      - at least 1 nA
      - 7.47
@@ -344,17 +387,17 @@ corner.
      - extracted
    * - pg_low_below_0v9, same ramps
      - at most 0.3 V
-     - 0.097
-     - 0.120
-     - 0.061
-     - 0.180 V at ss_cold
+     - 0.115
+     - 0.142
+     - 0.074
+     - 0.158 V at ss_cold
      - extracted
    * - pg_low_creep, 40 ms ramp
      - at most 0.3 V
-     - 0.025
-     - 0.046
+     - 0.029
+     - 0.056
      - 0.027
-     - 0.254 V at ss_cold
+     - 0.244 V at ss_cold
      - extracted
    * - reference_loop
      - at most -3 dB
@@ -365,10 +408,10 @@ corner.
      - extracted
    * - function_typical and function, -20 dBm, 2 pF from 1.0 V
      - at most 10 us
-     - 1.97
-     - 3.39
-     - 1.61
-     - 6.61 us at ss_cold
+     - 2.04
+     - 3.51
+     - 1.66
+     - 6.49 us at ss_cold
      - extracted
    * - detector_draw, vstore 2.5 V
      - at most 150 nA
@@ -380,7 +423,7 @@ corner.
    * - tap_error_fast, 0.3 V/us
      - within 30 mV
      - -4.2
-     - 6.3
+     - 6.1
      - -12.1
      - 17.9 mV at ff_hot
      - extracted
@@ -444,7 +487,7 @@ corner.
      - recorded
      - 60.4 s
      - stalls at 1.05 V
-     - 53.2 s
+     - 53.6 s
      - recorded
      - model
 
@@ -653,12 +696,12 @@ Fitted at each corner in the clean-clone run named in the specification:
      - 190.2 nA
    * - rising and falling threshold
      - 1.222 and 1.092 V
-     - 1.270 and 1.149 V
+     - 1.271 and 1.149 V
      - 1.183 and 1.038 V
    * - 10 uF to power-good
      - 60.4 s
      - stalls at 1.05 V
-     - 53.2 s
+     - 53.6 s
 
 Changes from the 90 nm original
 -------------------------------

@@ -54,19 +54,25 @@ are not met are listed in signoff/pending with their reasons.
 | quiescent at 1.2 V | at most 100 nA | 43.1 | | | met |
 | pg_rise | 1.05 to 1.45 V | 1.219 | 1.267 | 1.181 | met |
 | pg_fall | at least 1.02 V | 1.094 | 1.152 | 1.040 | met |
-| pg_hysteresis | at least 100 mV | 125.2 | 115.5 | 141.3 | met |
-| pg_rise_mismatch, 30 samples | 1.05 to 1.45 V | | 1.231 to 1.298 | | met |
-| pg_rise_sigma, 30 samples | at most 30 mV | | 13.89 | | met |
+| pg_hysteresis | at least 100 mV | 125.1 | 115.5 | 141.4 | met |
+| pg_rise_mismatch, 30 samples | 1.05 to 1.45 V | | 1.239 to 1.289 | | met |
+| pg_rise_sigma, 30 samples | at most 30 mV | | 12.08 | | met |
 | reference_starts, 10 us and 1 ms ramps | at least 1 nA | 7.47 | 5.09 | 12.74 | met |
 | reference_settled (project row), same ramps | at least half the settled current | 1.00 | 1.00 | 1.00 | met |
-| pg_low_below_0v9, same ramps | at most 0.3 V | 0.097 | 0.120 | 0.061 | met |
-| pg_low_creep, 40 ms ramp to 1.1 V | at most 0.3 V | 0.025 | 0.046 | 0.027 | met |
+| pg_low_below_0v9, same ramps | at most 0.3 V | 0.115 | 0.142 | 0.074 | met |
+| pg_low_creep, 40 ms ramp to 1.1 V | at most 0.3 V | 0.029 | 0.056 | 0.027 | met |
 | reference_loop | at most -3 dB | -10.58 | -10.71 | -10.35 | met |
-| function_typical, -20 dBm, 2 pF from 1.0 V | at most 10 us | 1.97 | | | met |
-| function | at most 10 us | 1.97 | 3.39 | 1.61 | met |
-| pg_edge_level (project row), function run | at least 1.05 V | 1.535 | 1.523 | 1.447 | met |
+| function_typical, -20 dBm, 2 pF from 1.0 V | at most 10 us | 2.04 | | | met |
+| function | at most 10 us | 2.04 | 3.51 | 1.66 | met |
+| pg_edge_level (project row), function run | at least 1.05 V | 1.511 | 1.486 | 1.425 | met |
+| pg_single_rise (project row), pg rises on a 0.05 V/ms triangle through both thresholds | exactly 1 | 1 | 1 | 1 | met |
+| switch_single_close (project row), switch closings on the same triangle | exactly 1 | 1 | 1 | 1 | met |
+| pg_single_rise_mismatch and switch_single_close_mismatch (project rows), 30 samples | exactly 1 | | 1 in every sample | | met |
+| pg_rise, schematic | 1.05 to 1.45 V | 1.219 | 1.267 | 1.181 | met |
+| pg_hysteresis, schematic | at least 100 mV | 124.3 | 114.3 | 140.8 | met |
+| the four edge rows above, schematic | exactly 1 | 1 | 1 | 1 | met, 1 in every sample |
 | detector_draw at vstore 2.5 V | at most 150 nA | 84.6 | 62.3 | 121.0 | met |
-| tap_error_fast, 0.3 V/us | within 30 mV | -4.2 | 6.3 | -12.1 | met |
+| tap_error_fast, 0.3 V/us | within 30 mV | -4.2 | 6.1 | -12.1 | met |
 | tap_error_slow, 1.0 to 1.45 V on the 1 ms ramp | within 30 mV | | -13.8 | | met |
 | lv_diode_stress, 10 us and 1 ms ramps | at most 1.5 V | 1.088 | 1.275 | 0.865 | met |
 | switch_drop at 10 uA, vstore 1.05 V | at most 50 mV | 21.9 | 27.9 | 18.3 | met |
@@ -75,7 +81,7 @@ are not met are listed in signoff/pending with their reasons.
 | model_agreement, model against extracted at 1.2 V, -25 dBm | at most 15 % | 0.47 | 12.11 | 3.61 | met |
 | model_agreement_settled (project row), the same against a settled held run | at most 15 % | 0.47 | 12.11 | 3.61 | met |
 | model_held_current, model at 1.2 V, -25 dBm | at least 150 nA | 156.3 | | | met |
-| charge_time (recorded), model, 10 uF from 0 V at -25 dBm | | 60.4 s | stalls at 1.05 V | 53.2 s | recorded |
+| charge_time (recorded), model, 10 uF from 0 V at -25 dBm | | 60.4 s | stalls at 1.05 V | 53.6 s | recorded |
 
 The four drawn detector blocks pass their own configurations: signoff/reference.toml
 (reference_starts, on the reference alone), threshold.toml (pg_rise), comparator.toml
@@ -111,31 +117,32 @@ planted missing via is caught by LVS, the planted hysteresis fault (schematic an
 script alike) by pg_hysteresis at every corner, and the planted coupling capacitor on gnd
 (likewise) by held_current_typical and by model_held_current at tt.
 
-The clean-clone `.ci/run` that made these figures took 34.8 minutes on 8 cores, with
+The clean-clone `.ci/run` that made these figures took 29.0 minutes on 8 cores, with
 /usr/bin first on PATH and HOME empty. The run time of each bench, each run on one core, is
-from `make cputime` in that run. The benches of all configurations summed 8,270 s, and `make
-cputime` estimates 4,139 s of simulation on 2 cores, where `make signoff` runs the
-configurations in turn on both. The other configurations' benches took 58 s (comparator),
-454 s (multiplier), 45 s (reference, on the reference alone), 35 s (switch, on the switch
-alone) and 56 s (threshold). The held bench now runs on until the chain settles, which at
-ss_cold takes up to 21,000 cycles, so held and model take about three and two times as long
-as when they read a fixed 3,000 cycles (124 s and 1,215 s).
+from `make cputime` in that run. The benches of all configurations summed 7,070 s, and `make
+cputime` estimates 3,535 s of simulation on 2 cores, where `make signoff` runs the
+configurations in turn on both. The other configurations' benches took 46 s (comparator),
+362 s (multiplier), 36 s (reference, on the reference alone), 18 s (switch, on the switch
+alone), 44 s (threshold) and 423 s (schematic, threshold and edges on the schematics). Most
+benches ran about a fifth faster in this run than in the clean-clone run before it, so the
+machine's speed differs from run to run as well.
 
 | Bench | Runs | Total (s) | Longest (s) | Longest run |
 |---|---|---|---|---|
-| function | 3 | 2170 | 1044 | ss_cold |
-| model | 3 | 2069 | 978 | ss_cold, ten held runs, the detector run and the model runs |
-| net | 6 | 1824 | 523 | ff_hot, run twice because 1.2 V is above its rising threshold |
-| held | 4 | 381 | 167 | ss_cold, 15,000 cycles |
-| threshold | 33 | 327 | 13 | ss_cold, sample 7 |
-| loop | 3 | 266 | 93 | ss_cold |
-| stress | 6 | 262 | 55 | tt, 1 ms ramp |
-| creep | 3 | 148 | 58 | ss_cold |
-| tap | 4 | 96 | 39 | ss_cold, 1 ms ramp |
-| startup | 6 | 58 | 11 | ss_cold, 1 ms ramp |
-| draw | 3 | 14 | 5 | ss_cold |
-| switchload | 3 | 4 | 2 | ss_cold |
-| quiescent | 1 | 5 | 5 | tt |
+| function | 3 | 1739 | 847 | ss_cold |
+| model | 3 | 1531 | 738 | ss_cold, ten held runs, the detector run and the model runs |
+| net | 6 | 1403 | 402 | ff_hot, run twice because 1.2 V is above its rising threshold |
+| edges | 33 | 320 | 12 | ss_cold, sample 8 |
+| held | 4 | 277 | 123 | ss_cold, 15,000 cycles |
+| threshold | 33 | 244 | 9 | ss_cold, sample 3 |
+| loop | 3 | 209 | 72 | ss_cold |
+| stress | 6 | 169 | 36 | ss_cold, 1 ms ramp |
+| creep | 3 | 111 | 45 | ss_cold |
+| tap | 4 | 82 | 32 | ss_cold, 1 ms ramp |
+| startup | 6 | 42 | 8 | ss_cold, 1 ms ramp |
+| draw | 3 | 11 | 4 | ss_cold |
+| quiescent | 1 | 4 | 4 | tt |
+| switchload | 3 | 3 | 1 | ss_cold |
 
 Each bench's minutes in signoff/lesrec.toml is at least five times its longest run in this
 run and in the two clean-clone runs before it (function 120, model 90, net 60, held 20).
