@@ -205,9 +205,11 @@ Application circuit
        against inductor value, below, extracted multiplier at tt). An inductor of looser
        tolerance needs trimming on the board.
    * - rf pad
-     - about 10 fF
+     - 10 fF
      - A small TopMetal2-only pad. The kit's bondpad model is empty, so every bench adds
-       the pad as 10 fF, and the inductor value includes it.
+       the pad as the kit's parasitic capacitor of 10 fF, which follows the capacitor
+       corner. The inductor value is tuned to exactly this pad, and a pad of any other
+       capacitance needs the inductor retuned.
    * - storage capacitor
      - 10 uF on vstore
      - Charge time from the model below.

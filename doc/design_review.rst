@@ -523,3 +523,8 @@ stops at pg and ready edges were traced with ngspice under a floating-point trap
      - medium
      - Edge-count rows on both views. A weak pgb keeper in the comparator.
      - Edges bench: one rise and one closing everywhere. Fixed.
+   * - DD-13
+     - The datasheet gave the rf pad as about 10 fF, though benches use the kit's corner-following capacitor and the match is tuned to that pad.
+     - low
+     - The pad row states both.
+     - Document only. Fixed.
