@@ -219,13 +219,14 @@ pg and the switch moved two or three times at the rising threshold
    Miller kicks rang pg before it reached the 0.9 V at which the hysteresis switch takes
    the tail current. The threshold bench reads only the first crossings, on the extracted
    blocks, and no bench counted edges. Wire loads to gnd equal to the drawn comparator's
-   on each of its nets still rose twice at tt. A keeper nmos on pg did too, since it acts
-   only once pg is high. A keeper pmos of w=0.5u l=4u moved pg once, but its gate couples
+   on each of its nets still rose twice at tt. A keeper nmos on pgb, gated by pg, did too,
+   since it acts only once pg is high. A keeper pmos of w=0.5u l=4u moved pg once, but its gate couples
    pg to vstore, and pg on the 10 us start-up ramp at ss_cold rose from 0.120 to 0.242 V
    (0.185 V at w=0.3u l=2.4u). The keeper is now a small pmos on pg in series with a long
    one on gnd that sets its strength. pg and the switch move once at every corner and in
    every sample on both views, the thresholds move by under 0.5 mV, and that start-up
-   figure reads 0.142 V. Shown by the edges bench, schematic and extracted.
+   figure reads 0.142 V (startup bench, extracted). Shown by the edges bench, schematic
+   and extracted.
 
 Whole IP benches
 ----------------

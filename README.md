@@ -210,7 +210,7 @@ simulations starts no more at once than CORES, which defaults to the machine's c
 | benches/ | ngspice decks, one a figure group, and edge_guard.va, the time-step guard that the detector benches load |
 | model/ | the Verilog-A models, their decks and fit.py, the model bench's command |
 | analysis/ | the sizing script rectenna.py, the edges bench's edge count edges.py, the run-time summary cputime.py, the edge robustness, mismatch share and pooled sigma runs, and the datasheet's run and table scripts |
-| signoff/ | lesrec.toml and one configuration a drawn block, their locked limits files, schematic.toml with its own limits for the rows on the schematics, and pending |
+| signoff/ | lesrec.toml and one configuration a drawn block, their locked limits files, schematic.toml with its own limits for the rows on the schematics, edges.limits.toml with the edge-count rows that lesrec.toml and schematic.toml both judge, and pending |
 | review/ | configurations and patches that CI does not run: the crossings, the scaled wire capacitors, the strong-field and Cm sweeps, the inductor sweep and the model's range |
 | tests/ | pytest for the Python code, cases/ for its inputs, and faults/ for deliberate test patches |
 | doc/ | the datasheet with its plots, plot script and tables (data/), the design review, the failures met, the review runs, the crossings, the mismatch shares and pooled sigma, the model's range, the layout pictures, and the recorded attempts and analysis of unmet rows (attempts/) |
